@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Read what a bankcapsar bench wrote and print its figures.
+
+    python3 scripts/post.py convert    code and abs_error_lsb of the second conversion
+    python3 scripts/post.py testmode   flip_v and flip_error_lsb of the forced code
+    python3 scripts/post.py ripple     code_shift_lsb: rippled codes against quiet ones
+    python3 scripts/post.py power      delivered average current of each pin, i_total_ua
+    python3 scripts/post.py power-analog  the same, totalled as i_analog_ua (logic not in
+                                          transistors, so it draws nothing)
+
+The bench's data file is read from $SIGNOFF_DIR (the run folder); the
+conditions come from the environment that signoff sets: SIGNOFF_VDD,
+SIGNOFF_VREF, SIGNOFF_VIN, SIGNOFF_CODE. Each figure is printed as
+`name = number`. Anything missing or garbled stops the script with a
+message and a non-zero exit: a check that can't run never prints a figure.
+
+Data files are ngspice `wrdata` tables written with wr_singlescale and
+wr_vecnames: one header line of vector names, then one row a time point.
+"""
+import math
+import os
+import sys
+
+NBITS = 10
+FULL = 1 << NBITS
+
+
+class BenchDataError(Exception):
+    """The bench's output can't be read as the bench promised."""
+
+
+def read_table(path, want):
+    """Columns named in `want` (plus time) from an ngspice wrdata file.
+
+    Returns a dict of name -> list of floats. Fails on a missing file, a
+    missing column, a row of the wrong length, a word that is not a number,
+    or a file with fewer than two time points.
+    """
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise BenchDataError(f"can't read {path}: {e.strerror}")
+    if len(lines) < 3:
+        raise BenchDataError(f"{path}: fewer than two time points")
+    names = lines[0].split()
+    missing = [w for w in ["time"] + list(want) if w not in names]
+    if missing:
+        raise BenchDataError(f"{path}: no column {', '.join(missing)}")
+    cols = {n: [] for n in names}
+    for no, ln in enumerate(lines[1:], start=2):
+        words = ln.split()
+        if len(words) != len(names):
+            raise BenchDataError(f"{path}:{no}: {len(words)} values, expected {len(names)}")
+        try:
+            vals = [float(w) for w in words]
+        except ValueError:
+            raise BenchDataError(f"{path}:{no}: not a number: {ln.strip()[:60]}")
+        if not all(math.isfinite(v) for v in vals):
+            raise BenchDataError(f"{path}:{no}: value not finite")
+        for n, v in zip(names, vals):
+            cols[n].append(v)
+    t = cols["time"]
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise BenchDataError(f"{path}: time runs backwards")
+    return {n: cols[n] for n in ["time"] + list(want)}
+
+
+def value_at(t, y, when):
+    """y at time `when`, linear between the two points around it."""
+    if not t[0] <= when <= t[-1]:
+        raise BenchDataError(f"time {when:.4g} s outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (y[hi] - y[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def pulses(t, y, threshold):
+    """(rise, fall) times of each complete high pulse of y across threshold."""
+    out, rise = [], None
+    for i in range(1, len(t)):
+        a, b = y[i - 1] - threshold, y[i] - threshold
+        if a < 0 <= b:
+            rise = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+        elif a >= 0 > b and rise is not None:
+            out.append((rise, t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)))
+            rise = None
+    return out
+
+
+def bit(level, vdd):
+    """A logic level read from a bridge output: fails unless near a rail."""
+    if level < 0.2 * vdd:
+        return 0
+    if level > 0.8 * vdd:
+        return 1
+    raise BenchDataError(f"level {level:.3f} V is neither 0 nor 1 at VDD {vdd} V")
+
+
+def codes_at_done(table, vdd):
+    """DOUT read at the end of each DONE pulse (DOUT is then stable)."""
+    t = table["time"]
+    codes = []
+    for _, fall in pulses(t, table["v(done)"], vdd / 2):
+        when = fall - 1e-9
+        codes.append(sum(bit(value_at(t, table[f"v(dout{k})"], when), vdd) << k
+                         for k in range(NBITS)))
+    return codes
+
+
+def ideal_code(vin, vref):
+    """The ideal quantiser of the architecture: floor(VIN/LSB), clipped."""
+    return min(FULL - 1, max(0, math.floor(vin / (vref / FULL))))
+
+
+def flip_point(steps):
+    """Input where the decision first turns from 0 to 1, stepping upwards.
+
+    steps: (vin, bit) pairs in any order. The flip is the midpoint between
+    the highest input that gave 0 below the lowest input that gave 1 and
+    that 1. Returns None when the window holds no 0-to-1 step.
+    """
+    ordered = sorted(steps)
+    for (v0, b0), (v1, b1) in zip(ordered, ordered[1:]):
+        if b0 == 0 and b1 == 1:
+            return (v0 + v1) / 2
+    return None
+
+
+def delivered_average(t, i, t0, t1):
+    """Average current delivered by a source over [t0, t1].
+
+    ngspice gives a voltage source's current flowing into its + terminal,
+    so a source that delivers current reads negative: the sign is turned.
+    Trapezoidal integration, with the ends interpolated.
+    """
+    if not t1 > t0:
+        raise BenchDataError("averaging window is empty")
+    pts = [(t0, value_at(t, i, t0))]
+    pts += [(a, b) for a, b in zip(t, i) if t0 < a < t1]
+    pts.append((t1, value_at(t, i, t1)))
+    q = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+    return -q / (t1 - t0)
+
+
+def env_float(name):
+    word = os.environ.get(name)
+    if word is None:
+        raise BenchDataError(f"{name} is not set")
+    try:
+        return float(word)
+    except ValueError:
+        raise BenchDataError(f"{name} is not a number: {word!r}")
+
+
+def data_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchDataError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+DOUT_COLS = ["v(done)"] + [f"v(dout{k})" for k in range(NBITS)]
+
+
+def post_convert():
+    vdd, vref, vin = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VIN")
+    codes = codes_at_done(read_table(data_path("convert.dat"), DOUT_COLS), vdd)
+    if len(codes) != 2:
+        raise BenchDataError(f"expected 2 conversions, found {len(codes)}")
+    code = codes[1]
+    return {"code": code, "abs_error_lsb": abs(code - ideal_code(vin, vref))}
+
+
+def post_testmode():
+    vdd, vref, code = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_CODE")
+    table = read_table(data_path("testmode.dat"), ["v(vins)", "v(cmp_out)", "v(done)"])
+    t = table["time"]
+    steps = []
+    for rise, fall in pulses(t, table["v(done)"], vdd / 2):
+        # VIN held since the frame began; CMP_OUT stable by the pulse's end.
+        steps.append((value_at(t, table["v(vins)"], rise),
+                      bit(value_at(t, table["v(cmp_out)"], fall - 1e-9), vdd)))
+    if len(steps) != 31:
+        raise BenchDataError(f"expected 31 test frames, found {len(steps)}")
+    flip = flip_point(steps)
+    if flip is None:
+        print("no flip of CMP_OUT in the window: flip_v has no value")
+        return {}
+    lsb = vref / FULL
+    return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb}
+
+
+def code_shift(quiet, rippled):
+    """Largest distance of a rippled code from any quiet code."""
+    if not quiet or not rippled:
+        raise BenchDataError("need quiet and rippled conversions")
+    return max(abs(r - q) for r in rippled for q in quiet)
+
+
+def post_ripple():
+    vdd = env_float("SIGNOFF_VDD")
+    codes = codes_at_done(read_table(data_path("ripple.dat"), DOUT_COLS), vdd)
+    if len(codes) != 8:
+        raise BenchDataError(f"expected 8 conversions, found {len(codes)}")
+    print("codes quiet " + " ".join(map(str, codes[:4])) + ", rippled " + " ".join(map(str, codes[4:])))
+    return {"code_shift_lsb": code_shift(codes[:4], codes[4:])}
+
+
+POWER_PINS = [("i_vdd_ua", "i(vdd)"), ("i_vref_ua", "i(vref)"),
+              ("i_vrefr_ua", "i(vrefr)"), ("i_vcm_ua", "i(vcm)")]
+
+
+def power_figures(table, t0, t1, total_name):
+    """Each pin's delivered average in uA, and their sum under total_name.
+
+    A pin that on average takes current back (negative delivered current)
+    counts by its magnitude in the total, so the total never hides a part.
+    """
+    out = {}
+    for name, col in POWER_PINS:
+        out[name] = 1e6 * delivered_average(table["time"], table[col], t0, t1)
+    out[total_name] = sum(abs(v) for v in out.values())
+    return out
+
+
+def post_power(total_name):
+    vdd = env_float("SIGNOFF_VDD")
+    table = read_table(data_path("power.dat"), ["v(done)"] + [c for _, c in POWER_PINS])
+    done = pulses(table["time"], table["v(done)"], vdd / 2)
+    if len(done) < 5:
+        raise BenchDataError(f"expected 5 conversions, found {len(done)}")
+    # Four whole frames, from one DONE rise to the fourth after it: the
+    # first frame after start-up is left out.
+    return power_figures(table, done[0][0], done[4][0], total_name)
+
+
+BENCHES = {"convert": post_convert, "testmode": post_testmode,
+           "ripple": post_ripple,
+           "power": lambda: post_power("i_total_ua"),
+           "power-analog": lambda: post_power("i_analog_ua")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except BenchDataError as e:
+        print(f"post.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

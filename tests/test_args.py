@@ -1,0 +1,27 @@
+"""Tests of scripts/args.py: the make targets' one-line argument checks."""
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import args  # noqa: E402
+
+
+class Args(unittest.TestCase):
+    def test_allowed(self):
+        for name, word in [("VIN", "0"), ("VIN", "0.6"), ("VIN", "1.2"), ("CODE", "0"),
+                           ("CODE", "1023"), ("CORNER", "ff"), ("TEMP", "-40"), ("TEMP", "125")]:
+            self.assertIsNone(args.check(name, word), (name, word))
+
+    def test_refused(self):
+        for name, word in [("VIN", "abc"), ("VIN", "-0.1"), ("VIN", "1.3"), ("VIN", "nan"),
+                           ("CODE", "1024"), ("CODE", "-1"), ("CODE", "5.5"), ("CODE", ""),
+                           ("CORNER", "nokit"), ("CORNER", "TT"), ("TEMP", "150")]:
+            message = args.check(name, word)
+            self.assertIsNotNone(message, (name, word))
+            self.assertNotIn("\n", message)
+            self.assertIn(name, message)
+
+
+if __name__ == "__main__":
+    unittest.main()

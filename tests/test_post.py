@@ -1,0 +1,216 @@
+"""Tests of scripts/post.py: known answers, both orders, bad input.
+
+Run: python3 -m unittest discover -s tests -v
+"""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import post  # noqa: E402
+
+VDD = 1.8
+LSB = 1.2 / 1024
+
+
+def write_table(folder, name, cols):
+    """An ngspice-style wrdata file (wr_singlescale, wr_vecnames)."""
+    names = list(cols)
+    path = os.path.join(folder, name)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*cols.values()):
+            f.write(" ".join(f"{v:.8e}" for v in row) + "\n")
+    return path
+
+
+def dout_record(codes, frame=2e-6):
+    """DONE pulses and DOUT bits for a sequence of codes, one a frame.
+
+    DOUT takes the frame's code 20 ns before DONE rises and holds it; DONE
+    is high for 125 ns. Points are 1 ns apart around each edge.
+    """
+    t, cols = [], {"v(done)": []}
+    for k in range(10):
+        cols[f"v(dout{k})"] = []
+    def point(when, code, done):
+        t.append(when)
+        cols["v(done)"].append(VDD if done else 0.0)
+        for k in range(10):
+            cols[f"v(dout{k})"].append(VDD if (code >> k) & 1 else 0.0)
+    point(0.0, 0, False)
+    prev = 0
+    for n, code in enumerate(codes):
+        start = (n + 1) * frame
+        point(start - 21e-9, prev, False)
+        point(start - 20e-9, code, False)
+        point(start - 1e-9, code, False)
+        point(start, code, True)
+        point(start + 124e-9, code, True)
+        point(start + 125e-9, code, False)
+        prev = code
+    point((len(codes) + 1) * frame, prev, False)
+    return {"time": t, **cols}
+
+
+class CodesFromDout(unittest.TestCase):
+    def test_known_codes_in_order(self):
+        # 6 and 700 are not bit-reversals of each other: a swapped bit order
+        # reads 384 and 221.
+        table = dout_record([6, 700])
+        self.assertEqual(post.codes_at_done(table, VDD), [6, 700])
+
+    def test_mid_level_is_not_a_bit(self):
+        table = dout_record([5])
+        table["v(dout0)"] = [0.9 for _ in table["time"]]
+        with self.assertRaises(post.BenchDataError):
+            post.codes_at_done(table, VDD)
+
+    def test_pulse_edges(self):
+        t = [0, 1, 2, 3, 4]
+        y = [0, 0, 1.8, 0, 0]
+        (rise, fall), = post.pulses(t, y, 0.9)
+        self.assertAlmostEqual(rise, 1.5)
+        self.assertAlmostEqual(fall, 2.5)
+
+
+class IdealCode(unittest.TestCase):
+    def test_code_centres(self):
+        # Known answers of the 16-input list's ends and its mid-scale row.
+        self.assertEqual(post.ideal_code(0.000586, 1.2), 0)
+        self.assertEqual(post.ideal_code(0.559570, 1.2), 477)
+        self.assertEqual(post.ideal_code(1.199414, 1.2), 1023)
+
+    def test_clipped(self):
+        self.assertEqual(post.ideal_code(-0.01, 1.2), 0)
+        self.assertEqual(post.ideal_code(1.3, 1.2), 1023)
+
+
+class FlipPoint(unittest.TestCase):
+    def steps(self, code, flip_lsb):
+        offs = list(range(-10, -1)) + [x / 4 for x in range(-6, 7)] + list(range(2, 11))
+        return [((code + o) * LSB, 1 if o > flip_lsb else 0) for o in offs]
+
+    def test_known_flip(self):
+        # Decisions turn to 1 above +0.6 LSB: last 0 at +0.5, first 1 at +0.75.
+        flip = post.flip_point(self.steps(512, 0.6))
+        self.assertAlmostEqual(flip / LSB, 512.625, places=6)
+
+    def test_either_order(self):
+        steps = self.steps(31, -1.1)
+        self.assertAlmostEqual(post.flip_point(steps), post.flip_point(list(reversed(steps))))
+        self.assertAlmostEqual(post.flip_point(steps) / LSB, 31 - 1.125, places=6)
+
+    def test_no_flip(self):
+        self.assertIsNone(post.flip_point(self.steps(0, 20)))
+        self.assertIsNone(post.flip_point(self.steps(0, -20)))
+
+    def test_falling_sign_is_no_flip(self):
+        # A comparator of the wrong sign gives 1 then 0: not a transition into the code.
+        steps = [(v, 1 - b) for v, b in self.steps(512, 0.0)]
+        self.assertIsNone(post.flip_point(steps))
+
+
+class CodeShift(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(post.code_shift([512, 512], [510, 515]), 3)
+        self.assertEqual(post.code_shift([512, 512], [515, 510]), 3)
+        self.assertEqual(post.code_shift([513, 511], [512, 512]), 1)
+        self.assertEqual(post.code_shift([511, 513], [512, 512]), 1)
+
+    def test_empty_fails(self):
+        with self.assertRaises(post.BenchDataError):
+            post.code_shift([], [512])
+
+
+class DeliveredCurrent(unittest.TestCase):
+    def test_constant_sign(self):
+        t = [0.0, 1e-6, 2e-6]
+        self.assertAlmostEqual(post.delivered_average(t, [-1e-4] * 3, 0.0, 2e-6), 1e-4)
+
+    def test_window_interpolated(self):
+        # A ramp from 0 to -2 mA over 2 us: the average over [0.5, 1.5] us is 1 mA.
+        t = [0.0, 2e-6]
+        self.assertAlmostEqual(post.delivered_average(t, [0.0, -2e-3], 0.5e-6, 1.5e-6), 1e-3)
+
+    def test_total_counts_each_part(self):
+        t = [0.0, 1e-6]
+        table = {"time": t, "i(vdd)": [-1e-4] * 2, "i(vref)": [-2e-5] * 2,
+                 "i(vrefr)": [-3e-5] * 2, "i(vcm)": [4e-6] * 2}
+        figs = post.power_figures(table, 0.0, 1e-6, "i_total_ua")
+        self.assertAlmostEqual(figs["i_vdd_ua"], 100)
+        self.assertAlmostEqual(figs["i_vcm_ua"], -4)
+        self.assertAlmostEqual(figs["i_total_ua"], 154)
+
+    def test_known_resistor_in_ngspice(self):
+        # 1.8 V across 18 kOhm: 100 uA delivered, from ngspice's own sign.
+        with tempfile.TemporaryDirectory() as d:
+            subprocess.run(["ngspice", "-b", os.path.join(HERE, "cases", "resistor_load.sp")],
+                           cwd=d, check=True, capture_output=True)
+            table = post.read_table(os.path.join(d, "resistor_load.dat"), ["v(done)", "i(vvdd)"])
+            done = post.pulses(table["time"], table["v(done)"], 0.9)
+            self.assertEqual(len(done), 6)
+            avg = post.delivered_average(table["time"], table["i(vvdd)"], done[0][0], done[4][0])
+            self.assertAlmostEqual(avg * 1e6, 100.0, places=3)
+
+
+class BadInput(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.dir)
+
+    def test_missing_file(self):
+        with self.assertRaises(post.BenchDataError):
+            post.read_table(os.path.join(self.dir, "none.dat"), ["v(done)"])
+
+    def test_missing_column(self):
+        path = write_table(self.dir, "a.dat", {"time": [0, 1, 2], "v(x)": [0, 0, 0]})
+        with self.assertRaises(post.BenchDataError):
+            post.read_table(path, ["v(done)"])
+
+    def test_garbled_word(self):
+        path = write_table(self.dir, "a.dat", {"time": [0, 1, 2], "v(done)": [0, 0, 0]})
+        with open(path, "a") as f:
+            f.write("3.0e+00 abc\n")
+        with self.assertRaises(post.BenchDataError):
+            post.read_table(path, ["v(done)"])
+
+    def test_truncated_row(self):
+        path = write_table(self.dir, "a.dat", {"time": [0, 1, 2], "v(done)": [0, 0, 0]})
+        with open(path, "a") as f:
+            f.write("3.0e+00\n")
+        with self.assertRaises(post.BenchDataError):
+            post.read_table(path, ["v(done)"])
+
+    def test_convert_needs_two_conversions(self):
+        write_table(self.dir, "convert.dat", dout_record([477]))
+        env = {"SIGNOFF_DIR": self.dir, "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2",
+               "SIGNOFF_VIN": "0.55957"}
+        old = dict(os.environ)
+        os.environ.update(env)
+        try:
+            with self.assertRaises(post.BenchDataError):
+                post.post_convert()
+            write_table(self.dir, "convert.dat", dout_record([1023, 479]))
+            self.assertEqual(post.post_convert(), {"code": 479, "abs_error_lsb": 2})
+        finally:
+            os.environ.clear()
+            os.environ.update(old)
+
+    def test_command_fails_without_data(self):
+        env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
+                   SIGNOFF_VREF="1.2", SIGNOFF_VIN="0.5")
+        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post.py"), "convert"],
+                             env=env, capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("=", run.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
