@@ -22,7 +22,7 @@ include rtl/rtl.mk
 
 .PHONY: all build convert testmode pytest signoff test clean
 all: build
-build: $(LOGIC_BUILD)
+build: logic
 
 convert: build
 	@$(PYTHON) scripts/args.py VIN '$(VIN)'

@@ -1,5 +1,5 @@
 bankcapsar convert: one conversion of {vin} after a conversion of the far end of the range
-* The converter first converts an input at the far end of the range (1.2 V
+* The converter first converts an input at the far end of the range (VREF
 * for {vin} below mid-scale, 0 V above), then VIN steps to {vin} at cycle
 * 15.5 of that frame, before the next frame's cycle 0, and the second DOUT
 * is judged: the sampling path must acquire a full-scale change in its
@@ -14,7 +14,7 @@ bankcapsar convert: one conversion of {vin} after a conversion of the far end of
 .include $ROOT/netlists/sar_logic_cosim.spice
 .include $ROOT/benches/converter_cosim.spice
 
-.param vfar = {vin < 0.6 ? 1.2 : 0}
+.param vfar = {vin < vref/2 ? vref : 0}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vref vrefs 0 pwl(0 0 1u {vref})
@@ -40,7 +40,7 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
 .control
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vin) v(xadc.xcore.top) v(xadc.xcore.topd)
-tran 1n 5.45u
+tran 10n 5.45u
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vin) v(xadc.xcore.top) v(xadc.xcore.topd)

@@ -176,13 +176,19 @@ def post_convert():
     if len(codes) != 2:
         raise BenchDataError(f"expected 2 conversions, found {len(codes)}")
     code = codes[1]
-    return {"code": code, "abs_error_lsb": abs(code - ideal_code(vin, vref))}
+    # The first conversion after reset is of the far end of the range (the
+    # bench's vfar): design review R6's case.
+    far = vref if vin < vref / 2 else 0.0
+    return {"code": code, "abs_error_lsb": abs(code - ideal_code(vin, vref)),
+            "first_code": codes[0], "first_error_lsb": abs(codes[0] - ideal_code(far, vref))}
 
 
 def post_testmode():
     vdd, vref, code = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_CODE")
-    table = read_table(data_path("testmode.dat"), ["v(vins)", "v(cmp_out)", "v(done)"])
+    table = read_table(data_path("testmode.dat"),
+                       ["v(vins)", "v(cmp_out)", "v(done)", "v(xadc.smp)", "v(xadc.lclk)"])
     t = table["time"]
+    lead = smp_lead(t, table["v(xadc.smp)"], table["v(xadc.lclk)"], vdd)
     steps = []
     for rise, fall in pulses(t, table["v(done)"], vdd / 2):
         # VIN held since the frame began; CMP_OUT stable by the pulse's end.
@@ -195,7 +201,31 @@ def post_testmode():
         print("no flip of CMP_OUT in the window: flip_v has no value")
         return {}
     lsb = vref / FULL
-    return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb}
+    return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb,
+            "smp_lead_ns": 1e9 * lead}
+
+
+def smp_lead(t, smp, lclk, vdd):
+    """Least time from SMP falling to the next LCLK rising, over all frames.
+
+    Design review R1: each decision must come after the bottom plates have
+    left VIN. Negative when an LCLK pulse rises while SMP is still high.
+    """
+    falls = [f for _, f in pulses(t, smp, vdd / 2)]
+    rises = [r for r, _ in pulses(t, lclk, vdd / 2)]
+    if not rises:
+        raise BenchDataError("LCLK never rose")
+    leads = []
+    for r in rises:
+        before = [f for f in falls if f <= r]
+        if not before:
+            raise BenchDataError(f"LCLK rose at {r:.4g} s before SMP had ever fallen")
+        # SMP is high again (sampling) if it rose after its last fall.
+        if value_at(t, smp, r) > vdd / 2:
+            leads.append(-(r - before[-1]))
+        else:
+            leads.append(r - before[-1])
+    return min(leads)
 
 
 def code_shift(quiet, rippled):

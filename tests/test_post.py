@@ -115,6 +115,44 @@ class FlipPoint(unittest.TestCase):
         self.assertIsNone(post.flip_point(steps))
 
 
+class SmpLead(unittest.TestCase):
+    @staticmethod
+    def wave(edges):
+        """A 0/VDD wave from (time, level) pairs, 1 ns edges."""
+        t, y = [0.0], [0.0]
+        for when, level in edges:
+            t += [when - 0.5e-9, when + 0.5e-9]
+            y += [y[-1], VDD * level]
+        t.append(1e-6)
+        y.append(y[-1])
+        return t, y
+
+    def lead(self, smp_edges, lclk_edges):
+        ts, smp = self.wave(smp_edges)
+        tl, lclk = self.wave(lclk_edges)
+        grid = sorted(set(ts + tl))
+        return post.smp_lead(grid, [post.value_at(ts, smp, g) for g in grid],
+                             [post.value_at(tl, lclk, g) for g in grid], VDD)
+
+    def test_least_lead_both_orders(self):
+        # Frame A: SMP falls at 100 ns, LCLK at 140 (40 ns); frame B: 400 and 430 (30 ns).
+        a = self.lead([(50e-9, 1), (100e-9, 0), (350e-9, 1), (400e-9, 0)],
+                      [(140e-9, 1), (160e-9, 0), (430e-9, 1), (450e-9, 0)])
+        b = self.lead([(50e-9, 1), (100e-9, 0), (350e-9, 1), (400e-9, 0)],
+                      [(130e-9, 1), (160e-9, 0), (440e-9, 1), (460e-9, 0)])
+        self.assertAlmostEqual(a * 1e9, 30.0, places=6)
+        self.assertAlmostEqual(b * 1e9, 30.0, places=6)
+
+    def test_lclk_while_sampling_is_negative(self):
+        lead = self.lead([(50e-9, 1), (100e-9, 0), (300e-9, 1), (400e-9, 0)],
+                         [(140e-9, 1), (160e-9, 0), (350e-9, 1), (370e-9, 0)])
+        self.assertLess(lead, 0)
+
+    def test_no_lclk_fails(self):
+        with self.assertRaises(post.BenchDataError):
+            self.lead([(50e-9, 1), (100e-9, 0)], [])
+
+
 class CodeShift(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(post.code_shift([512, 512], [510, 515]), 3)
@@ -198,7 +236,13 @@ class BadInput(unittest.TestCase):
             with self.assertRaises(post.BenchDataError):
                 post.post_convert()
             write_table(self.dir, "convert.dat", dout_record([1023, 479]))
-            self.assertEqual(post.post_convert(), {"code": 479, "abs_error_lsb": 2})
+            # VIN below mid-scale: the first conversion is of 1.2 V (code 1023).
+            self.assertEqual(post.post_convert(), {"code": 479, "abs_error_lsb": 2,
+                                                   "first_code": 1023, "first_error_lsb": 0})
+            os.environ["SIGNOFF_VIN"] = "0.9"
+            write_table(self.dir, "convert.dat", dout_record([3, 768]))
+            self.assertEqual(post.post_convert(), {"code": 768, "abs_error_lsb": 0,
+                                                   "first_code": 3, "first_error_lsb": 3})
         finally:
             os.environ.clear()
             os.environ.update(old)
