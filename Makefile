@@ -24,17 +24,22 @@ include rtl/rtl.mk
 all: build
 build: logic
 
+# A wrong VIN, CODE, CORNER or TEMP stops make at once with one line.
+ifneq ($(filter convert,$(MAKECMDGOALS)),)
+  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'VIN=$(VIN)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP)')
+endif
+ifneq ($(filter testmode,$(MAKECMDGOALS)),)
+  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'CODE=$(CODE)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP)')
+endif
+ifneq ($(ARGS_MSG),)
+  $(error $(ARGS_MSG))
+endif
+
 convert: build
-	@$(PYTHON) scripts/args.py VIN '$(VIN)'
-	@$(PYTHON) scripts/args.py CORNER '$(CORNER)'
-	@$(if $(TEMP),$(PYTHON) scripts/args.py TEMP '$(TEMP)')
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) $(if $(TEMP),--at temp=$(TEMP))
 
 testmode: build
-	@$(PYTHON) scripts/args.py CODE '$(CODE)'
-	@$(PYTHON) scripts/args.py CORNER '$(CORNER)'
-	@$(if $(TEMP),$(PYTHON) scripts/args.py TEMP '$(TEMP)')
-	signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) $(if $(TEMP),--at temp=$(TEMP))
+	signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 
 pytest:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -43,7 +43,7 @@ Xlogic clki rst_n 0 0 0 0 0 0 0 0 0 0 0 cmp
 .control
 set num_threads=1
 save v(done) i(vdd) i(vref) i(vrefr) i(vcm)
-tran 10n 11.4u
+tran 1n 11.4u
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(done) i(vdd) i(vref) i(vrefr) i(vcm)

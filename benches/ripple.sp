@@ -31,7 +31,7 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
 .control
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd)
-tran 10n 17.45u
+tran 1n 17.45u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd)

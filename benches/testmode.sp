@@ -65,7 +65,7 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n test_en
 .control
 set num_threads=1
 save v(vins) v(cmp_out) v(done) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)
-tran 10n 20.95u
+tran 1n 20.95u
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(vins) v(cmp_out) v(done) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)

@@ -9,14 +9,18 @@
 * weakest near 0.9 V (R5, so LVT); the UP pmos always has its source at VREF
 * (Vsg 1.2 V on) and the DN nmos at VSS (Vgs = VDD on): standard Vt.
 * Break-before-make: the logic changes a unit's UP, DN and TAP on one clock
-* edge. Each pmos gate is driven by a skewed inverter (strong pull-up, weak
-* long pull-down), so a pmos turns off within about 0.1 ns of its control
-* falling but turns on only some 0.5 ns after its control rises, after the
-* path it replaces is off. The nmos gates take the control directly. SMP is
-* not interlocked: the logic lowers it half a clock before any driver turns
-* on (the architecture, section Logic). 12 devices: the first cut's gate
-* interlock (36 devices) made the converter benches too slow for CI (design
-* note 01).
+* edge. Each pmos gate comes from a skewed inverter (strong pull-up, weak
+* long pull-down), so a pmos turns on later than it turns off; the nmos gates
+* take their control directly. A scratch transient at ss, 1.7 V, -40 C (one
+* driver, 40 fF on B, 200 ps control edges) gave: DN nmos off (DN at 0.45 V)
+* 0.07 ns before the UP pmos is on (gate at VREF - 0.6 V); UP pmos off
+* 0.09 ns before the TAP pmos is on; but the TAP nmos is on 0.12 ns before
+* the UP pmos is off, a brief VREF-to-VREFP path through two devices near
+* threshold. SMP is not interlocked: the logic lowers it half a clock before
+* any driver turns on (the architecture, section Logic). 12 devices: the
+* first cut's gate interlock (36 devices) made the converter benches too
+* slow for CI (design note "The bottom-plate driver's interlock was too slow
+* to simulate").
 .subckt bp_driver VDD VSS VREF VIN VREFP SMP UP DN TAP B
 * ---- switches on B ---------------------------------------------------------
 XNS VIN SMP B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sampling TG nmos: carries VIN 0 to 0.7 V

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Check one make variable and stop with a one-line message if it is wrong.
+"""Check make variables; print a one-line message for the first wrong one.
 
-    python3 scripts/args.py VIN 0.6       a number from 0 to 1.2 (V)
-    python3 scripts/args.py CODE 512      an integer from 0 to 1023
-    python3 scripts/args.py CORNER ss     one of tt, ss, ff
-    python3 scripts/args.py TEMP -40      a number from -40 to 125 (C)
+    python3 scripts/args.py VIN=0.6 CORNER=ss TEMP=-40
+
+    VIN     a number from 0 to 1.2 (V)
+    CODE    an integer from 0 to 1023
+    CORNER  one of tt, ss, ff
+    TEMP    a number from -40 to 125 (C); an empty TEMP is left out
+
+Exit status 1 with the message on stdout (the Makefile stops with it).
 """
 import math
 import sys
@@ -32,9 +36,21 @@ def check(name, word):
     return f"{name} must be a number from {lo:g} to {hi:g} ({unit}), not '{word}'"
 
 
+def main(pairs):
+    for pair in pairs:
+        name, sep, word = pair.partition("=")
+        if not sep:
+            return f"not NAME=VALUE: '{pair}'"
+        if name == "TEMP" and word == "":
+            continue
+        message = check(name, word)
+        if message:
+            return message
+    return None
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: args.py NAME VALUE")
-    message = check(sys.argv[1], sys.argv[2])
+    message = main(sys.argv[1:])
     if message:
-        sys.exit(message)
+        print(message)
+        sys.exit(1)

@@ -22,6 +22,11 @@ class Args(unittest.TestCase):
             self.assertNotIn("\n", message)
             self.assertIn(name, message)
 
+    def test_first_wrong_pair(self):
+        self.assertIsNone(args.main(["VIN=0.6", "CORNER=ss", "TEMP="]))
+        self.assertIn("CORNER", args.main(["VIN=0.6", "CORNER=nokit", "TEMP=500"]))
+        self.assertIn("VIN", args.main(["VIN=", "CORNER=tt"]))
+
 
 if __name__ == "__main__":
     unittest.main()
