@@ -1,0 +1,57 @@
+# rtl.mk: builds the SAR logic (included by the top Makefile; run from the
+# project's root).
+#
+#   make logic-cosim   build/logic/sar_logic_timed.vvp: sar_logic inside the
+#                      bench timing wrapper, compiled by Icarus for ngspice's
+#                      d_cosim (netlists/sar_logic_cosim.spice)
+#   make logic-hd      build/logic/sar_logic_hd.spice: sar_logic mapped by
+#                      Yosys to sky130_fd_sc_hd (tt Liberty), as a SPICE
+#                      subcircuit of the kit's cells (the power bench)
+#   make logic         both
+#
+# Variables: PDK_ROOT (the kit, default /opt/pdk), IVERILOG, YOSYS, PYTHON3.
+
+PDK_ROOT  ?= /opt/pdk
+IVERILOG  ?= iverilog
+YOSYS     ?= yosys
+PYTHON3   ?= python3
+
+LOGIC_BUILD := build/logic
+RTL_SRC     := rtl/therm_dec.sv rtl/sar_seq.sv rtl/sar_logic.sv
+HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# The cells that the stock flow's sky130hd platform does not use either.
+HD_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+
+.PHONY: logic logic-cosim logic-hd
+
+logic: logic-cosim logic-hd
+
+logic-cosim: $(LOGIC_BUILD)/sar_logic_timed.vvp
+
+logic-hd: $(LOGIC_BUILD)/sar_logic_hd.spice
+
+# d_cosim runs the first top-level module of the file: name it with -s.
+$(LOGIC_BUILD)/sar_logic_timed.vvp: benches/logic/sar_logic_timed.sv $(RTL_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s sar_logic_timed -o $@ $^
+
+# Yosys: flatten, map flip-flops and logic to the tt Liberty, tie cells for
+# constants, buffers where two ports would share a net; the JSON netlist then
+# becomes SPICE in the kit's port order (scripts/hd_spice.py).
+$(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/sar_logic_hd.log -p "\
+	  read_slang $(RTL_SRC) --top sar_logic; \
+	  synth -top sar_logic -flatten; \
+	  dfflibmap $(HD_DONT_USE) -liberty $(HD_LIB); \
+	  abc $(HD_DONT_USE) -liberty $(HD_LIB); \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean -purge; \
+	  tee -q -o $(LOGIC_BUILD)/sar_logic_hd.stat stat -liberty $(HD_LIB); \
+	  write_json $@"
+
+$(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py
+	$(PYTHON3) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Write the Yosys-mapped SAR logic as a SPICE subcircuit of the kit's cells.
+
+Reads the JSON netlist that rtl/rtl.mk makes with Yosys (sar_logic mapped to
+sky130_fd_sc_hd) and the kit's transistor netlists of the cells, and writes
+one .subckt whose instance lines follow each cell's own .subckt port order
+(for example A1_N A2_N B1 B2 VGND VNB VPB VPWR X). Yosys knows the cells only
+from Liberty, whose pin order is not the SPICE one, so its write_spice can't
+give that order; this converter serves this one flow.
+
+The subcircuit's ports are the module's port bits in declaration order,
+each vector from bit 0 up and named NAME<bit> (FCODE0 ... FCODE9), then
+VDD VSS. VPWR and VPB go to VDD, VGND and VNB to VSS.
+
+Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice
+"""
+import json
+import re
+import sys
+
+POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+# Output pins of the kit's cells: the only pins that may be left open.
+OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
+
+
+def fail(msg):
+    sys.exit(f"hd_spice.py: {msg}")
+
+
+def cell_ports(path):
+    """Map each .subckt name of the kit's netlist to its list of ports."""
+    ports, cur = {}, None
+    with open(path) as f:
+        for line in f:
+            if line.startswith("+") and cur is not None:
+                ports[cur] += line[1:].split()
+                continue
+            cur = None
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt":
+                cur = words[1]
+                ports[cur] = [w for w in words[2:] if "=" not in w]
+    if not ports:
+        fail(f"no .subckt in {path}")
+    return ports
+
+
+def main(argv):
+    if len(argv) != 6:
+        fail("usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice")
+    jpath, cpath, top, subckt, out = argv[1:]
+    with open(jpath) as f:
+        design = json.load(f)
+    mod = design.get("modules", {}).get(top)
+    if mod is None:
+        fail(f"module {top} not in {jpath}")
+    kit = cell_ports(cpath)
+
+    # Net names: port bits keep their names, other nets are n<id>.
+    names, pins = {}, []
+    for pname, port in mod["ports"].items():
+        bits = port["bits"]
+        for i, b in enumerate(bits):
+            name = pname if len(bits) == 1 else f"{pname}{i}"
+            if not isinstance(b, int):
+                fail(f"port bit {name} is the constant {b}: map constants to tie cells")
+            if b in names:
+                fail(f"port bits {names[b]} and {name} are one net: insert a buffer")
+            names[b] = name
+            pins.append(name)
+
+    def net(b):
+        if not isinstance(b, int):
+            fail(f"constant {b} on a cell pin: map constants to tie cells")
+        return names.setdefault(b, f"n{b}")
+
+    lines, count, dangling = [], {}, 0
+    for iname, cell in sorted(mod["cells"].items()):
+        ctype = cell["type"]
+        if ctype not in kit:
+            fail(f"cell {ctype} ({iname}) is not in {cpath}")
+        conn = cell["connections"]
+        args = []
+        for p in kit[ctype]:
+            if p in POWER:
+                args.append(POWER[p])
+            elif p in conn:
+                if len(conn[p]) != 1:
+                    fail(f"{iname}: pin {p} has {len(conn[p])} bits")
+                args.append(net(conn[p][0]))
+            elif p in OUTPUTS:
+                # An output that Yosys left open (e.g. HI of a tie cell
+                # used for LO): a net of its own.
+                dangling += 1
+                args.append(f"nc{dangling}")
+            else:
+                fail(f"{iname} ({ctype}): pin {p} is not connected")
+        for p in conn:
+            if p not in kit[ctype]:
+                fail(f"{iname} ({ctype}): Yosys pin {p} is not a SPICE port")
+        count[ctype] = count.get(ctype, 0) + 1
+        lines.append(f"X{len(lines)} " + " ".join(args) + f" {ctype}")
+
+    pins += ["VDD", "VSS"]
+    with open(out, "w") as f:
+        f.write(f"* {subckt}: {top} mapped by Yosys to sky130_fd_sc_hd, written by\n"
+                f"* scripts/hd_spice.py from {jpath}. Generated: do not edit.\n"
+                f"* {len(lines)} cells; needs the kit's sky130_fd_sc_hd.spice.\n")
+        for ctype in sorted(count):
+            f.write(f"*   {count[ctype]:4d} {ctype}\n")
+        f.write(f".subckt {subckt}")
+        for i in range(0, len(pins), 16):
+            f.write(("\n+ " if i else " ") + " ".join(pins[i:i + 16]))
+        f.write("\n")
+        f.write("\n".join(lines) + "\n")
+        f.write(f".ends {subckt}\n")
+    print(f"{out}: {len(lines)} cells, {len(pins)} ports")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
