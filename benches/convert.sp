@@ -9,7 +9,8 @@ bankcapsar convert: one conversion of {vin} after a conversion of the far end of
 * VREF and VREFR each through 20 Ohm from one 1.2 V source; VCM through
 * 1 kOhm; CLK from 50 Ohm with 1 ns edges; RST_N low through the ramp.
 * Post: scripts/post.py convert reads convert.dat and prints code and
-* abs_error_lsb.
+* abs_error_lsb of the second conversion, and first_code and first_error_lsb
+* of the first, the conversion right after reset (design review R6).
 .include $ROOT/netlists/adc_core.spice
 .include $ROOT/netlists/sar_logic_cosim.spice
 .include $ROOT/benches/converter_cosim.spice

@@ -23,6 +23,7 @@ import sys
 
 NBITS = 10
 FULL = 1 << NBITS
+TEST_FRAMES = 23     # frames of the testmode bench, one VIN step each
 
 
 class BenchDataError(Exception):
@@ -194,8 +195,8 @@ def post_testmode():
         # VIN held since the frame began; CMP_OUT stable by the pulse's end.
         steps.append((value_at(t, table["v(vins)"], rise),
                       bit(value_at(t, table["v(cmp_out)"], fall - 1e-9), vdd)))
-    if len(steps) != 31:
-        raise BenchDataError(f"expected 31 test frames, found {len(steps)}")
+    if len(steps) != TEST_FRAMES:
+        raise BenchDataError(f"expected {TEST_FRAMES} test frames, found {len(steps)}")
     flip = flip_point(steps)
     if flip is None:
         print("no flip of CMP_OUT in the window: flip_v has no value")

@@ -19,6 +19,8 @@ Fix: the bench wrapper (benches/logic/sar_logic_timed.sv) passes RST_N to
 sar_logic through a 1 ps continuous assignment, which falls from x to 0 once
 the processes wait. Rerun of the smoke deck: the reset state (SMP_TOP, SMP
 and TSEL0 high, every other output low) reaches the outputs at 20 ns, and
-both conversions give the expected codes (700 and 85). The RTL is
+both conversions give the expected codes (700 and 85). (The wrapper's
+outputs now start in that state at time 0: design note "A logic event
+during the supply ramp voided a run".) The RTL is
 unchanged: in silicon and in an Icarus bench that drives RST_N low after
 time 0, the asynchronous reset works as written.
