@@ -40,7 +40,50 @@ SystemVerilog with a 16-cycle normal frame and a 5-cycle forced-code frame.
 
 ## Results
 
-RESULTS_TABLE
+The table below is copied from spec/table.md of the CI run of commit
+2ad06ac (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+signoff/bankcapsar.toml`, verdict SIGNOFF OPEN). Every figure in it comes
+from the schematic: every block in transistors, with the wire loads
+estimated as capacitors in netlists/adc_core.spice, and the logic in
+ngspice's d_cosim; no block is drawn yet. Rows not measured are on
+signoff/pending, with the reason. offset_no_trim is placed to 1 LSB
+outside the testmode bench's fine window (design note "The testmode
+bench's 31 frames did not fit CI's time"). The same run's power bench
+printed the analog part of the supply current at tt, i_analog_ua =
+72.4 uA (VDD 39.4 uA, VREFR 32.6 uA, VREF 0.41 uA, VCM 0.00 uA); the
+logic draws nothing in d_cosim, so supply_current is not measured.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| One whole conversion at mid-scale, typical corner (transistors) | at most 2 | 0 | LSB | tt vin=0.55957 | 0 | 0 | met on the schematic |
+| Codes of 16 DC inputs across 0 to 1.2 V, within 2 LSB of ideal (transistors, extracted array) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
+| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.375 | LSB | ff code=512 | 0.125 | 0.375 | met on the schematic |
+| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 5 | LSB | tt code=1 sample 2 | 0.125 | 5 | met on the schematic |
+| 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
+| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 |  | uA |  |  |  | not measured |
+| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 |  | LSB |  |  |  | not measured |
+| No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 |  |  |  |  |  | not measured |
+| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 |  | dB |  |  |  | not measured |
+| Stretch: DNL within 0.3 LSB (model) | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
+| Stretch: SFDR of 68 dB (model) | at least 68 |  | dB |  |  |  | not measured (stretch) |
+| Model and transistors agree within 1 LSB on each of the 16 DC codes | at most 1 |  | LSB |  |  |  | not measured |
+| Self-checking bench of the SAR sequencer and decoder around the model: failures | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench: conversions checked (every code in normal and test mode) | at least 2048 |  |  |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Stock OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
+| Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (design review R4; transistors) | at most 35 | 6.7072 | ns | ss | 6.7072 | 6.7072 | met on the schematic |
+| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (design review R4; transistors) | at most 30 | 11.705 | ns | ss | 11.705 | 11.705 | met on the schematic |
+| First conversion after reset, of the far end of the range, within 2 LSB (design review R6; transistors) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
+| Test mode: SMP falls before LCLK rises in every frame (design review R1; transistors) | at least 0 | 105.49 | ns | ff code=0 | 105.49 | 105.5 | met on the schematic |
+| Sampling switch resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 84 | 11.073 | kOhm | ss | 11.073 | 11.073 | met on the schematic |
+| VREF pmos resistance near VREF (design review R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
+| VSS nmos resistance near VSS (design review R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
+| TAP switch resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 42 | 6.6455 | kOhm | ss | 6.6455 | 6.6455 | met on the schematic |
+| Tap-mux gate resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
+| Top switch resistance at and around VCM (design review R5; transistors) | at most 6.6 | 1.8742 | kOhm | ss | 1.8742 | 1.8742 | met on the schematic |
 
 ## Make targets
 
@@ -65,7 +108,24 @@ that failed is on signoff/pending, the one list of what is not met or not
 built yet, which CI prints. `make convert` and `make testmode` use
 `signoff sim`, a design run, not a sign-off.
 
-RUN_TIMES
+Run times of that CI run, on 8 cores (`signoff run` keeps 8 runs going;
+each ngspice run on one thread). The whole `.ci/run` took 31 min 43 s, of
+which `make test` 31 min and `signoff run` 31.6 min (1896 s).
+
+| bench | runs | one run, least to most | sum of runs | from first start to last end |
+|---|---|---|---|---|
+| convert | 48 (16 inputs x 3 corners) | 69 to 143 s | 80.9 min | 10.4 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 193 to 261 s | 143.8 min | 20.7 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 347 s | 5.8 min | 5.8 min |
+| power | 1 (tt) | 186 s | 3.1 min | 3.1 min |
+| comparator | 3 (tt, ss, ff) | 15 s | 0.8 min | 0.8 min |
+| settle | 1 (ss) | 73 s | 1.2 min | 1.2 min |
+| switch_ron | 1 (ss) | 3 s | 0.05 min | 0.05 min |
+
+A run's time is from its deck's writing to its last file, read from the
+run folders under build/signoff/bankcapsar/spec/. With 8 runs at once
+each run took about 1.4 times as long as alone (convert at tt: 69 s alone
+in `signoff sim`, 82 to 143 s in CI).
 
 ## Layout of the repository
 
