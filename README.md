@@ -109,8 +109,9 @@ built yet, which CI prints. `make convert` and `make testmode` use
 `signoff sim`, a design run, not a sign-off.
 
 Run times of that CI run, on 8 cores (`signoff run` keeps 8 runs going;
-each ngspice run on one thread). The whole `.ci/run` took 31 min 43 s, of
-which `make test` 31 min and `signoff run` 31.6 min (1896 s).
+each ngspice run on one thread). The whole `.ci/run` took 31 min 43 s;
+the spec check of `signoff run`, which runs every bench, took 1896 s
+(31.6 min), and the build and the Python tests a few seconds.
 
 | bench | runs | one run, least to most | sum of runs | from first start to last end |
 |---|---|---|---|---|
