@@ -53,5 +53,9 @@ $(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
 	  tee -q -o $(LOGIC_BUILD)/sar_logic_hd.stat stat -liberty $(HD_LIB); \
 	  write_json $@"
 
-$(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py
-	$(PYTHON3) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@
+# sar_logic's ports in their declaration order (rtl/sar_logic.sv): the
+# subcircuit's port order, which Yosys's JSON does not keep.
+SAR_LOGIC_PORTS := CLK RST_N TEST_EN FCODE CMP DOUT DONE CMP_OUT SMP_TOP SMP UP DN TAP TSEL LCLK
+
+$(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py rtl/rtl.mk
+	$(PYTHON3) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@ "$(SAR_LOGIC_PORTS)"

@@ -8,11 +8,14 @@ one .subckt whose instance lines follow each cell's own .subckt port order
 from Liberty, whose pin order is not the SPICE one, so its write_spice can't
 give that order; this converter serves this one flow.
 
-The subcircuit's ports are the module's port bits in declaration order,
-each vector from bit 0 up and named NAME<bit> (FCODE0 ... FCODE9), then
-VDD VSS. VPWR and VPB go to VDD, VGND and VNB to VSS.
+The subcircuit's ports are the module's ports in the order given by PORTS
+(the RTL's declaration order, written out in rtl/rtl.mk: Yosys's JSON does
+not keep it, and gave sar_logic's UP second), each vector from bit 0 up and
+named NAME<bit> (FCODE0 ... FCODE9), then VDD VSS. PORTS must name every
+port of the module once. VPWR and VPB go to VDD, VGND and VNB to VSS.
 
-Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice
+Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS
+  PORTS: the port names in order, separated by spaces (one argument)
 """
 import json
 import re
@@ -46,20 +49,27 @@ def cell_ports(path):
 
 
 def main(argv):
-    if len(argv) != 6:
-        fail("usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice")
-    jpath, cpath, top, subckt, out = argv[1:]
-    with open(jpath) as f:
-        design = json.load(f)
+    if len(argv) != 7:
+        fail("usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS")
+    jpath, cpath, top, subckt, out = argv[1:6]
+    order = argv[6].split()
+    try:
+        with open(jpath) as f:
+            design = json.load(f)
+    except (OSError, ValueError) as e:
+        fail(f"can't read {jpath}: {e}")
     mod = design.get("modules", {}).get(top)
     if mod is None:
         fail(f"module {top} not in {jpath}")
     kit = cell_ports(cpath)
+    if sorted(order) != sorted(mod["ports"]) or len(set(order)) != len(order):
+        fail(f"PORTS ({' '.join(order)}) must name each port of {top} once: "
+             f"{' '.join(sorted(mod['ports']))}")
 
     # Net names: port bits keep their names, other nets are n<id>.
     names, pins = {}, []
-    for pname, port in mod["ports"].items():
-        bits = port["bits"]
+    for pname in order:
+        bits = mod["ports"][pname]["bits"]
         for i, b in enumerate(bits):
             name = pname if len(bits) == 1 else f"{pname}{i}"
             if not isinstance(b, int):
