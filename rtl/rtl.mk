@@ -54,7 +54,7 @@ $(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
 	  write_json $@"
 
 # sar_logic's ports in their declaration order (rtl/sar_logic.sv): the
-# subcircuit's port order, which Yosys's JSON does not keep.
+# subcircuit's port order after VDD VSS, which Yosys's JSON does not keep.
 SAR_LOGIC_PORTS := CLK RST_N TEST_EN FCODE CMP DOUT DONE CMP_OUT SMP_TOP SMP UP DN TAP TSEL LCLK
 
 $(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py rtl/rtl.mk

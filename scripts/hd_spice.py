@@ -11,8 +11,12 @@ give that order; this converter serves this one flow.
 The subcircuit's ports are the module's ports in the order given by PORTS
 (the RTL's declaration order, written out in rtl/rtl.mk: Yosys's JSON does
 not keep it, and gave sar_logic's UP second), each vector from bit 0 up and
-named NAME<bit> (FCODE0 ... FCODE9), then VDD VSS. PORTS must name every
-port of the module once. VPWR and VPB go to VDD, VGND and VNB to VSS.
+named NAME<bit> (FCODE0 ... FCODE9), after VDD VSS, which come first: ngspice
+took a node named like a .param (vdd) as the parameter, and so as a node
+apart from the supply, when it stood beyond about the hundredth node of an
+instance line (design note "The mapped logic drew no current and made no
+conversion"). PORTS must name every port of the module once. VPWR and VPB
+go to VDD, VGND and VNB to VSS.
 
 Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS
   PORTS: the port names in order, separated by spaces (one argument)
@@ -67,7 +71,7 @@ def main(argv):
              f"{' '.join(sorted(mod['ports']))}")
 
     # Net names: port bits keep their names, other nets are n<id>.
-    names, pins = {}, []
+    names, pins = {}, ["VDD", "VSS"]
     for pname in order:
         bits = mod["ports"][pname]["bits"]
         for i, b in enumerate(bits):
@@ -111,7 +115,6 @@ def main(argv):
         count[ctype] = count.get(ctype, 0) + 1
         lines.append(f"X{len(lines)} " + " ".join(args) + f" {ctype}")
 
-    pins += ["VDD", "VSS"]
     with open(out, "w") as f:
         f.write(f"* {subckt}: {top} mapped by Yosys to sky130_fd_sc_hd, written by\n"
                 f"* scripts/hd_spice.py from {jpath}. Generated: do not edit.\n"

@@ -37,13 +37,14 @@ def header(text):
 
 class HdSpice(unittest.TestCase):
     def test_port_order_is_the_given_one(self):
-        # The JSON lists Y first; the subcircuit must follow PORTS, in both orders.
+        # The JSON lists Y first; the subcircuit must follow PORTS, in both orders,
+        # after the supplies.
         p, text = run("A B Y")
         self.assertEqual(p.returncode, 0, p.stderr)
-        self.assertEqual(header(text), ["A", "B", "Y0", "Y1", "VDD", "VSS"])
+        self.assertEqual(header(text), ["VDD", "VSS", "A", "B", "Y0", "Y1"])
         p, text = run("Y B A")
         self.assertEqual(p.returncode, 0, p.stderr)
-        self.assertEqual(header(text), ["Y0", "Y1", "B", "A", "VDD", "VSS"])
+        self.assertEqual(header(text), ["VDD", "VSS", "Y0", "Y1", "B", "A"])
 
     def test_cell_pins_in_kit_order(self):
         p, text = run("A B Y")

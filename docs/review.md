@@ -12,7 +12,7 @@ no block is drawn yet.
 |---|---|---|---|
 | R1 | The 4-cycle test frame had no room for bottom-plate sampling | testmode bench, rows testmode_flip (codes 0, 31, 32, 511, 512, 1023, every corner) and offset_no_trim (code 1, 20 seeds, tt); the bench also prints smp_lead_ns, the least time in any frame from SMP falling to LCLK rising | met (CI `signoff run` of 2ad06ac, schematic): testmode_flip worst 0.375 LSB (ff, code 512) of 18 runs; offset_no_trim worst 5 LSB of 20 seeds (at most 8); smp_lead_ns least 105.5 ns |
 | R2 | VREF's DC load through 20 Ohm made a gain error | codes_16dc at ff includes 1.199414 V; testmode_flip at ff includes code 1023 | met (CI `signoff run` of 2ad06ac, schematic): 1.199414 V converts to 1023 at ff (0 LSB, as all 48 conversions); testmode at ff, code 1023: flip error 0.125 LSB |
-| R3 | The power figure was neither positive nor whole | tests/test_post.py: the delivered-current reader on a known resistor load in ngspice (1.8 V, 18 kOhm: 100 uA, sign and factor), and on written tables; the power bench prints each pin and their sum, i_analog_ua (the logic runs in d_cosim and draws nothing, so supply_current stays on signoff/pending) | the 27 Python tests pass in CI; power bench at tt (CI `signoff run` of 2ad06ac, schematic): i_analog_ua 72.4 uA (VDD 39.4, VREFR 32.6, VREF 0.41, VCM 0.00 uA); supply_current not measured, on signoff/pending |
+| R3 | The power figure was neither positive nor whole | tests/test_post.py: the delivered-current reader on a known resistor load in ngspice (1.8 V, 18 kOhm: 100 uA, sign and factor), and on written tables; the power bench prints each pin and their sum, i_analog_ua (the logic runs in d_cosim and draws nothing, so supply_current stays on signoff/pending) | the 27 Python tests pass in CI; power bench at tt (CI `signoff run` of 2ad06ac, schematic): i_analog_ua 72.4 uA (VDD 39.4, VREFR 32.6, VREF 0.41, VCM 0.00 uA); supply_current not measured in CI, on signoff/pending; one scratch run with the logic as its mapped netlist in transistors gave 78.7 uA at tt in 33 min (design note "The mapped logic drew no current and made no conversion") |
 | R4 | The half cycle was over-budgeted and the benches hid it | settle bench (MSB step 512 to 768, tap 0 to tap 31) at ss, rows settle_msb (35 ns) and settle_tap31 (30 ns); every converter bench delays the logic's controls by 20 ns and LCLK by 0.5 ns (C2) | met (CI `signoff run` of 2ad06ac, schematic): settle_msb 6.71 ns (at most 35), settle_tap31 11.71 ns (at most 30), at ss |
 | R5 | Standard-Vt switches have no overdrive at mid-rail and near tap 31 | switch_ron bench: each switch's resistance swept over 0 to 1.2 V at ss (1.7 V, -40 C), rows ron_sample, ron_tap, ron_mux, ron_top, ron_up, ron_dn | met (CI `signoff run` of 2ad06ac, schematic), kOhm at ss: sample 11.07, up 13.48, dn 2.13, tap 6.65, mux 6.65 (limits 84, 84, 84, 42, 42), top 1.87 (6.6) |
 | R6 | Reset left the bottom plates floating | the logic holds SMP_TOP and SMP closed in reset (rtl/sar_seq.sv); the convert bench's first conversion after reset is of the far end of the range (1.2 V below mid-scale, 0 V above), so codes_16dc at ss for 0.000586 and 1.199414 V runs the case; the bench prints first_error_lsb, that first conversion's error | met (CI `signoff run` of 2ad06ac, schematic): the first conversion after reset is exact (first_error_lsb 0) for 0.000586 and 1.199414 V, and for all 48 runs, at every corner |
