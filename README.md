@@ -41,7 +41,7 @@ SystemVerilog with a 16-cycle normal frame and a 5-cycle forced-code frame.
 ## Results
 
 The table below is copied from spec/table.md of the CI run of commit
-2ad06ac (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+3963046 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
 signoff/bankcapsar.toml`, verdict SIGNOFF OPEN). Every figure in it comes
 from the schematic: every block in transistors, with the wire loads
 estimated as capacitors in netlists/adc_core.spice, and the logic in
@@ -109,24 +109,26 @@ built yet, which CI prints. `make convert` and `make testmode` use
 `signoff sim`, a design run, not a sign-off.
 
 Run times of that CI run, on 8 cores (`signoff run` keeps 8 runs going;
-each ngspice run on one thread). The whole `.ci/run` took 31 min 43 s;
-the spec check of `signoff run`, which runs every bench, took 1896 s
-(31.6 min), and the build and the Python tests a few seconds.
+each ngspice run on one thread). The whole `.ci/run` took 27 min 41 s;
+the spec check of `signoff run`, which runs every bench, took 1656 s
+(27.6 min), and the build and the Python tests a few seconds. An earlier
+CI run of commit 2ad06ac, with the same benches and the same figures,
+took 31 min 43 s: the run time varies by some minutes between runs.
 
 | bench | runs | one run, least to most | sum of runs | from first start to last end |
 |---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners) | 69 to 143 s | 80.9 min | 10.4 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 193 to 261 s | 143.8 min | 20.7 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 347 s | 5.8 min | 5.8 min |
-| power | 1 (tt) | 186 s | 3.1 min | 3.1 min |
-| comparator | 3 (tt, ss, ff) | 15 s | 0.8 min | 0.8 min |
-| settle | 1 (ss) | 73 s | 1.2 min | 1.2 min |
+| convert | 48 (16 inputs x 3 corners) | 63 to 102 s | 63.0 min | 7.9 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 177 to 255 s | 136.4 min | 18.4 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 293 s | 4.9 min | 4.9 min |
+| power | 1 (tt) | 194 s | 3.2 min | 3.2 min |
+| comparator | 3 (tt, ss, ff) | 15 s | 0.8 min | 0.5 min |
+| settle | 1 (ss) | 70 s | 1.2 min | 1.2 min |
 | switch_ron | 1 (ss) | 3 s | 0.05 min | 0.05 min |
 
 A run's time is from its deck's writing to its last file, read from the
 run folders under build/signoff/bankcapsar/spec/. With 8 runs at once
-each run took about 1.4 times as long as alone (convert at tt: 69 s alone
-in `signoff sim`, 82 to 143 s in CI).
+each run took up to about 1.5 times as long as alone (convert at tt: 69 s
+alone in `signoff sim`).
 
 ## Layout of the repository
 
