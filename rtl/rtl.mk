@@ -9,12 +9,13 @@
 #                      subcircuit of the kit's cells (the power bench)
 #   make logic         both
 #
-# Variables: PDK_ROOT (the kit, default /opt/pdk), IVERILOG, YOSYS, PYTHON3.
+# Variables: PDK_ROOT (the kit, default /opt/pdk), IVERILOG, YOSYS, PYTHON
+# (the top Makefile's).
 
 PDK_ROOT  ?= /opt/pdk
 IVERILOG  ?= iverilog
 YOSYS     ?= yosys
-PYTHON3   ?= python3
+PYTHON    ?= python3
 
 LOGIC_BUILD := build/logic
 RTL_SRC     := rtl/therm_dec.sv rtl/sar_seq.sv rtl/sar_logic.sv
@@ -58,4 +59,4 @@ $(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
 SAR_LOGIC_PORTS := CLK RST_N TEST_EN FCODE CMP DOUT DONE CMP_OUT SMP_TOP SMP UP DN TAP TSEL LCLK
 
 $(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py rtl/rtl.mk
-	$(PYTHON3) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@ "$(SAR_LOGIC_PORTS)"
+	$(PYTHON) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@ "$(SAR_LOGIC_PORTS)"

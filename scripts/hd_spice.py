@@ -22,7 +22,6 @@ Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS
   PORTS: the port names in order, separated by spaces (one argument)
 """
 import json
-import re
 import sys
 
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -66,7 +65,7 @@ def main(argv):
     if mod is None:
         fail(f"module {top} not in {jpath}")
     kit = cell_ports(cpath)
-    if sorted(order) != sorted(mod["ports"]) or len(set(order)) != len(order):
+    if sorted(order) != sorted(mod["ports"]):     # a name twice fails here too
         fail(f"PORTS ({' '.join(order)}) must name each port of {top} once: "
              f"{' '.join(sorted(mod['ports']))}")
 
