@@ -1,47 +1,23 @@
-* comparator: bias, preamp and latch as they sit in the converter
-*
-* What it does: VDD and the 1.2 V reference ramp from 0 over 1 us; the bias cell
-* takes VREFR through 20 Ohm. The preamp's inputs are two top-plate stand-ins at
-* {vcm}, each 1.1 pF (the array) fed through 3.3 kOhm: with the preamp's gate
-* load a 0.55 V step settles to 0.1 LSB-equivalent in about 36 ns, near the DAC's
-* 35 ns share of the half cycle. The first 0.1 LSB decision after a large one
-* still carries about 23 uV of its remnant (tt), so it sees about 0.08 LSB.
-* As in the converter, INP is the dummy plate TOPD (held at {vcm}) and INN is
-* the sampling plate TOP, which alone moves: vid = INP - INN. LCLK is an 8 MHz
-* pulse with 200 ps edges (the dac_bridge's), high in the second half of each
-* 125 ns cycle; TOP moves 20 ns after LCLK falls (the logic's share).
-* Eight decisions from t0 = 2 us, signs alternating so that Q and QB cross each
-* time: +0.55 V, -s, +s, -0.55 V, +s, -s, +s, -s, where s = 0.1 LSB x 0.92
-* (0.1078 mV): the large ones are a first decision's worst overdrive, after which
-* the preamp must recover in time for a 0.1 LSB decision. The input step comes
-* 42.5 ns before LCLK rises: the logic's 20 ns taken out of the half cycle.
-*
-* Figures:
-*   preamp_gain     differential gain, (OUTP-OUTN)/(INP-INN) between decisions 5
-*                   (-s) and 6 (+s), 0.5 ns before LCLK rises (a transient step)
-*   t_resolve_ns    LCLK crossing vdd/2 to the later of Q and QB crossing vdd/2,
-*                   worst of the six 0.1 LSB decisions (both signs)
-*   decision_errors decisions where Q is not high for vid > 0 (low for vid < 0)
-*                   or QB is not its complement, 1 ns before LCLK falls
-*   i_comp_ua       current delivered by VDD and the VREFR source, averaged over
-*                   the eight whole cycles
-*
-* Loads: Q and QB each carry 10 fF of wire (the adc_bridge input has none).
+bankcapsar comparator: decisions of 0.1 LSB after full-scale overdrive
+* ============================================================================
+* comparator.sp   comparator chain against overdrive recovery
+* ============================================================================
 
 .param tper=125n thalf=62.5n t0=2u
 .param ds={0.1*1.2/1024*0.92} dl=0.55
 .csparam vh={vdd/2}
 
-* supplies and reference: ramped from 0 over 1 us
-Vvdd vdd 0 pwl(0 0 1u {vdd})
-Vrefr vrefr_src 0 pwl(0 0 1u 1.2)
-Rrefr vrefr_src vrefr 20
+* ---- supplies and reference ------------------------------------------------
+Vvdd   vdd        0      pwl(0 0 1u {vdd})
+Vrefr  vrefr_src  0      pwl(0 0 1u 1.2)
+Rrefr  vrefr_src  vrefr  20
 
-* top-plate stand-ins: TOPD stays at vcm, TOP carries the decisions' inputs
-Vtopd topd_src 0 pwl(0 0 1u {vcm})
-Rtopd topd_src topd 3.3k
-Ctopd topd 0 1.1p
-Vtop top_src 0 pwl(0 0 1u {vcm} {t0+20n} {vcm} {t0+21n} {vcm-dl}
+* ---- top-plate stand-ins, 1.1 pF through 3.3 kOhm --------------------------
+* TOP steps 20 ns after LCLK falls: +0.55 V, -s, +s, -0.55 V, +s, -s, +s, -s
+Vtopd  topd_src  0     pwl(0 0 1u {vcm})
+Rtopd  topd_src  topd  3.3k
+Ctopd  topd      0     1.1p
+Vtop   top_src   0     pwl(0 0 1u {vcm} {t0+20n} {vcm} {t0+21n} {vcm-dl}
 + {t0+tper+20n} {vcm-dl} {t0+tper+21n} {vcm+ds}
 + {t0+2*tper+20n} {vcm+ds} {t0+2*tper+21n} {vcm-ds}
 + {t0+3*tper+20n} {vcm-ds} {t0+3*tper+21n} {vcm+dl}
@@ -49,18 +25,18 @@ Vtop top_src 0 pwl(0 0 1u {vcm} {t0+20n} {vcm} {t0+21n} {vcm-dl}
 + {t0+5*tper+20n} {vcm-ds} {t0+5*tper+21n} {vcm+ds}
 + {t0+6*tper+20n} {vcm+ds} {t0+6*tper+21n} {vcm-ds}
 + {t0+7*tper+20n} {vcm-ds} {t0+7*tper+21n} {vcm+ds})
-Rtop top_src top 3.3k
-Ctop top 0 1.1p
+Rtop  top_src  top  3.3k
+Ctop  top      0    1.1p
 
-* LCLK: low for the first half of each cycle, 200 ps edges, mid-edges at
-* t0 + k*tper + thalf (rise) and t0 + (k+1)*tper (fall)
-Vlclk lclk 0 pulse(0 {vdd} {t0+thalf-0.1n} 0.2n 0.2n {thalf-0.2n} {tper})
+* ---- LCLK, high in the second half of each cycle ---------------------------
+Vlclk  lclk  0  pulse(0 {vdd} {t0+thalf-0.1n} 0.2n 0.2n {thalf-0.2n} {tper})
 
-Xbias vrefr 0 vbn bias
-Xpre topd top vbn outp outn vdd 0 preamp
-Xlat outp outn lclk q qb vdd 0 latch
-Cq q 0 10f
-Cqb qb 0 10f
+* ---- comparator ------------------------------------------------------------
+Xbias  vrefr  0     vbn   bias
+Xpre   topd   top   vbn   outp  outn  vdd  0  preamp
+Xlat   outp   outn  lclk  q     qb    vdd  0  latch
+Cq     q      0     10f
+Cqb    qb     0     10f
 
 .control
 set num_threads=1
@@ -71,7 +47,7 @@ let tp = 125n
 let th = 62.5n
 let t0 = 2u
 
-* preamp gain: decisions 5 (-s) and 6 (+s), 0.5 ns before LCLK rises
+* preamp gain between decisions 5 and 6
 let vod = v(outp) - v(outn)
 let vid = v(topd) - v(top)
 let ta = t0 + 5*tp + th - 0.5n
@@ -82,92 +58,30 @@ meas tran ob find vod at=tb > /dev/null
 meas tran ib find vid at=tb > /dev/null
 let preamp_gain = (ob - oa)/(ib - ia)
 
-* each decision k: c = LCLK crossing vdd/2, then the first crossings of Q and QB,
-* and Q, QB sampled 1 ns before LCLK falls; e = 1 where vid > 0
+* decisions: sign of vid, and whether the resolve time counts
+compose sgn values 1 0 1 0 1 0 1 0
+compose small values 0 1 1 0 1 1 1 1
 let errs = 0
 let tworst = 0
+let k = 0
+while k < 8
+  let tx = t0 + k*tp + th - 5n
+  meas tran c when v(lclk)=vh rise=1 td=tx > /dev/null
+  if small[k]
+    meas tran rq when v(q)=vh cross=1 td=c > /dev/null
+    meas tran rb when v(qb)=vh cross=1 td=c > /dev/null
+    let r = (rq gt rb)*rq + (rq le rb)*rb - c
+    let tworst = (r gt tworst)*r + (r le tworst)*tworst
+  end
+  let ts = c + th - 1n
+  meas tran sq find v(q) at=ts > /dev/null
+  meas tran sqb find v(qb) at=ts > /dev/null
+  let right = sgn[k]*((sq gt vh) and (sqb lt vh)) + (1 - sgn[k])*((sq lt vh) and (sqb gt vh))
+  let errs = errs + 1 - right
+  let k = k + 1
+end
 
-let tx = t0 + 0*tp + th - 5n
-meas tran c0 when v(lclk)=vh rise=1 td=tx > /dev/null
-let ts = c0 + th - 1n
-meas tran s0 find v(q) at=ts > /dev/null
-meas tran sb0 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s0 gt vh) and (sb0 lt vh))
-
-let tx = t0 + 1*tp + th - 5n
-meas tran c1 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q1 when v(q)=vh cross=1 td=c1 > /dev/null
-meas tran b1 when v(qb)=vh cross=1 td=c1 > /dev/null
-let r1 = (q1 gt b1)*q1 + (q1 le b1)*b1 - c1
-let tworst = (r1 gt tworst)*r1 + (r1 le tworst)*tworst
-let ts = c1 + th - 1n
-meas tran s1 find v(q) at=ts > /dev/null
-meas tran sb1 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s1 lt vh) and (sb1 gt vh))
-
-let tx = t0 + 2*tp + th - 5n
-meas tran c2 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q2 when v(q)=vh cross=1 td=c2 > /dev/null
-meas tran b2 when v(qb)=vh cross=1 td=c2 > /dev/null
-let r2 = (q2 gt b2)*q2 + (q2 le b2)*b2 - c2
-let tworst = (r2 gt tworst)*r2 + (r2 le tworst)*tworst
-let ts = c2 + th - 1n
-meas tran s2 find v(q) at=ts > /dev/null
-meas tran sb2 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s2 gt vh) and (sb2 lt vh))
-
-let tx = t0 + 3*tp + th - 5n
-meas tran c3 when v(lclk)=vh rise=1 td=tx > /dev/null
-let ts = c3 + th - 1n
-meas tran s3 find v(q) at=ts > /dev/null
-meas tran sb3 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s3 lt vh) and (sb3 gt vh))
-
-let tx = t0 + 4*tp + th - 5n
-meas tran c4 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q4 when v(q)=vh cross=1 td=c4 > /dev/null
-meas tran b4 when v(qb)=vh cross=1 td=c4 > /dev/null
-let r4 = (q4 gt b4)*q4 + (q4 le b4)*b4 - c4
-let tworst = (r4 gt tworst)*r4 + (r4 le tworst)*tworst
-let ts = c4 + th - 1n
-meas tran s4 find v(q) at=ts > /dev/null
-meas tran sb4 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s4 gt vh) and (sb4 lt vh))
-
-let tx = t0 + 5*tp + th - 5n
-meas tran c5 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q5 when v(q)=vh cross=1 td=c5 > /dev/null
-meas tran b5 when v(qb)=vh cross=1 td=c5 > /dev/null
-let r5 = (q5 gt b5)*q5 + (q5 le b5)*b5 - c5
-let tworst = (r5 gt tworst)*r5 + (r5 le tworst)*tworst
-let ts = c5 + th - 1n
-meas tran s5 find v(q) at=ts > /dev/null
-meas tran sb5 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s5 lt vh) and (sb5 gt vh))
-
-let tx = t0 + 6*tp + th - 5n
-meas tran c6 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q6 when v(q)=vh cross=1 td=c6 > /dev/null
-meas tran b6 when v(qb)=vh cross=1 td=c6 > /dev/null
-let r6 = (q6 gt b6)*q6 + (q6 le b6)*b6 - c6
-let tworst = (r6 gt tworst)*r6 + (r6 le tworst)*tworst
-let ts = c6 + th - 1n
-meas tran s6 find v(q) at=ts > /dev/null
-meas tran sb6 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s6 gt vh) and (sb6 lt vh))
-
-let tx = t0 + 7*tp + th - 5n
-meas tran c7 when v(lclk)=vh rise=1 td=tx > /dev/null
-meas tran q7 when v(q)=vh cross=1 td=c7 > /dev/null
-meas tran b7 when v(qb)=vh cross=1 td=c7 > /dev/null
-let r7 = (q7 gt b7)*q7 + (q7 le b7)*b7 - c7
-let tworst = (r7 gt tworst)*r7 + (r7 le tworst)*tworst
-let ts = c7 + th - 1n
-meas tran s7 find v(q) at=ts > /dev/null
-meas tran sb7 find v(qb) at=ts > /dev/null
-let errs = errs + 1 - ((s7 lt vh) and (sb7 gt vh))
-
-* supply current over the eight whole cycles, delivered (positive)
+* supply current over the eight cycles
 let te = t0 + 8*tp
 meas tran ivdd avg vvdd#branch from=t0 to=te > /dev/null
 meas tran iref avg vrefr#branch from=t0 to=te > /dev/null

@@ -1,17 +1,6 @@
-* adc_core: the analog core of bankcapsar, one level above the leaf cells.
-* It wires the leaves of the architecture (section Blocks) and carries the
-* estimated wire loads as explicit capacitors until the array is drawn:
-* TOP and TOPD 40 fF each, VREFP 30 fF, each bottom-plate node B 5 fF.
-* Not a listed cell: the benches include it, so each leaf keeps its own view.
-*
-* Transfer: code D = 32*M + L; units 0..M-1 at VREF, unit M at VREFP = tap L,
-* units M+1..31 at VSS. Sampling: bottom plates at VIN, TOP and TOPD at VCM.
-* Decision: preamp INP = TOPD, INN = TOP, so CMP = 1 when TOP < TOPD, that is
-* VIN above the DAC level (keep the trial bit).
-*
-* Pins: supplies and references, the input, the clock pad CLK and its
-* received copy CLKI for the logic, the logic's control nets, and the bit CMP.
-
+* ============================================================================
+* adc_core.spice   analog core of bankcapsar, leaves wired
+* ============================================================================
 .subckt adc_core VDD VSS VREF VREFR VCM VIN CLK CLKI SMP_TOP SMP
 + UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31
 + DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 DN19 DN20 DN21 DN22 DN23 DN24 DN25 DN26 DN27 DN28 DN29 DN30 DN31
@@ -19,100 +8,96 @@
 + TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 TSEL16 TSEL17 TSEL18 TSEL19 TSEL20 TSEL21 TSEL22 TSEL23 TSEL24 TSEL25 TSEL26 TSEL27 TSEL28 TSEL29 TSEL30 TSEL31
 + LCLK CMP
 
-* Clock receiver: two inverters from the pad; the second drives the logic's
-* clock net (one adc_bridge in the d_cosim benches, about 60 flip-flop clock
-* pins in the transistor-level logic), so it is sized 4x the first.
-XMCP1 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2/1 um: edge under 100 ps into the second stage
-XMCN1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP2 CLKI clkb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/4 um: about 150 fF of clock pins in under 200 ps
-XMCN2 CLKI clkb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- clock receiver --------------------------------------------------------
+XMCP1  clkb  CLK   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58    ; edge under 100 ps into the second stage
+XMCN1  clkb  CLK   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMCP2  CLKI  clkb  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58   ; 150 fF of flip-flop clock pins in 200 ps
+XMCN2  CLKI  clkb  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Reference string and tap selector: VREFR carries the string's DC (the
-* design review's R2: the drivers' pin VREF carries charge only).
+* ---- reference string and tap selector -------------------------------------
 Xstring VREFR VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 rstring
 Xtapmux T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 + TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 TSEL16 TSEL17 TSEL18 TSEL19 TSEL20 TSEL21 TSEL22 TSEL23 TSEL24 TSEL25 TSEL26 TSEL27 TSEL28 TSEL29 TSEL30 TSEL31 VREFP VDD tap_mux
-CwVREFP VREFP VSS 30f   $ estimated wire: the VREFP bus along the 32 drivers
+CwVREFP  VREFP  VSS  30f   ; estimated: the VREFP bus along the 32 drivers
 
-* Bottom-plate drivers, one a unit (non-lumped: each unit to VREF, VREFP or VSS).
-Xbp0 VDD VSS VREF VIN VREFP SMP UP0 DN0 TAP0 B0 bp_driver
-Xbp1 VDD VSS VREF VIN VREFP SMP UP1 DN1 TAP1 B1 bp_driver
-Xbp2 VDD VSS VREF VIN VREFP SMP UP2 DN2 TAP2 B2 bp_driver
-Xbp3 VDD VSS VREF VIN VREFP SMP UP3 DN3 TAP3 B3 bp_driver
-Xbp4 VDD VSS VREF VIN VREFP SMP UP4 DN4 TAP4 B4 bp_driver
-Xbp5 VDD VSS VREF VIN VREFP SMP UP5 DN5 TAP5 B5 bp_driver
-Xbp6 VDD VSS VREF VIN VREFP SMP UP6 DN6 TAP6 B6 bp_driver
-Xbp7 VDD VSS VREF VIN VREFP SMP UP7 DN7 TAP7 B7 bp_driver
-Xbp8 VDD VSS VREF VIN VREFP SMP UP8 DN8 TAP8 B8 bp_driver
-Xbp9 VDD VSS VREF VIN VREFP SMP UP9 DN9 TAP9 B9 bp_driver
-Xbp10 VDD VSS VREF VIN VREFP SMP UP10 DN10 TAP10 B10 bp_driver
-Xbp11 VDD VSS VREF VIN VREFP SMP UP11 DN11 TAP11 B11 bp_driver
-Xbp12 VDD VSS VREF VIN VREFP SMP UP12 DN12 TAP12 B12 bp_driver
-Xbp13 VDD VSS VREF VIN VREFP SMP UP13 DN13 TAP13 B13 bp_driver
-Xbp14 VDD VSS VREF VIN VREFP SMP UP14 DN14 TAP14 B14 bp_driver
-Xbp15 VDD VSS VREF VIN VREFP SMP UP15 DN15 TAP15 B15 bp_driver
-Xbp16 VDD VSS VREF VIN VREFP SMP UP16 DN16 TAP16 B16 bp_driver
-Xbp17 VDD VSS VREF VIN VREFP SMP UP17 DN17 TAP17 B17 bp_driver
-Xbp18 VDD VSS VREF VIN VREFP SMP UP18 DN18 TAP18 B18 bp_driver
-Xbp19 VDD VSS VREF VIN VREFP SMP UP19 DN19 TAP19 B19 bp_driver
-Xbp20 VDD VSS VREF VIN VREFP SMP UP20 DN20 TAP20 B20 bp_driver
-Xbp21 VDD VSS VREF VIN VREFP SMP UP21 DN21 TAP21 B21 bp_driver
-Xbp22 VDD VSS VREF VIN VREFP SMP UP22 DN22 TAP22 B22 bp_driver
-Xbp23 VDD VSS VREF VIN VREFP SMP UP23 DN23 TAP23 B23 bp_driver
-Xbp24 VDD VSS VREF VIN VREFP SMP UP24 DN24 TAP24 B24 bp_driver
-Xbp25 VDD VSS VREF VIN VREFP SMP UP25 DN25 TAP25 B25 bp_driver
-Xbp26 VDD VSS VREF VIN VREFP SMP UP26 DN26 TAP26 B26 bp_driver
-Xbp27 VDD VSS VREF VIN VREFP SMP UP27 DN27 TAP27 B27 bp_driver
-Xbp28 VDD VSS VREF VIN VREFP SMP UP28 DN28 TAP28 B28 bp_driver
-Xbp29 VDD VSS VREF VIN VREFP SMP UP29 DN29 TAP29 B29 bp_driver
-Xbp30 VDD VSS VREF VIN VREFP SMP UP30 DN30 TAP30 B30 bp_driver
-Xbp31 VDD VSS VREF VIN VREFP SMP UP31 DN31 TAP31 B31 bp_driver
+* ---- bottom-plate drivers, one a unit --------------------------------------
+Xbp0   VDD  VSS  VREF  VIN  VREFP  SMP  UP0   DN0   TAP0   B0   bp_driver
+Xbp1   VDD  VSS  VREF  VIN  VREFP  SMP  UP1   DN1   TAP1   B1   bp_driver
+Xbp2   VDD  VSS  VREF  VIN  VREFP  SMP  UP2   DN2   TAP2   B2   bp_driver
+Xbp3   VDD  VSS  VREF  VIN  VREFP  SMP  UP3   DN3   TAP3   B3   bp_driver
+Xbp4   VDD  VSS  VREF  VIN  VREFP  SMP  UP4   DN4   TAP4   B4   bp_driver
+Xbp5   VDD  VSS  VREF  VIN  VREFP  SMP  UP5   DN5   TAP5   B5   bp_driver
+Xbp6   VDD  VSS  VREF  VIN  VREFP  SMP  UP6   DN6   TAP6   B6   bp_driver
+Xbp7   VDD  VSS  VREF  VIN  VREFP  SMP  UP7   DN7   TAP7   B7   bp_driver
+Xbp8   VDD  VSS  VREF  VIN  VREFP  SMP  UP8   DN8   TAP8   B8   bp_driver
+Xbp9   VDD  VSS  VREF  VIN  VREFP  SMP  UP9   DN9   TAP9   B9   bp_driver
+Xbp10  VDD  VSS  VREF  VIN  VREFP  SMP  UP10  DN10  TAP10  B10  bp_driver
+Xbp11  VDD  VSS  VREF  VIN  VREFP  SMP  UP11  DN11  TAP11  B11  bp_driver
+Xbp12  VDD  VSS  VREF  VIN  VREFP  SMP  UP12  DN12  TAP12  B12  bp_driver
+Xbp13  VDD  VSS  VREF  VIN  VREFP  SMP  UP13  DN13  TAP13  B13  bp_driver
+Xbp14  VDD  VSS  VREF  VIN  VREFP  SMP  UP14  DN14  TAP14  B14  bp_driver
+Xbp15  VDD  VSS  VREF  VIN  VREFP  SMP  UP15  DN15  TAP15  B15  bp_driver
+Xbp16  VDD  VSS  VREF  VIN  VREFP  SMP  UP16  DN16  TAP16  B16  bp_driver
+Xbp17  VDD  VSS  VREF  VIN  VREFP  SMP  UP17  DN17  TAP17  B17  bp_driver
+Xbp18  VDD  VSS  VREF  VIN  VREFP  SMP  UP18  DN18  TAP18  B18  bp_driver
+Xbp19  VDD  VSS  VREF  VIN  VREFP  SMP  UP19  DN19  TAP19  B19  bp_driver
+Xbp20  VDD  VSS  VREF  VIN  VREFP  SMP  UP20  DN20  TAP20  B20  bp_driver
+Xbp21  VDD  VSS  VREF  VIN  VREFP  SMP  UP21  DN21  TAP21  B21  bp_driver
+Xbp22  VDD  VSS  VREF  VIN  VREFP  SMP  UP22  DN22  TAP22  B22  bp_driver
+Xbp23  VDD  VSS  VREF  VIN  VREFP  SMP  UP23  DN23  TAP23  B23  bp_driver
+Xbp24  VDD  VSS  VREF  VIN  VREFP  SMP  UP24  DN24  TAP24  B24  bp_driver
+Xbp25  VDD  VSS  VREF  VIN  VREFP  SMP  UP25  DN25  TAP25  B25  bp_driver
+Xbp26  VDD  VSS  VREF  VIN  VREFP  SMP  UP26  DN26  TAP26  B26  bp_driver
+Xbp27  VDD  VSS  VREF  VIN  VREFP  SMP  UP27  DN27  TAP27  B27  bp_driver
+Xbp28  VDD  VSS  VREF  VIN  VREFP  SMP  UP28  DN28  TAP28  B28  bp_driver
+Xbp29  VDD  VSS  VREF  VIN  VREFP  SMP  UP29  DN29  TAP29  B29  bp_driver
+Xbp30  VDD  VSS  VREF  VIN  VREFP  SMP  UP30  DN30  TAP30  B30  bp_driver
+Xbp31  VDD  VSS  VREF  VIN  VREFP  SMP  UP31  DN31  TAP31  B31  bp_driver
 
-CwB0 B0 VSS 5f   $ estimated wire: driver to unit 0
-CwB1 B1 VSS 5f   $ estimated wire: driver to unit 1
-CwB2 B2 VSS 5f   $ estimated wire: driver to unit 2
-CwB3 B3 VSS 5f   $ estimated wire: driver to unit 3
-CwB4 B4 VSS 5f   $ estimated wire: driver to unit 4
-CwB5 B5 VSS 5f   $ estimated wire: driver to unit 5
-CwB6 B6 VSS 5f   $ estimated wire: driver to unit 6
-CwB7 B7 VSS 5f   $ estimated wire: driver to unit 7
-CwB8 B8 VSS 5f   $ estimated wire: driver to unit 8
-CwB9 B9 VSS 5f   $ estimated wire: driver to unit 9
-CwB10 B10 VSS 5f   $ estimated wire: driver to unit 10
-CwB11 B11 VSS 5f   $ estimated wire: driver to unit 11
-CwB12 B12 VSS 5f   $ estimated wire: driver to unit 12
-CwB13 B13 VSS 5f   $ estimated wire: driver to unit 13
-CwB14 B14 VSS 5f   $ estimated wire: driver to unit 14
-CwB15 B15 VSS 5f   $ estimated wire: driver to unit 15
-CwB16 B16 VSS 5f   $ estimated wire: driver to unit 16
-CwB17 B17 VSS 5f   $ estimated wire: driver to unit 17
-CwB18 B18 VSS 5f   $ estimated wire: driver to unit 18
-CwB19 B19 VSS 5f   $ estimated wire: driver to unit 19
-CwB20 B20 VSS 5f   $ estimated wire: driver to unit 20
-CwB21 B21 VSS 5f   $ estimated wire: driver to unit 21
-CwB22 B22 VSS 5f   $ estimated wire: driver to unit 22
-CwB23 B23 VSS 5f   $ estimated wire: driver to unit 23
-CwB24 B24 VSS 5f   $ estimated wire: driver to unit 24
-CwB25 B25 VSS 5f   $ estimated wire: driver to unit 25
-CwB26 B26 VSS 5f   $ estimated wire: driver to unit 26
-CwB27 B27 VSS 5f   $ estimated wire: driver to unit 27
-CwB28 B28 VSS 5f   $ estimated wire: driver to unit 28
-CwB29 B29 VSS 5f   $ estimated wire: driver to unit 29
-CwB30 B30 VSS 5f   $ estimated wire: driver to unit 30
-CwB31 B31 VSS 5f   $ estimated wire: driver to unit 31
+* estimated bottom-plate wires
+CwB0   B0   VSS  5f   ; driver to its unit
+CwB1   B1   VSS  5f
+CwB2   B2   VSS  5f
+CwB3   B3   VSS  5f
+CwB4   B4   VSS  5f
+CwB5   B5   VSS  5f
+CwB6   B6   VSS  5f
+CwB7   B7   VSS  5f
+CwB8   B8   VSS  5f
+CwB9   B9   VSS  5f
+CwB10  B10  VSS  5f
+CwB11  B11  VSS  5f
+CwB12  B12  VSS  5f
+CwB13  B13  VSS  5f
+CwB14  B14  VSS  5f
+CwB15  B15  VSS  5f
+CwB16  B16  VSS  5f
+CwB17  B17  VSS  5f
+CwB18  B18  VSS  5f
+CwB19  B19  VSS  5f
+CwB20  B20  VSS  5f
+CwB21  B21  VSS  5f
+CwB22  B22  VSS  5f
+CwB23  B23  VSS  5f
+CwB24  B24  VSS  5f
+CwB25  B25  VSS  5f
+CwB26  B26  VSS  5f
+CwB27  B27  VSS  5f
+CwB28  B28  VSS  5f
+CwB29  B29  VSS  5f
+CwB30  B30  VSS  5f
+CwB31  B31  VSS  5f
 
-* Sampling array and dummy array: the dummy's bottom plates sit at VSS, its
-* top plate TOPD is reset to VCM by a second top switch on the same control,
-* so the preamp sees matched charge injection and matched VDD coupling.
+* ---- sampling and dummy arrays ---------------------------------------------
 Xarray B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VSS cdac_array
 Xdummy VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS TOPD VSS cdac_array
-CwTOP TOP VSS 40f     $ estimated wire: top-plate route to the preamp
-CwTOPD TOPD VSS 40f   $ estimated wire: the matching dummy route
-Xtopsw TOP VCM SMP_TOP VDD VSS top_switch
-Xtopswd TOPD VCM SMP_TOP VDD VSS top_switch
+CwTOP    TOP   VSS  40f                             ; estimated: top-plate route to the preamp
+CwTOPD   TOPD  VSS  40f                             ; estimated: the matching dummy route
+Xtopsw   TOP   VCM  SMP_TOP  VDD  VSS  top_switch
+Xtopswd  TOPD  VCM  SMP_TOP  VDD  VSS  top_switch
 
-* Comparator: bias from VREFR, preamp, StrongARM and SR latch; Q is CMP.
-Xbias VREFR VSS VBN bias
-Xpre TOPD TOP VBN PO PON VDD VSS preamp
-Xlatch PO PON LCLK CMP CMPB VDD VSS latch
+* ---- comparator ------------------------------------------------------------
+Xbias   VREFR  VSS  VBN   bias
+Xpre    TOPD   TOP  VBN   PO    PON   VDD  VSS  preamp
+Xlatch  PO     PON  LCLK  CMP   CMPB  VDD  VSS  latch
 .ends adc_core

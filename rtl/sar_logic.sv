@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// sar_logic: the SAR logic of bankcapsar (the architecture, section Logic).
-// sar_seq runs the frame and the register; therm_dec turns the code into
-// the per-unit bottom-plate controls UP, DN, TAP and the tap select TSEL.
+// ============================================================================
+// sar_logic.sv   SAR logic of bankcapsar, sequencer and decoder
+// ============================================================================
 module sar_logic (
     input  logic        CLK,
     input  logic        RST_N,

@@ -1,12 +1,7 @@
 `timescale 1ns/1ps
-// therm_dec: code D = 32*M + L to the per-unit bottom-plate controls and the
-// one-hot tap select (the architecture, section Transfer function).
-//   UP[i]   = (i < M)   unit i to VREF
-//   TAP[i]  = (i == M)  unit i to VREFP, the string tap L
-//   DN[i]   = (i > M)   unit i to ground
-//   TSEL[j] = (j == L)  tap mux select, one-hot; TSEL[0] selects tap 0 = VSS
-// With EN low (sampling, reset) UP, DN and TAP are all low, so every unit's
-// drivers are open; TSEL stays one-hot so that VREFP never floats.
+// ============================================================================
+// therm_dec.sv   code to per-unit controls and tap select
+// ============================================================================
 module therm_dec (
     input  logic [9:0]  CODE,
     input  logic        EN,
@@ -19,6 +14,7 @@ module therm_dec (
     assign m = CODE[9:5];
     assign l = CODE[4:0];
 
+    // UP below unit M, TAP at M, DN above; one-hot tap select, held while EN is low
     always_comb begin
         for (int i = 0; i < 32; i++) begin
             UP[i]   = EN && (5'(i) < m);

@@ -1,0 +1,80 @@
+bankcapsar comp_offset: comparator input-referred offset by bisection
+* ============================================================================
+* comp_offset.sp   comparator offset at its input, one seed
+* ============================================================================
+
+.param tsw=250n tstep=300n tlclk=342.5n
+.csparam tvid=342n tread=360n
+.param dvb=0
+.param vbp0=0.6
+.csparam vh={vdd/2}
+
+* ---- supplies and references -----------------------------------------------
+Vdd    vdd      0      pwl(0 0 100n {vdd})
+Vrefr  vrefr_s  0      pwl(0 0 100n {vref})
+Rrefr  vrefr_s  vrefr  20
+Vcm    vcm_s    0      pwl(0 0 100n {vcm})
+Rcm    vcm_s    vcm    1k
+
+* ---- controls, 200 ps edges ------------------------------------------------
+Vrst   rst   0  pwl(0 0 100n {vdd} {tsw} {vdd} {tsw+0.2n} 0)
+Vlclk  lclk  0  pwl(0 0 {tlclk-0.1n} 0 {tlclk+0.1n} {vdd})
+Vbp    bp    0  pwl(0 {vbp0} {tstep} {vbp0} {tstep+0.2n} {vbp0+dvb})
+
+* ---- top plates with their arrays and switches -----------------------------
+Xarr bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp top 0 cdac_array
+Xdum 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topd 0 cdac_array
+Xsw   top   vcm  rst  vdd  0  top_switch
+Xswd  topd  vcm  rst  vdd  0  top_switch
+Cw    top   0    40f
+Cwd   topd  0    40f
+
+* ---- comparator ------------------------------------------------------------
+Xbias  vrefr  0    vbn   bias
+Xpre   topd   top  vbn   po    pon  vdd  0  preamp
+Xlat   po     pon  lclk  q     qb   vdd  0  latch
+Cq     q      0    10f
+Cqb    qb     0    10f
+
+.control
+set num_threads=1
+save v(top) v(topd) v(q)
+
+* bisection on the bottom-plate step, +/-25 mV at the comparator
+let a = 0.92
+let lo = 0.025/a
+let hi = -0.025/a
+let vlo = 0
+let vhi = 0
+let have_lo = 0
+let have_hi = 0
+let k = 0
+while k < 13
+  let dv = (lo + hi)/2
+  alterparam dvb = $&dv
+  reset
+  tran 0.1n 362n 0 0.5n
+  let vd = v(topd) - v(top)
+  meas tran vid find vd at=$&tvid > /dev/null
+  meas tran qv find v(q) at=$&tread > /dev/null
+  if qv > vh
+    let hi = dv
+    let vhi = vid
+    let have_hi = 1
+  else
+    let lo = dv
+    let vlo = vid
+    let have_lo = 1
+  end
+  let k = k + 1
+end
+
+* no figure unless both sides of the flip were seen
+if have_lo and have_hi
+  let vos_mv = 1e3*(vlo + vhi)/2
+  print vos_mv
+else
+  echo "comp_offset: no flip inside +/-25 mV"
+end
+.endc
+.end

@@ -1,6 +1,8 @@
-# 34: the mapped logic drew no current and made no conversion
+# The mapped logic drew no current and made no conversion
 
-Seen: the power bench of commit b53c29c, which runs the logic as its
+## Seen
+
+The power bench of commit b53c29c, which runs the logic as its
 Yosys-mapped sky130_fd_sc_hd netlist in transistors (build/logic/
 sar_logic_hd.spice), run at tt by `signoff sim signoff/bankcapsar.toml
 power --corner tt` with a longer time-out in a scratch copy: it gave no
@@ -9,7 +11,10 @@ also logged "singular matrix: check node up8" and failed gmin and source
 stepping at the operating point; with the first cause below fixed, the
 second run (25 min) logged no warning, and DONE still stayed below 0.27 V.
 
-Causes, two:
+## Causes
+
+There were two causes.
+
 1. scripts/hd_spice.py wrote the subcircuit's ports in the order of Yosys's
    JSON netlist and said in its header that this was the declaration
    order. It is not: the JSON gave CLK, UP, RST_N, ..., so the deck's
@@ -24,7 +29,9 @@ Causes, two:
    98th node the inverter worked, as the 103rd it was not powered. The
    analog core's instance lines name vdd first, and are not affected.
 
-Fix: rtl/rtl.mk names sar_logic's ports in their declaration order, and
+## Fix
+
+Rtl/rtl.mk names sar_logic's ports in their declaration order, and
 hd_spice.py writes VDD VSS first, then the ports in that order, failing when
 the list does not name every port of the module once. tests/test_hd_spice.py
 checks the order on a small netlist whose JSON lists the ports out of order,

@@ -1,6 +1,8 @@
-# 30: the logic in d_cosim ignored a reset held low from time 0
+# The logic in d_cosim ignored a reset held low from time 0
 
-Seen: a scratch smoke run of netlists/sar_logic_cosim.spice in plain ngspice
+## Seen
+
+A scratch smoke run of netlists/sar_logic_cosim.spice in plain ngspice
 (RST_N low from time 0, released at 1.451 us, clock from 1 us), with the
 timing wrapper passing RST_N straight to sar_logic. A $display in a scratch
 copy of the wrapper showed the outputs still x at 1 ns with RST_N = 0; the
@@ -9,13 +11,17 @@ flip-flops took their reset state only at the first rising edge of CLK,
 d_cosim's initial 0, so SMP_TOP and SMP read 0 V (switches open) through the
 supply ramp instead of closed, which is what design review R6 forbids.
 
-Cause: ngspice's Icarus shim writes every input of the top module once when
+## Cause
+
+Ngspice's Icarus shim writes every input of the top module once when
 the simulation starts, before the Verilog processes wait on their events.
 A reset that is already 0 then never makes a falling edge for the
 `always_ff @(posedge CLK or negedge RST_N)` blocks, and later input values
 that equal it are not written again.
 
-Fix: the bench wrapper (benches/logic/sar_logic_timed.sv) passes RST_N to
+## Fix
+
+The bench wrapper (benches/logic/sar_logic_timed.sv) passes RST_N to
 sar_logic through a 1 ps continuous assignment, which falls from x to 0 once
 the processes wait. Rerun of the smoke deck: the reset state (SMP_TOP, SMP
 and TSEL0 high, every other output low) reaches the outputs at 20 ns, and
