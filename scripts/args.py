@@ -1,19 +1,12 @@
 #!/usr/bin/env python3
-"""Check make variables; print a one-line message for the first wrong one.
-
-    python3 scripts/args.py VIN=0.6 CORNER=ss TEMP=-40
-
-    VIN     a number from 0 to 1.2 (V)
-    CODE    an integer from 0 to 1023
-    CORNER  one of tt, ss, ff
-    TEMP    a number from -40 to 125 (C); an empty TEMP is left out
-
-Exit status 1 with the message on stdout (the Makefile stops with it).
-"""
+# ============================================================================
+# args.py   one-line checks of the make variables
+# ============================================================================
 import math
 import sys
 
 CORNERS = ("tt", "ss", "ff")
+RANGES = {"VIN": (0.0, 1.2, "V"), "TEMP": (-40.0, 125.0, "C")}
 
 
 def check(name, word):
@@ -23,10 +16,9 @@ def check(name, word):
     if name == "CODE":
         ok = word.isdigit() and 0 <= int(word) <= 1023
         return None if ok else f"CODE must be an integer from 0 to 1023, not '{word}'"
-    ranges = {"VIN": (0.0, 1.2, "V"), "TEMP": (-40.0, 125.0, "C")}
-    if name not in ranges:
+    if name not in RANGES:
         return f"unknown variable {name}"
-    lo, hi, unit = ranges[name]
+    lo, hi, unit = RANGES[name]
     try:
         value = float(word)
     except ValueError:
@@ -37,6 +29,7 @@ def check(name, word):
 
 
 def main(pairs):
+    """The message for the first wrong NAME=VALUE pair; an empty TEMP is left out."""
     for pair in pairs:
         name, sep, word = pair.partition("=")
         if not sep:

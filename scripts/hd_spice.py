@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""Write the Yosys-mapped SAR logic as a SPICE subcircuit of the kit's cells.
-
-Reads the JSON netlist that rtl/rtl.mk makes with Yosys (sar_logic mapped to
-sky130_fd_sc_hd) and the kit's transistor netlists of the cells, and writes
-one .subckt whose instance lines follow each cell's own .subckt port order
-(for example A1_N A2_N B1 B2 VGND VNB VPB VPWR X). Yosys knows the cells only
-from Liberty, whose pin order is not the SPICE one, so its write_spice can't
-give that order; this converter serves this one flow.
-
-The subcircuit's ports are the module's ports in the order given by PORTS
-(the RTL's declaration order, written out in rtl/rtl.mk: Yosys's JSON does
-not keep it, and gave sar_logic's UP second), each vector from bit 0 up and
-named NAME<bit> (FCODE0 ... FCODE9), after VDD VSS, which come first: ngspice
-took a node named like a .param (vdd) as the parameter, and so as a node
-apart from the supply, when it stood beyond about the hundredth node of an
-instance line (design note "The mapped logic drew no current and made no
-conversion"). PORTS must name every port of the module once. VPWR and VPB
-go to VDD, VGND and VNB to VSS.
-
-Usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS
-  PORTS: the port names in order, separated by spaces (one argument)
-"""
+# ============================================================================
+# hd_spice.py   mapped SAR logic as a kit-cell SPICE subcircuit
+# ============================================================================
 import json
 import sys
 
@@ -53,7 +34,7 @@ def cell_ports(path):
 
 def main(argv):
     if len(argv) != 7:
-        fail("usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice PORTS")
+        fail("usage: hd_spice.py NETLIST.json CELLS.spice TOP SUBCKT OUT.spice 'PORT PORT ...'")
     jpath, cpath, top, subckt, out = argv[1:6]
     order = argv[6].split()
     try:
@@ -69,7 +50,8 @@ def main(argv):
         fail(f"PORTS ({' '.join(order)}) must name each port of {top} once: "
              f"{' '.join(sorted(mod['ports']))}")
 
-    # Net names: port bits keep their names, other nets are n<id>.
+    # supplies first: a node named vdd late on an instance line became the parameter vdd
+    # net names: port bits keep their names, other nets n<id>
     names, pins = {}, ["VDD", "VSS"]
     for pname in order:
         bits = mod["ports"][pname]["bits"]
@@ -102,8 +84,7 @@ def main(argv):
                     fail(f"{iname}: pin {p} has {len(conn[p])} bits")
                 args.append(net(conn[p][0]))
             elif p in OUTPUTS:
-                # An output that Yosys left open (e.g. HI of a tie cell
-                # used for LO): a net of its own.
+                # output left open by Yosys
                 dangling += 1
                 args.append(f"nc{dangling}")
             else:

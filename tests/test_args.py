@@ -1,4 +1,6 @@
-"""Tests of scripts/args.py: the make targets' one-line argument checks."""
+# ============================================================================
+# test_args.py   tests of the make variables checks
+# ============================================================================
 import os
 import sys
 import unittest

@@ -1,4 +1,6 @@
-"""Tests of scripts/hd_spice.py: the mapped logic as a SPICE subcircuit."""
+# ============================================================================
+# test_hd_spice.py   tests of the mapped-logic SPICE writer
+# ============================================================================
 import os
 import subprocess
 import sys
