@@ -25,7 +25,7 @@ set pitch_y    5.6                          ;# the generator's 1.2 um metal3 gap
 set capm_x     -0.73                        ;# capm centre
 set top_plate  {-2.535 -1.805 1.075 1.805}  ;# metal4 over the whole capm
 set top_via    {-0.53 -1.39 0.65 1.39}      ;# two via4 cuts, clear of the capm contact
-set top_hole   {-3.335 -2.205 1.475 2.205}  ;# shield 0.4 um off the top plate, 0.8 um on the open side
+set top_hole   {-3.335 -2.205 1.475 2.205}  ;# shield 0.4 um off the top plate, 0.8 um west, where no lead runs
 set lead_hole  {2.03 -2.54 3.31 2.54}       ;# shield 0.4 um off the contact strip
 set top_line   {-0.74 0.86}                 ;# metal5 TOP, one a column
 set vss_line   {2.46 4.06}                  ;# metal5 VSS over the contact strips

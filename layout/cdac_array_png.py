@@ -3,13 +3,12 @@
 # ============================================================================
 """Render build/layout/cdac_array.gds to a PNG for the datasheet.
 
-    python cdac_array_png.py GDS PNG
+    python layout/cdac_array_png.py GDS PNG
 
 Run by `make layout` with a Python that has KLayout's module.
 """
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # ---- layers drawn, bottom first --------------------------------------------
@@ -30,7 +29,8 @@ def render(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(gds, False)
-    layout = view.cellview(index).layout()
+    if view.cellview(index).layout().top_cell() is None:
+        raise SystemExit(f"{gds}: no cell")
     for layer, datatype, colour, dither, name in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
@@ -42,8 +42,6 @@ def render(gds, png):
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
-    if layout.top_cell() is None:
-        raise SystemExit(f"{gds}: no cell")
 
 
 if __name__ == "__main__":
