@@ -10,6 +10,7 @@ CODE   ?= 512
 TEMP   ?=
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 .PHONY: all build convert testmode pytest signoff test clean
 all: build

@@ -26,8 +26,8 @@ Xarr bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp 
 Xdum 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topd 0 cdac_array
 Xsw   top   vcm  rst  vdd  0  top_switch
 Xswd  topd  vcm  rst  vdd  0  top_switch
-Cw    top   0    40f
-Cwd   topd  0    40f
+Cw    top   0    15f
+Cwd   topd  0    15f
 
 * ---- comparator ------------------------------------------------------------
 Xbias  vrefr  0    vbn   bias

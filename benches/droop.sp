@@ -3,7 +3,7 @@ bankcapsar droop: held top plate over one conversion, switch off
 * droop.sp   held top-plate droop over one conversion
 * ============================================================================
 
-.param a_est=0.88
+.param a_est=0.81
 .param bp0={vtop < vcm ? vref : 0}
 .param bp1={bp0 + (vtop - vcm)/a_est}
 .param lsb={vref/1024}
@@ -27,8 +27,8 @@ Xarr bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp 
 Xdum 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topd 0 cdac_array
 Xsw   top   vcm  rst  vdd  0  top_switch
 Xswd  topd  vcm  rst  vdd  0  top_switch
-Cw    top   0    40f
-Cwd   topd  0    40f
+Cw    top   0    15f
+Cwd   topd  0    15f
 
 * ---- comparator, the plates' other load ------------------------------------
 Xbias  vrefr  0    vbn  bias

@@ -30,7 +30,7 @@ voff    off    0  0
 
 * ---- DAC -------------------------------------------------------------------
 Xtop    top    vcm  rst  vdd  0  top_switch
-ctop    top    0    40f
+ctop    top    0    15f
 Xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top 0 cdac_array
 Xstr vrefr 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rstring
 Xmux t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 s0 off off off off off off off off off off off off off off off off off off off off off off off off off off off off off off s31 vrefp vdd tap_mux
@@ -70,39 +70,39 @@ Xd29  vdd  0  vref  vin  vrefp  smp  off   dnc  off    b29  bp_driver
 Xd30  vdd  0  vref  vin  vrefp  smp  off   dnc  off    b30  bp_driver
 Xd31  vdd  0  vref  vin  vrefp  smp  off   dnc  off    b31  bp_driver
 
-* estimated bottom-plate wires
-cb0   b0   0  5f
-cb1   b1   0  5f
-cb2   b2   0  5f
-cb3   b3   0  5f
-cb4   b4   0  5f
-cb5   b5   0  5f
-cb6   b6   0  5f
-cb7   b7   0  5f
-cb8   b8   0  5f
-cb9   b9   0  5f
-cb10  b10  0  5f
-cb11  b11  0  5f
-cb12  b12  0  5f
-cb13  b13  0  5f
-cb14  b14  0  5f
-cb15  b15  0  5f
-cb16  b16  0  5f
-cb17  b17  0  5f
-cb18  b18  0  5f
-cb19  b19  0  5f
-cb20  b20  0  5f
-cb21  b21  0  5f
-cb22  b22  0  5f
-cb23  b23  0  5f
-cb24  b24  0  5f
-cb25  b25  0  5f
-cb26  b26  0  5f
-cb27  b27  0  5f
-cb28  b28  0  5f
-cb29  b29  0  5f
-cb30  b30  0  5f
-cb31  b31  0  5f
+* estimated leads from the array's edge to each driver
+cb0   b0   0  2f
+cb1   b1   0  2f
+cb2   b2   0  2f
+cb3   b3   0  2f
+cb4   b4   0  2f
+cb5   b5   0  2f
+cb6   b6   0  2f
+cb7   b7   0  2f
+cb8   b8   0  2f
+cb9   b9   0  2f
+cb10  b10  0  2f
+cb11  b11  0  2f
+cb12  b12  0  2f
+cb13  b13  0  2f
+cb14  b14  0  2f
+cb15  b15  0  2f
+cb16  b16  0  2f
+cb17  b17  0  2f
+cb18  b18  0  2f
+cb19  b19  0  2f
+cb20  b20  0  2f
+cb21  b21  0  2f
+cb22  b22  0  2f
+cb23  b23  0  2f
+cb24  b24  0  2f
+cb25  b25  0  2f
+cb26  b26  0  2f
+cb27  b27  0  2f
+cb28  b28  0  2f
+cb29  b29  0  2f
+cb30  b30  0  2f
+cb31  b31  0  2f
 
 .control
 set num_threads=1

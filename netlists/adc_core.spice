@@ -54,45 +54,45 @@ Xbp29  VDD  VSS  VREF  VIN  VREFP  SMP  UP29  DN29  TAP29  B29  bp_driver
 Xbp30  VDD  VSS  VREF  VIN  VREFP  SMP  UP30  DN30  TAP30  B30  bp_driver
 Xbp31  VDD  VSS  VREF  VIN  VREFP  SMP  UP31  DN31  TAP31  B31  bp_driver
 
-* estimated bottom-plate wires
-CwB0   B0   VSS  5f   ; driver to its unit
-CwB1   B1   VSS  5f
-CwB2   B2   VSS  5f
-CwB3   B3   VSS  5f
-CwB4   B4   VSS  5f
-CwB5   B5   VSS  5f
-CwB6   B6   VSS  5f
-CwB7   B7   VSS  5f
-CwB8   B8   VSS  5f
-CwB9   B9   VSS  5f
-CwB10  B10  VSS  5f
-CwB11  B11  VSS  5f
-CwB12  B12  VSS  5f
-CwB13  B13  VSS  5f
-CwB14  B14  VSS  5f
-CwB15  B15  VSS  5f
-CwB16  B16  VSS  5f
-CwB17  B17  VSS  5f
-CwB18  B18  VSS  5f
-CwB19  B19  VSS  5f
-CwB20  B20  VSS  5f
-CwB21  B21  VSS  5f
-CwB22  B22  VSS  5f
-CwB23  B23  VSS  5f
-CwB24  B24  VSS  5f
-CwB25  B25  VSS  5f
-CwB26  B26  VSS  5f
-CwB27  B27  VSS  5f
-CwB28  B28  VSS  5f
-CwB29  B29  VSS  5f
-CwB30  B30  VSS  5f
-CwB31  B31  VSS  5f
+* estimated leads from the array's edge to each driver
+CwB0   B0   VSS  2f   ; 10 um of metal2 outside the drawn array
+CwB1   B1   VSS  2f
+CwB2   B2   VSS  2f
+CwB3   B3   VSS  2f
+CwB4   B4   VSS  2f
+CwB5   B5   VSS  2f
+CwB6   B6   VSS  2f
+CwB7   B7   VSS  2f
+CwB8   B8   VSS  2f
+CwB9   B9   VSS  2f
+CwB10  B10  VSS  2f
+CwB11  B11  VSS  2f
+CwB12  B12  VSS  2f
+CwB13  B13  VSS  2f
+CwB14  B14  VSS  2f
+CwB15  B15  VSS  2f
+CwB16  B16  VSS  2f
+CwB17  B17  VSS  2f
+CwB18  B18  VSS  2f
+CwB19  B19  VSS  2f
+CwB20  B20  VSS  2f
+CwB21  B21  VSS  2f
+CwB22  B22  VSS  2f
+CwB23  B23  VSS  2f
+CwB24  B24  VSS  2f
+CwB25  B25  VSS  2f
+CwB26  B26  VSS  2f
+CwB27  B27  VSS  2f
+CwB28  B28  VSS  2f
+CwB29  B29  VSS  2f
+CwB30  B30  VSS  2f
+CwB31  B31  VSS  2f
 
 * ---- sampling and dummy arrays ---------------------------------------------
 Xarray B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VSS cdac_array
 Xdummy VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS TOPD VSS cdac_array
-CwTOP    TOP   VSS  40f                             ; estimated: top-plate route to the preamp
-CwTOPD   TOPD  VSS  40f                             ; estimated: the matching dummy route
+CwTOP    TOP   VSS  15f                             ; estimated: from the array to the preamp and top switch
+CwTOPD   TOPD  VSS  15f                             ; estimated: the matching dummy route
 Xtopsw   TOP   VCM  SMP_TOP  VDD  VSS  top_switch
 Xtopswd  TOPD  VCM  SMP_TOP  VDD  VSS  top_switch
 
