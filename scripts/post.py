@@ -5,8 +5,6 @@
     python3 scripts/post.py testmode   flip_v and flip_error_lsb of the forced code
     python3 scripts/post.py ripple     code_shift_lsb: rippled codes against quiet ones
     python3 scripts/post.py power      delivered average current of each pin, i_total_ua
-    python3 scripts/post.py power-analog  the same, totalled as i_analog_ua (logic not in
-                                          transistors, so it draws nothing)
 
 The bench's data file is read from $SIGNOFF_DIR (the run folder); the
 conditions come from the environment that signoff sets: SIGNOFF_VDD,
@@ -247,10 +245,38 @@ def post_ripple():
 
 POWER_PINS = [("i_vdd_ua", "i(vdd)"), ("i_vref_ua", "i(vref)"),
               ("i_vrefr_ua", "i(vrefr)"), ("i_vcm_ua", "i(vcm)")]
+FRAME_CYCLES = 16        # clock cycles of a normal frame
+CODE_MARGIN_LSB = 2      # the converter's own limit (codes_16dc)
 
 
-def power_figures(table, t0, t1, total_name):
-    """Each pin's delivered average in uA, and their sum under total_name.
+def rising_edges(t, y, threshold):
+    """Times at which y crosses threshold upwards, interpolated."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = y[i - 1] - threshold, y[i] - threshold
+        if a < 0 <= b:
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
+    return out
+
+
+def frame_window(t, clk, rst_n, vdd):
+    """Cycle 0 of the first frame after reset, and cycle 0 of the next.
+
+    The first frame begins at the first rising CLK edge after RST_N rises;
+    the next begins FRAME_CYCLES rising edges later.
+    """
+    released = rising_edges(t, rst_n, vdd / 2)
+    if not released:
+        raise BenchDataError("RST_N never rose")
+    edges = [e for e in rising_edges(t, clk, vdd / 2) if e > released[0]]
+    if len(edges) < FRAME_CYCLES + 1:
+        raise BenchDataError(f"{len(edges)} rising CLK edges after reset, "
+                             f"expected {FRAME_CYCLES + 1}")
+    return edges[0], edges[FRAME_CYCLES]
+
+
+def power_figures(table, t0, t1):
+    """Each pin's delivered average in uA, and their sum as i_total_ua.
 
     A pin that on average takes current back (negative delivered current)
     counts by its magnitude in the total, so the total never hides a part.
@@ -258,25 +284,35 @@ def power_figures(table, t0, t1, total_name):
     out = {}
     for name, col in POWER_PINS:
         out[name] = 1e6 * delivered_average(table["time"], table[col], t0, t1)
-    out[total_name] = sum(abs(v) for v in out.values())
+    out["i_total_ua"] = sum(abs(v) for v in out.values())
     return out
 
 
-def post_power(total_name):
-    vdd = env_float("SIGNOFF_VDD")
-    table = read_table(data_path("power.dat"), ["v(done)"] + [c for _, c in POWER_PINS])
-    done = pulses(table["time"], table["v(done)"], vdd / 2)
-    if len(done) < 5:
-        raise BenchDataError(f"expected 5 conversions, found {len(done)}")
-    # Four whole frames, from one DONE rise to the fourth after it: the
-    # first frame after start-up is left out.
-    return power_figures(table, done[0][0], done[4][0], total_name)
+def post_power():
+    vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
+    table = read_table(data_path("power.dat"), ["v(clk)", "v(rst_n)", "v(vins)"] + DOUT_COLS
+                       + [c for _, c in POWER_PINS])
+    t = table["time"]
+    t0, t1 = frame_window(t, table["v(clk)"], table["v(rst_n)"], vdd)
+
+    # The current counts only if the frame made a right conversion.
+    done = pulses(t, table["v(done)"], vdd / 2)
+    if len(done) != 1 or not t0 < done[0][0] < done[0][1] < t1:
+        raise BenchDataError(f"expected one DONE pulse inside the frame "
+                             f"{t0:.4g}..{t1:.4g} s, found {len(done)}")
+    code, = codes_at_done(table, vdd)
+    vin = value_at(t, table["v(vins)"], t0)
+    error = abs(code - ideal_code(vin, vref))
+    print(f"frame {1e6 * t0:.4f} to {1e6 * t1:.4f} us: code {code} of {vin:.6f} V, "
+          f"{error} LSB from ideal")
+    if error > CODE_MARGIN_LSB:
+        raise BenchDataError(f"code {code} is {error} LSB from ideal: not a working conversion")
+    return power_figures(table, t0, t1)
 
 
 BENCHES = {"convert": post_convert, "testmode": post_testmode,
            "ripple": post_ripple,
-           "power": lambda: post_power("i_total_ua"),
-           "power-analog": lambda: post_power("i_analog_ua")}
+           "power": post_power}
 
 
 def main(argv):

@@ -165,6 +165,35 @@ class CodeShift(unittest.TestCase):
             post.code_shift([], [512])
 
 
+def power_record(code=512, vin=0.600586, done=True, inside=-1e-4, outside=-1e-3):
+    """A power bench record: 8 MHz CLK from 0.3 us, RST_N up at 0.375 us.
+
+    The first frame runs from the edge at 0.4255 us to that at 2.4255 us.
+    Each pin draws `inside` between 0.41 and 2.43 us and `outside` before
+    and after, so a window that starts at the first CLK edge or ends late
+    reads a different average. DONE is high from 2.25 to 2.375 us.
+    """
+    t = sorted({k * 1e-9 for k in range(0, 2441)} | {0.4255e-6, 2.4255e-6})
+    cols = {"v(clk)": [], "v(rst_n)": [], "v(vins)": [], "v(done)": []}
+    cols.update({f"v(dout{k})": [] for k in range(10)})
+    cols.update({c: [] for _, c in post.POWER_PINS})
+    for when in t:
+        ns = when * 1e9
+        phase = (ns - 300) % 125 if ns >= 300 else -1
+        cols["v(clk)"].append(VDD * min(1.0, phase) if 0 <= phase < 62.5 else
+                              VDD * max(0.0, 1 - (phase - 62.5)) if phase >= 62.5 else 0.0)
+        cols["v(rst_n)"].append(VDD if ns > 375.5 else 0.0)
+        cols["v(vins)"].append(vin)
+        high = done and 2250 < ns < 2375
+        cols["v(done)"].append(VDD if high else 0.0)
+        for k in range(10):
+            cols[f"v(dout{k})"].append(VDD if (code >> k) & 1 else 0.0)
+        level = inside if 410 <= ns <= 2430 else outside
+        for _, c in post.POWER_PINS:
+            cols[c].append(level)
+    return {"time": t, **cols}
+
+
 class DeliveredCurrent(unittest.TestCase):
     def test_constant_sign(self):
         t = [0.0, 1e-6, 2e-6]
@@ -179,21 +208,84 @@ class DeliveredCurrent(unittest.TestCase):
         t = [0.0, 1e-6]
         table = {"time": t, "i(vdd)": [-1e-4] * 2, "i(vref)": [-2e-5] * 2,
                  "i(vrefr)": [-3e-5] * 2, "i(vcm)": [4e-6] * 2}
-        figs = post.power_figures(table, 0.0, 1e-6, "i_total_ua")
+        figs = post.power_figures(table, 0.0, 1e-6)
         self.assertAlmostEqual(figs["i_vdd_ua"], 100)
         self.assertAlmostEqual(figs["i_vcm_ua"], -4)
         self.assertAlmostEqual(figs["i_total_ua"], 154)
 
-    def test_known_resistor_in_ngspice(self):
-        # 1.8 V across 18 kOhm: 100 uA delivered, from ngspice's own sign.
+    def test_known_loads_in_ngspice(self):
+        # 100, 10, 30 and 2 uA into resistors, read with ngspice's own sign.
         with tempfile.TemporaryDirectory() as d:
             subprocess.run(["ngspice", "-b", os.path.join(HERE, "cases", "resistor_load.sp")],
                            cwd=d, check=True, capture_output=True)
-            table = post.read_table(os.path.join(d, "resistor_load.dat"), ["v(done)", "i(vvdd)"])
-            done = post.pulses(table["time"], table["v(done)"], 0.9)
-            self.assertEqual(len(done), 6)
-            avg = post.delivered_average(table["time"], table["i(vvdd)"], done[0][0], done[4][0])
-            self.assertAlmostEqual(avg * 1e6, 100.0, places=3)
+            env = dict(os.environ, SIGNOFF_DIR=d, SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2")
+            run = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post.py"),
+                                  "power"], env=env, capture_output=True, text=True)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        figs = dict(ln.split(" = ") for ln in run.stdout.splitlines() if " = " in ln)
+        for name, want in [("i_vdd_ua", 100), ("i_vref_ua", 10), ("i_vrefr_ua", 30),
+                           ("i_vcm_ua", 2), ("i_total_ua", 142)]:
+            self.assertAlmostEqual(float(figs[name]), want, places=3)
+
+
+class FrameWindow(unittest.TestCase):
+    def test_first_frame_after_reset(self):
+        table = power_record()
+        t0, t1 = post.frame_window(table["time"], table["v(clk)"], table["v(rst_n)"], VDD)
+        self.assertAlmostEqual(t0 * 1e9, 425.5, places=6)
+        self.assertAlmostEqual(t1 * 1e9, 2425.5, places=6)
+
+    def test_reset_never_released_fails(self):
+        table = power_record()
+        with self.assertRaises(post.BenchDataError):
+            post.frame_window(table["time"], table["v(clk)"], [0.0] * len(table["time"]), VDD)
+
+    def test_short_record_fails(self):
+        table = power_record()
+        n = next(i for i, when in enumerate(table["time"]) if when > 2.4e-6)
+        with self.assertRaises(post.BenchDataError):
+            post.frame_window(table["time"][:n], table["v(clk)"][:n], table["v(rst_n)"][:n], VDD)
+
+
+class PostPower(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+        self.old = dict(os.environ)
+        os.environ.update({"SIGNOFF_DIR": self.dir, "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2"})
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.old)
+        shutil.rmtree(self.dir)
+
+    def post(self, **record):
+        write_table(self.dir, "power.dat", power_record(**record))
+        return post.post_power()
+
+    def test_average_over_the_frame_only(self):
+        figs = self.post()
+        self.assertAlmostEqual(figs["i_vdd_ua"], 100, places=6)
+        self.assertAlmostEqual(figs["i_total_ua"], 400, places=6)
+
+    def test_code_near_ideal_passes(self):
+        # 0.600586 V is code 512; 514 is 2 LSB off, the converter's own limit.
+        self.assertAlmostEqual(self.post(code=514)["i_total_ua"], 400, places=6)
+
+    def test_wrong_code_fails(self):
+        for code in (515, 509, 256):
+            with self.assertRaises(post.BenchDataError):
+                self.post(code=code)
+
+    def test_no_done_fails(self):
+        with self.assertRaises(post.BenchDataError):
+            self.post(done=False)
+
+    def test_missing_current_fails(self):
+        table = power_record()
+        del table["i(vcm)"]
+        write_table(self.dir, "power.dat", table)
+        with self.assertRaises(post.BenchDataError):
+            post.post_power()
 
 
 class BadInput(unittest.TestCase):
