@@ -8,22 +8,24 @@ bankcapsar power: supply and reference current over one whole frame
 * ---- supplies and references -----------------------------------------------
 * VREF and VREFR come from two 1.2 V sources so that each pin's current is
 * read on its own: the same circuit as one source behind both 20 Ohm.
-Vdd    vdd     0  pwl(0 0 0.3u {vdd})
-Vref   vrefs   0  pwl(0 0 0.3u {vref})
-Rref   vrefs   vref   20
-Vrefr  vrefrs  0  pwl(0 0 0.3u {vref})
-Rrefr  vrefrs  vrefr  20
-Vcm    vcms    0  pwl(0 0 0.3u {vcm})
-Rcm    vcms    vcm    1k
+Vdd    vdd     0       pwl(0 0 0.3u {vdd})
+Vref   vrefs   0       pwl(0 0 0.3u {vref})
+Rref   vrefs   vref    20
+Vrefr  vrefrs  0       pwl(0 0 0.3u {vref})
+Rrefr  vrefrs  vrefr   20
+Vcm    vcms    0       pwl(0 0 0.3u {vcm})
+Rcm    vcms    vcm     1k
 
 * ---- input, clock, reset ---------------------------------------------------
-Vin    vins    0  pwl(0 0 0.3u 0.600586)
-Rin    vins    vin    10k
-Cin    vin     0      0.5p
-Vclk   clks    0  pulse(0 {vdd} 0.3u 1n 1n 61.5n 125n)
-Rclk   clks    clk    50
-Vrst   rsts    0  pwl(0 0 0.375u 0 0.376u {vdd})
-Rrst   rsts    rst_n  50
+Vin    vins    0       pwl(0 0 0.3u 0.600586)
+Rin    vins    vin     10k
+Cin    vin     0       0.5p
+
+* RST_N rises between a falling and a rising edge: cycle 0 at 0.425 us
+Vclk   clks    0       pulse(0 {vdd} 0.3u 1n 1n 61.5n 125n)
+Rclk   clks    clk     50
+Vrst   rsts    0       pwl(0 0 0.375u 0 0.376u {vdd})
+Rrst   rsts    rst_n   50
 
 * ---- converter -------------------------------------------------------------
 Xcore vdd 0 vref vrefr vcm vin clk clki smp_top smp
