@@ -11,6 +11,7 @@ TEMP   ?=
 
 include rtl/rtl.mk
 include layout/layout.mk
+include crossings/crossings.mk
 
 .PHONY: all build convert testmode pytest signoff test clean
 all: build
