@@ -1,27 +1,6 @@
-* sar_logic_cosim: the SAR logic as the transistor benches run it, bench
-* fixture, not part of the IP. ngspice's d_cosim runs sar_logic inside the
-* bench timing wrapper sar_logic_timed on Icarus (compiled by make logic-cosim
-* to build/logic/sar_logic_timed.vvp): every control and result output 20 ns
-* after its clock edge, LCLK 0.5 ns (the architecture, section Logic, and the
-* issue "Cases from a second review of the plan", case 2).
-*
-* Inputs enter through adc_bridge at vdd/2 (the global .param vdd), 10 ps
-* delay; d_cosim adds 10 ps to every output; outputs leave through dac_bridge,
-* 0 to vdd with 200 ps edges, into the transistor buffers inside each cell.
-* An output's vdd/2 point is thus its wrapper delay plus about 0.145 ns after
-* the clock's vdd/2 point, measured with 50 ps steps (20.145 and 0.645 ns);
-* an adc_bridge sees a crossing only at the next accepted time point, so a
-* bench with 1 ns steps adds up to about 0.5 ns more (20.32 and 0.82 ns).
-* The wrapper's outputs start in sar_logic's reset state at time 0 (the bench
-* holds RST_N low from time 0), so no output switches during the supply ramp.
-*
-* Port order: the digital bits are named NAME<bit>. The d_cosim lists follow
-* the Icarus shim's order: the wrapper's inputs, then its outputs, in
-* declaration order, each vector from its most significant bit down.
-* $ROOT is the project's root: signoff replaces it (it inlines this file
-* into the deck, and points sim_args at a link in the run folder, since
-* ngspice lowercases the path). A plain ngspice run needs a copy with $ROOT
-* replaced by a path without capitals.
+* ============================================================================
+* sar_logic_cosim.spice   SAR logic and bench tester in d_cosim
+* ============================================================================
 .subckt sar_logic_cosim
 + CLK RST_N TEST_EN FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 FCODE7 FCODE8 FCODE9 CMP DOUT0 DOUT1
 + DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DONE CMP_OUT SMP_TOP SMP UP0 UP1 UP2 UP3
@@ -33,7 +12,9 @@
 + TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 TSEL0 TSEL1 TSEL2 TSEL3
 + TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 TSEL16 TSEL17 TSEL18 TSEL19
 + TSEL20 TSEL21 TSEL22 TSEL23 TSEL24 TSEL25 TSEL26 TSEL27 TSEL28 TSEL29 TSEL30 TSEL31 LCLK
++ VSET0 VSET1 VSET2 VSET3 VSET4 VSET5 VSET6 VSET7 VSET8 VSET9 VSET10 VSET11 VSET12 VSET13
 
+* ---- inputs ----------------------------------------------------------------
 Abin [ CLK RST_N TEST_EN FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 FCODE7 FCODE8
 + FCODE9 CMP ]
 + [ d_clk d_rst_n d_test_en d_fcode0 d_fcode1 d_fcode2 d_fcode3 d_fcode4 d_fcode5 d_fcode6 d_fcode7 d_fcode8
@@ -41,6 +22,12 @@ Abin [ CLK RST_N TEST_EN FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 FCODE7
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
+* ---- logic -----------------------------------------------------------------
+* The shim maps the top module's inputs, then its outputs, in declaration
+* order, each vector from its most significant bit down. ngspice lowercases
+* the path, so it is named through $ROOT, which signoff points at a link
+* without capitals (design note "d_cosim ran no logic when its .vvp path had
+* capitals").
 Alogic [ d_clk d_rst_n d_test_en d_fcode9 d_fcode8 d_fcode7 d_fcode6 d_fcode5 d_fcode4 d_fcode3 d_fcode2 d_fcode1
 + d_fcode0 d_cmp ]
 + [ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done d_cmp_out
@@ -54,10 +41,13 @@ Alogic [ d_clk d_rst_n d_test_en d_fcode9 d_fcode8 d_fcode7 d_fcode6 d_fcode5 d_
 + d_tap13 d_tap12 d_tap11 d_tap10 d_tap9 d_tap8 d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2
 + d_tap1 d_tap0 d_tsel31 d_tsel30 d_tsel29 d_tsel28 d_tsel27 d_tsel26 d_tsel25 d_tsel24 d_tsel23 d_tsel22
 + d_tsel21 d_tsel20 d_tsel19 d_tsel18 d_tsel17 d_tsel16 d_tsel15 d_tsel14 d_tsel13 d_tsel12 d_tsel11 d_tsel10
-+ d_tsel9 d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1 d_tsel0 d_lclk ] logic_sim
++ d_tsel9 d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1 d_tsel0 d_lclk
++ d_vset13 d_vset12 d_vset11 d_vset10 d_vset9 d_vset8 d_vset7 d_vset6 d_vset5 d_vset4 d_vset3 d_vset2
++ d_vset1 d_vset0 ] logic_sim
 .model logic_sim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/logic/sar_logic_timed.vvp"] delay=10p
 
+* ---- outputs ---------------------------------------------------------------
 About [ d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9 d_done d_cmp_out
 + d_smp_top d_smp d_up0 d_up1 d_up2 d_up3 d_up4 d_up5 d_up6 d_up7 d_up8 d_up9
 + d_up10 d_up11 d_up12 d_up13 d_up14 d_up15 d_up16 d_up17 d_up18 d_up19 d_up20 d_up21
@@ -83,5 +73,14 @@ About [ d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 
 + TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 TSEL16 TSEL17 TSEL18 TSEL19 TSEL20 TSEL21
 + TSEL22 TSEL23 TSEL24 TSEL25 TSEL26 TSEL27 TSEL28 TSEL29 TSEL30 TSEL31 LCLK ] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=200p t_fall=200p
+
+* ---- tester word -----------------------------------------------------------
+* One volt a bit, so the bench's VIN source weighs the bits without VDD.
+Aword [ d_vset0 d_vset1 d_vset2 d_vset3 d_vset4 d_vset5 d_vset6 d_vset7 d_vset8 d_vset9 d_vset10 d_vset11
++ d_vset12 d_vset13 ]
++ [ VSET0 VSET1 VSET2 VSET3 VSET4 VSET5 VSET6 VSET7 VSET8 VSET9 VSET10 VSET11
++ VSET12 VSET13 ] word_out
+.model word_out dac_bridge out_low=0 out_high=1 out_undef=0.5
 + t_rise=200p t_fall=200p
 .ends sar_logic_cosim

@@ -1,16 +1,6 @@
-# rtl.mk: builds the SAR logic (included by the top Makefile; run from the
-# project's root).
-#
-#   make logic-cosim   build/logic/sar_logic_timed.vvp: sar_logic inside the
-#                      bench timing wrapper, compiled by Icarus for ngspice's
-#                      d_cosim (netlists/sar_logic_cosim.spice)
-#   make logic-hd      build/logic/sar_logic_hd.spice: sar_logic mapped by
-#                      Yosys to sky130_fd_sc_hd (tt Liberty), as a SPICE
-#                      subcircuit of the kit's cells (the power bench)
-#   make logic         both
-#
-# Variables: PDK_ROOT (the kit, default /opt/pdk), IVERILOG, YOSYS, PYTHON
-# (the top Makefile's).
+# ============================================================================
+# rtl.mk   logic builds for d_cosim and for sky130_fd_sc_hd
+# ============================================================================
 
 PDK_ROOT  ?= /opt/pdk
 IVERILOG  ?= iverilog
@@ -32,8 +22,12 @@ logic-cosim: $(LOGIC_BUILD)/sar_logic_timed.vvp
 
 logic-hd: $(LOGIC_BUILD)/sar_logic_hd.spice
 
-# d_cosim runs the first top-level module of the file: name it with -s.
-$(LOGIC_BUILD)/sar_logic_timed.vvp: benches/logic/sar_logic_timed.sv $(RTL_SRC)
+# ---- d_cosim ---------------------------------------------------------------
+# The bench timing wrapper with the testmode bench's tester inside. d_cosim
+# runs the first top-level module of the file: name it with -s.
+COSIM_SRC := benches/logic/sar_logic_timed.sv benches/logic/vin_search.sv
+
+$(LOGIC_BUILD)/sar_logic_timed.vvp: $(COSIM_SRC) $(RTL_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s sar_logic_timed -o $@ $^
 

@@ -1,31 +1,18 @@
 #!/usr/bin/env python3
-"""Read what a bankcapsar bench wrote and print its figures.
-
-    python3 scripts/post.py convert    code and abs_error_lsb of the second conversion
-    python3 scripts/post.py testmode   flip_v and flip_error_lsb of the forced code
-    python3 scripts/post.py ripple     code_shift_lsb: rippled codes against quiet ones
-    python3 scripts/post.py power      delivered average current of each pin, i_total_ua
-    python3 scripts/post.py power-analog  the same, totalled as i_analog_ua (logic not in
-                                          transistors, so it draws nothing)
-
-The bench's data file is read from $SIGNOFF_DIR (the run folder); the
-conditions come from the environment that signoff sets: SIGNOFF_VDD,
-SIGNOFF_VREF, SIGNOFF_VIN, SIGNOFF_CODE. Each figure is printed as
-`name = number`. Anything missing or garbled stops the script with a
-message and a non-zero exit: a check that can't run never prints a figure.
-
-Data files are ngspice `wrdata` tables written with wr_singlescale and
-wr_vecnames: one header line of vector names, then one row a time point.
-"""
+# ============================================================================
+# post.py   figures of the converter benches from their records
+# ============================================================================
 import math
 import os
 import sys
 
-NBITS = 10
-FULL = 1 << NBITS
-TEST_FRAMES = 23     # frames of the testmode bench, one VIN step each
+NBITS           = 10
+FULL            = 1 << NBITS
+TEST_FRAMES     = 8        # the testmode bench's input search
+SEARCH_STEP_LSB = 0.125    # its last step
 
 
+# ---- records ---------------------------------------------------------------
 class BenchDataError(Exception):
     """The bench's output can't be read as the bench promised."""
 
@@ -121,18 +108,24 @@ def ideal_code(vin, vref):
     return min(FULL - 1, max(0, math.floor(vin / (vref / FULL))))
 
 
-def flip_point(steps):
-    """Input where the decision first turns from 0 to 1, stepping upwards.
+def flip_bracket(steps):
+    """The two inputs around the decision's first turn from 0 to 1, upwards.
 
-    steps: (vin, bit) pairs in any order. The flip is the midpoint between
-    the highest input that gave 0 below the lowest input that gave 1 and
-    that 1. Returns None when the window holds no 0-to-1 step.
+    steps: (vin, bit) pairs in any order. Returns the highest input that
+    gave 0 below the lowest input that gave 1, and that 1; None when the
+    inputs hold no 0-to-1 step.
     """
     ordered = sorted(steps)
     for (v0, b0), (v1, b1) in zip(ordered, ordered[1:]):
         if b0 == 0 and b1 == 1:
-            return (v0 + v1) / 2
+            return v0, v1
     return None
+
+
+def flip_point(steps):
+    """Input where the decision first turns from 0 to 1: the bracket's middle."""
+    bracket = flip_bracket(steps)
+    return None if bracket is None else sum(bracket) / 2
 
 
 def delivered_average(t, i, t0, t1):
@@ -151,6 +144,7 @@ def delivered_average(t, i, t0, t1):
     return -q / (t1 - t0)
 
 
+# ---- conditions ------------------------------------------------------------
 def env_float(name):
     word = os.environ.get(name)
     if word is None:
@@ -171,25 +165,40 @@ def data_path(name):
 DOUT_COLS = ["v(done)"] + [f"v(dout{k})" for k in range(NBITS)]
 
 
+# ---- convert ---------------------------------------------------------------
+def top_range(t, top, smp_top, vdd):
+    """Least and greatest TOP while the top switch is open, at every point.
+
+    The window runs from SMP_TOP's fall to its rise (vdd/2 crossings), with
+    the ends interpolated; the record must hold exactly one such window.
+    """
+    opens = pulses(t, [vdd - v for v in smp_top], vdd / 2)
+    if len(opens) != 1:
+        raise BenchDataError(f"expected 1 window with the top switch open, found {len(opens)}")
+    t_open, t_close = opens[0]
+    held = [value_at(t, top, t_open), value_at(t, top, t_close)]
+    held += [v for when, v in zip(t, top) if t_open < when < t_close]
+    return min(held), max(held)
+
+
 def post_convert():
     vdd, vref, vin = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VIN")
-    codes = codes_at_done(read_table(data_path("convert.dat"), DOUT_COLS), vdd)
-    if len(codes) != 2:
-        raise BenchDataError(f"expected 2 conversions, found {len(codes)}")
-    code = codes[1]
-    # The first conversion after reset is of the far end of the range (the
-    # bench's vfar): design review R6's case.
-    far = vref if vin < vref / 2 else 0.0
-    return {"code": code, "abs_error_lsb": abs(code - ideal_code(vin, vref)),
-            "first_code": codes[0], "first_error_lsb": abs(codes[0] - ideal_code(far, vref))}
+    table = read_table(data_path("convert.dat"), DOUT_COLS + ["v(xadc.smp_top)", "v(xadc.xcore.top)"])
+    codes = codes_at_done(table, vdd)
+    if len(codes) != 1:
+        raise BenchDataError(f"expected 1 conversion, found {len(codes)}")
+    low, high = top_range(table["time"], table["v(xadc.xcore.top)"], table["v(xadc.smp_top)"], vdd)
+    return {"code": codes[0], "abs_error_lsb": abs(codes[0] - ideal_code(vin, vref)),
+            "top_min_v": low, "top_headroom_v": vdd - high}
 
 
+# ---- testmode --------------------------------------------------------------
 def post_testmode():
     vdd, vref, code = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_CODE")
     table = read_table(data_path("testmode.dat"),
                        ["v(vins)", "v(cmp_out)", "v(done)", "v(xadc.smp)", "v(xadc.lclk)"])
     t = table["time"]
-    lead = smp_lead(t, table["v(xadc.smp)"], table["v(xadc.lclk)"], vdd)
+    figures = {"smp_lead_ns": 1e9 * smp_lead(t, table["v(xadc.smp)"], table["v(xadc.lclk)"], vdd)}
     steps = []
     for rise, fall in pulses(t, table["v(done)"], vdd / 2):
         # VIN held since the frame began; CMP_OUT stable by the pulse's end.
@@ -197,13 +206,16 @@ def post_testmode():
                       bit(value_at(t, table["v(cmp_out)"], fall - 1e-9), vdd)))
     if len(steps) != TEST_FRAMES:
         raise BenchDataError(f"expected {TEST_FRAMES} test frames, found {len(steps)}")
-    flip = flip_point(steps)
-    if flip is None:
-        print("no flip of CMP_OUT in the window: flip_v has no value")
-        return {}
     lsb = vref / FULL
-    return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb,
-            "smp_lead_ns": 1e9 * lead}
+    bracket = flip_bracket(steps)
+    if bracket is None:
+        print("no flip of CMP_OUT in the search span: flip_v has no value")
+        return figures
+    if bracket[1] - bracket[0] > 1.001 * SEARCH_STEP_LSB * lsb:
+        raise BenchDataError(f"the search closed to {(bracket[1] - bracket[0]) / lsb:.4g} LSB, "
+                             f"not {SEARCH_STEP_LSB} LSB")
+    flip = sum(bracket) / 2
+    return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb, **figures}
 
 
 def smp_lead(t, smp, lclk, vdd):
@@ -229,6 +241,7 @@ def smp_lead(t, smp, lclk, vdd):
     return min(leads)
 
 
+# ---- ripple and power ------------------------------------------------------
 def code_shift(quiet, rippled):
     """Largest distance of a rippled code from any quiet code."""
     if not quiet or not rippled:
@@ -279,6 +292,7 @@ BENCHES = {"convert": post_convert, "testmode": post_testmode,
            "power-analog": lambda: post_power("i_analog_ua")}
 
 
+# ---- command ---------------------------------------------------------------
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)

@@ -1,7 +1,6 @@
-"""Tests of scripts/post.py: known answers, both orders, bad input.
-
-Run: python3 -m unittest discover -s tests -v
-"""
+# ============================================================================
+# test_post.py   tests of the bench readers
+# ============================================================================
 import os
 import shutil
 import subprocess
@@ -56,6 +55,92 @@ def dout_record(codes, frame=2e-6):
     point((len(codes) + 1) * frame, prev, False)
     return {"time": t, **cols}
 
+
+
+def edge_wave(edges):
+    """(time, level) points of a wave from its (time, level) changes, 1 ns edges."""
+    t, y = [0.0], [edges[0][1]]
+    for when, level in edges[1:]:
+        t += [when - 0.5e-9, when + 0.5e-9]
+        y += [y[-1], level]
+    return t, y
+
+
+def merge(waves, t_end):
+    """Columns of waves on one time grid: name -> (t, y), held after the last point."""
+    grid = sorted({0.0, t_end} | {when for t, _ in waves.values() for when in t if when <= t_end})
+    cols = {"time": grid}
+    for name, (t, y) in waves.items():
+        t, y = t + [t_end], y + [y[-1]]
+        cols[name] = [post.value_at(t, y, when) for when in grid]
+    return cols
+
+
+def convert_record(codes, top_edges, smp_top_edges):
+    """Conversions as the convert bench writes them: DOUT, DONE, SMP_TOP and TOP."""
+    dout = dout_record(codes)
+    t_end = dout["time"][-1]
+    waves = {name: (dout["time"], dout[name]) for name in post.DOUT_COLS}
+    waves["v(xadc.smp_top)"] = edge_wave(smp_top_edges)
+    waves["v(xadc.xcore.top)"] = edge_wave(top_edges)
+    return merge(waves, t_end)
+
+
+def search_steps(code, flip_lsb, frames=8):
+    """(vin, bit) of each frame of the testmode bench's tester for a known flip.
+
+    The tester's register counts eighths of an LSB above code - 16 LSB, starts
+    at 128 and decides one bit a frame, MSB first: 1 (input above the flip)
+    drops the trial bit.
+    """
+    offset, steps = 128, []
+    for trial in range(7, 7 - frames, -1):
+        vin_lsb = code + offset / 8 - 16
+        decision = 1 if vin_lsb - code > flip_lsb else 0
+        steps.append((vin_lsb * LSB, decision))
+        if decision:
+            offset -= 1 << trial
+        if trial > 0:
+            offset += 1 << (trial - 1)
+    return steps
+
+
+def testmode_record(steps, t0=375e-9, frame=625e-9):
+    """The testmode bench's record: one test frame a step, 5 cycles of 125 ns.
+
+    Frame j begins at t0 + j * frame with its input; SMP is high from 20 ns to
+    332.5 ns, LCLK from 438 to 500 ns, DONE from 520 to 645 ns, and CMP_OUT
+    takes the frame's decision at 520 ns.
+    """
+    vins, smp, lclk, done, cmp_out = [(0.0, steps[0][0])], [(0.0, 0.0)], [(0.0, 0.0)], \
+        [(0.0, 0.0)], [(0.0, 0.0)]
+    for j, (vin, decision) in enumerate(steps):
+        start = t0 + j * frame
+        if j:
+            vins.append((start, vin))
+        smp += [(start + 20e-9, VDD), (start + 332.5e-9, 0.0)]
+        lclk += [(start + 438e-9, VDD), (start + 500e-9, 0.0)]
+        done += [(start + 520e-9, VDD), (start + 645e-9, 0.0)]
+        cmp_out.append((start + 520e-9, VDD * decision))
+    waves = {"v(vins)": edge_wave(vins), "v(xadc.smp)": edge_wave(smp),
+             "v(xadc.lclk)": edge_wave(lclk), "v(done)": edge_wave(done),
+             "v(cmp_out)": edge_wave(cmp_out)}
+    return merge(waves, t0 + len(steps) * frame + 30e-9)
+
+
+class Environment:
+    """The conditions that signoff sets for a post script, restored after."""
+
+    def __init__(self, **names):
+        self.names = {f"SIGNOFF_{k.upper()}": str(v) for k, v in names.items()}
+
+    def __enter__(self):
+        self.old = dict(os.environ)
+        os.environ.update(self.names)
+
+    def __exit__(self, *exc):
+        os.environ.clear()
+        os.environ.update(self.old)
 
 class CodesFromDout(unittest.TestCase):
     def test_known_codes_in_order(self):
@@ -114,6 +199,61 @@ class FlipPoint(unittest.TestCase):
         steps = [(v, 1 - b) for v, b in self.steps(512, 0.0)]
         self.assertIsNone(post.flip_point(steps))
 
+
+
+class FlipSearch(unittest.TestCase):
+    def test_known_flip(self):
+        # Flip at +0.6 LSB: the search closes on +0.5 (0) and +0.625 (1).
+        steps = search_steps(512, 0.6)
+        self.assertEqual(len(steps), 8)
+        low, high = post.flip_bracket(steps)
+        self.assertAlmostEqual(low / LSB, 512.5, places=6)
+        self.assertAlmostEqual(high / LSB, 512.625, places=6)
+        self.assertAlmostEqual(post.flip_point(steps) / LSB, 512.5625, places=6)
+
+    def test_same_resolution_across_the_span(self):
+        for flip in [-15.8, -10.3, -8.05, -0.01, 0.01, 3.3, 8.2, 15.8]:
+            steps = search_steps(31, flip)
+            low, high = post.flip_bracket(steps)
+            self.assertAlmostEqual((high - low) / LSB, 0.125, places=6, msg=flip)
+            self.assertLessEqual(abs(post.flip_point(steps) / LSB - 31 - flip), 1 / 16, msg=flip)
+
+    def test_either_order(self):
+        steps = search_steps(1, 5.3)
+        self.assertEqual(post.flip_bracket(steps), post.flip_bracket(list(reversed(steps))))
+
+    def test_flip_outside_the_span(self):
+        self.assertIsNone(post.flip_bracket(search_steps(512, 20)))
+        self.assertIsNone(post.flip_bracket(search_steps(512, -20)))
+
+
+class TopRange(unittest.TestCase):
+    # SMP_TOP falls at 2 ns and rises at 6 ns; TOP is 0.9 V, with a dip to
+    # 0.07 V at 3 ns and a peak of 1.45 V at 5 ns inside that window, and
+    # -0.5 V and 2.5 V outside it.
+    T = [0e-9, 1e-9, 1.5e-9, 2.5e-9, 3e-9, 4e-9, 5e-9, 5.5e-9, 6.5e-9, 7e-9, 8e-9]
+    SMP_TOP = [VDD, VDD, VDD, 0.0, 0.0, 0.0, 0.0, 0.0, VDD, VDD, VDD]
+
+    def test_dip_and_peak_both_orders(self):
+        top = [-0.5, 0.9, 0.9, 0.9, 0.07, 0.9, 1.45, 0.9, 0.9, 2.5, 0.9]
+        self.assertEqual(post.top_range(self.T, top, self.SMP_TOP, VDD), (0.07, 1.45))
+        top = [-0.5, 0.9, 0.9, 0.9, 1.45, 0.9, 0.07, 0.9, 0.9, 2.5, 0.9]
+        self.assertEqual(post.top_range(self.T, top, self.SMP_TOP, VDD), (0.07, 1.45))
+
+    def test_window_ends_interpolated(self):
+        # TOP rises from 0 to 0.8 V across SMP_TOP's fall at 2 ns: 0.4 V there.
+        top = [0.0, 0.0, 0.0, 0.8, 0.9, 0.9, 0.9, 0.9, 0.9, 0.9, 0.9]
+        low, high = post.top_range(self.T, top, self.SMP_TOP, VDD)
+        self.assertAlmostEqual(low, 0.4)
+        self.assertAlmostEqual(high, 0.9)
+
+    def test_window_count(self):
+        top = [0.9] * len(self.T)
+        with self.assertRaises(post.BenchDataError):
+            post.top_range(self.T, top, [VDD] * len(self.T), VDD)
+        twice = [VDD, 0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD, VDD, VDD]
+        with self.assertRaises(post.BenchDataError):
+            post.top_range(self.T, top, twice, VDD)
 
 class SmpLead(unittest.TestCase):
     @staticmethod
@@ -226,26 +366,51 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(post.BenchDataError):
             post.read_table(path, ["v(done)"])
 
-    def test_convert_needs_two_conversions(self):
-        write_table(self.dir, "convert.dat", dout_record([477]))
-        env = {"SIGNOFF_DIR": self.dir, "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2",
-               "SIGNOFF_VIN": "0.55957"}
-        old = dict(os.environ)
-        os.environ.update(env)
-        try:
+    def test_convert_one_conversion(self):
+        smp_top = [(0.0, VDD), (0.5e-6, 0.0), (2.1e-6, VDD)]
+        top = [(0.0, 0.9), (0.6e-6, 0.07), (0.602e-6, 0.35), (0.7e-6, 1.45), (0.75e-6, 0.9)]
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.55957):
+            write_table(self.dir, "convert.dat", convert_record([479], top, smp_top))
+            figures = post.post_convert()
+            self.assertEqual(figures["code"], 479)
+            self.assertEqual(figures["abs_error_lsb"], 2)
+            self.assertAlmostEqual(figures["top_min_v"], 0.07, places=6)
+            self.assertAlmostEqual(figures["top_headroom_v"], 1.8 - 1.45, places=6)
+
+    def test_convert_needs_one_conversion(self):
+        smp_top = [(0.0, VDD), (0.5e-6, 0.0), (2.1e-6, VDD)]
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.55957):
+            write_table(self.dir, "convert.dat", convert_record([477, 477], [(0.0, 0.9)], smp_top))
             with self.assertRaises(post.BenchDataError):
                 post.post_convert()
-            write_table(self.dir, "convert.dat", dout_record([1023, 479]))
-            # VIN below mid-scale: the first conversion is of 1.2 V (code 1023).
-            self.assertEqual(post.post_convert(), {"code": 479, "abs_error_lsb": 2,
-                                                   "first_code": 1023, "first_error_lsb": 0})
-            os.environ["SIGNOFF_VIN"] = "0.9"
-            write_table(self.dir, "convert.dat", dout_record([3, 768]))
-            self.assertEqual(post.post_convert(), {"code": 768, "abs_error_lsb": 0,
-                                                   "first_code": 3, "first_error_lsb": 3})
-        finally:
-            os.environ.clear()
-            os.environ.update(old)
+
+    def test_testmode_known_flip(self):
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
+            write_table(self.dir, "testmode.dat", testmode_record(search_steps(512, 0.6)))
+            figures = post.post_testmode()
+            self.assertAlmostEqual(figures["flip_v"] / LSB, 512.5625, places=4)
+            self.assertAlmostEqual(figures["flip_error_lsb"], 0.5625, places=4)
+            # LCLK rises 105.5 ns after SMP falls in every frame.
+            self.assertAlmostEqual(figures["smp_lead_ns"], 105.5, places=3)
+
+    def test_testmode_no_flip_prints_lead_only(self):
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=0):
+            write_table(self.dir, "testmode.dat", testmode_record(search_steps(0, 20)))
+            self.assertEqual(list(post.post_testmode()), ["smp_lead_ns"])
+
+    def test_testmode_coarse_search_fails(self):
+        # Steps 0.25 LSB apart at the flip: the search did not reach 1/8 LSB.
+        steps = [((512 + k / 4) * LSB, 1 if k > 1 else 0) for k in range(-4, 4)]
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
+            write_table(self.dir, "testmode.dat", testmode_record(steps))
+            with self.assertRaises(post.BenchDataError):
+                post.post_testmode()
+
+    def test_testmode_frame_count(self):
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
+            write_table(self.dir, "testmode.dat", testmode_record(search_steps(512, 0.6, frames=7)))
+            with self.assertRaises(post.BenchDataError):
+                post.post_testmode()
 
     def test_command_fails_without_data(self):
         env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
