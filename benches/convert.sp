@@ -7,9 +7,9 @@ bankcapsar convert: one conversion of {vin}, the first after reset
 .include $ROOT/benches/converter_cosim.spice
 
 * ---- start-up --------------------------------------------------------------
-* The ramp is short: what sets the start is the input, which must reach the
-* far end through 10 kOhm onto the plates (tau 24 ns) before cycle 0, so that
-* the judged acquisition is a full-scale step (review C1, R6).
+* The input sets the start. It must reach the far end through 10 kOhm onto
+* the plates before cycle 0, so that the judged acquisition is a full-scale
+* step (C1, R6). The references and VBN follow the ramp closely.
 .param tramp = 100n                     ; supplies and references reach their value
 .param tcyc  = 125n                     ; 8 MHz
 .param t0    = 375n                     ; first frame's cycle 0, the third rising edge

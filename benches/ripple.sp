@@ -7,7 +7,7 @@ bankcapsar ripple: mid-scale conversions with and without 50 mVpp of 1.37 MHz on
 .include $ROOT/benches/converter_cosim.spice
 
 * ---- start-up --------------------------------------------------------------
-* As in the convert bench: the plates must track the input before cycle 0.
+* the convert bench's start
 .param tramp = 100n                     ; supplies and references reach their value
 .param tcyc  = 125n                     ; 8 MHz
 .param t0    = 375n                     ; first frame's cycle 0, the third rising edge

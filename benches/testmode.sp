@@ -7,7 +7,7 @@ bankcapsar testmode: forced code {code}, the input searched for the comparator's
 .include $ROOT/benches/converter_cosim.spice
 
 * ---- start-up --------------------------------------------------------------
-* As in the convert bench: the plates must track the input before cycle 0.
+* the convert bench's start
 .param tramp = 100n                     ; supplies and references reach their value
 .param tcyc  = 125n                     ; 8 MHz
 .param t0    = 375n                     ; first test frame's cycle 0, the third rising edge
