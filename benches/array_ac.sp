@@ -1,4 +1,4 @@
-* array_ac: each unit's capacitance from its bottom plate to TOP
+bankcapsar array_ac: each unit's capacitance from its bottom plate to TOP
 * ============================================================================
 * array_ac.sp   unit capacitances to TOP and TOP's to VSS
 * ============================================================================

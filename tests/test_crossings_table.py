@@ -43,6 +43,17 @@ class Values(unittest.TestCase):
         self.assertTrue(convert.endswith("| 3 | no value |"))
         self.assertIn("at most 2", convert)
 
+    def test_two_conditions_two_lines(self):
+        values = self.values(HEADER + "convert_far,slow_hot vin=1.199414,3,LSB,schematic\n"
+                             "convert_far,slow_hot vin=0.000586,1,LSB,schematic\n"
+                             "convert_far,fast_cold vin=0.000586,0.5,LSB,schematic\n")
+        table = ct.figure_table(self.rows, self.corners, values)
+        lines = [ln for ln in table.splitlines() if ln.startswith("| convert_far")]
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(lines[0].startswith("| convert_far (vin=0.000586)"))
+        self.assertTrue(lines[0].endswith("| 1 | 0.5 |"))
+        self.assertTrue(lines[1].endswith("| 3 | no value |"))
+
     def test_bad_tables_fail(self):
         for text in ("", "a,b\n1,2\n",
                      HEADER + "settle_msb,nokit_corner,7.5,ns,schematic\n",

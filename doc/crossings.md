@@ -21,26 +21,31 @@ below.
 
 ## 2. Figures
 
-Every figure below is from the schematic (every block in transistors, wire
-loads estimated). The run was `signoff run
-crossings/bankcapsar-crossings.toml` at commit b64bc689a237, and its verdict
-was `SIGNOFF PASS bankcapsar-crossings: 2 passed; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals, faults`. A run that gave no figure
-shows "no value". The table below gives every row at every crossing.
+Every figure below is from transistors, cdac_array extracted from its layout
+and every other block from its schematic with estimated wire loads (signoff
+names the netlist schematic). The run was `signoff run
+crossings/bankcapsar-crossings.toml` at commit c4e788d92138 with uncommitted
+changes, and its verdict was `SIGNOFF FAIL bankcapsar-crossings (not signed
+off): 1 passed; failed: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals, faults`. A run that gave no figure shows "no
+value". The table below gives every row at every crossing.
 
 | Row | Figure | Limit | Unit | ss_1v7_hot | ff_1v7_hot | ff_1v9_cold | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|
 | comparator_decisions | comparator.decision_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
-| settle_msb | settle.t_settle_msb_ns | at most 35 | ns | 4.0332 | 2.35 | 3.2209 | 4.0315 | 3.2315 |
-| settle_tap31 | settle.t_settle_tap31_ns | at most 30 | ns | 12.927 | 8.2055 | 6.4767 | 10.605 | 8.2054 |
+| settle_msb | settle.t_settle_msb_ns | at most 35 | ns | 4.4331 | 2.65 | 3.7204 | 4.5316 | 3.7315 |
+| settle_tap31 | settle.t_settle_tap31_ns | at most 30 | ns | 13.127 | 8.3054 | 6.5767 | 10.805 | 8.4054 |
 | ron_sample | switch_ron.ron_sample_kohm | at most 84 | kOhm | 6.3288 | 3.8617 | 2.8008 | 4.333 | 4.333 |
 | ron_up | switch_ron.ron_up_kohm | at most 84 | kOhm | 7.9914 | 5.9295 | 8.4696 | 8.1835 | 8.1835 |
 | ron_dn | switch_ron.ron_dn_kohm | at most 84 | kOhm | 3.3491 | 2.4175 | 1.4305 | 2.0834 | 2.0834 |
 | ron_tap | switch_ron.ron_tap_kohm | at most 42 | kOhm | 3.3983 | 2.0203 | 1.4202 | 2.2541 | 2.2541 |
 | ron_mux | switch_ron.ron_mux_kohm | at most 42 | kOhm | 3.3978 | 2.0168 | 1.4202 | 2.2541 | 2.2541 |
-| ron_top | switch_ron.ron_top_kohm | at most 6.6 | kOhm | 1.1217 | 0.73639 | 0.5216 | 0.78573 | 0.78573 |
-| convert_far | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
-| first_after_reset | convert.first_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
+| ron_top | switch_ron.ron_top_kohm | at most 6.6 | kOhm | 1.7024 | 1.2036 | 0.79127 | 1.2091 | 1.2091 |
+| top_droop (vtop=0.3) | droop.droop_lsb | at most 0.25 | LSB | 0.039009 | 0.05385 | 0.0016363 | 0.00078475 | 0.0013355 |
+| top_droop (vtop=1.5) | droop.droop_lsb | at most 0.25 | LSB | 0.56621 | 4.0355 | 0.0030766 | 0.19077 | 0.032131 |
+| convert_far (vin=1.199414) | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
+| top_plate_low (vin=1.199414) | convert.top_min_v | at least 0 | V | 0.27437 | 0.32401 | 0.23622 | 0.208 | 0.27237 |
+| top_plate_high (vin=1.199414) | convert.top_headroom_v | at least 0 | V | 0.7174 | 0.68265 | 0.93585 | 0.82995 | 0.83237 |
 
 ## 3. Sign-off table
 
@@ -49,13 +54,15 @@ The table below is signoff's own, spec/table.md of the same run.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive (transistors) | at most 0 | 0 |  | ss_1v7_hot | 0 | 0 | met on the schematic |
-| DAC: MSB step settles to 0.1 LSB after its control edge (transistors) | at most 35 | 4.0332 | ns | ss_1v7_hot | 2.35 | 4.0332 | met on the schematic |
-| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (transistors) | at most 30 | 12.927 | ns | ss_1v7_hot | 6.4767 | 12.927 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (transistors) | at most 35 | 4.5316 | ns | tt_rc_high | 2.65 | 4.5316 | met on the schematic |
+| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (transistors) | at most 30 | 13.127 | ns | ss_1v7_hot | 6.5767 | 13.127 | met on the schematic |
 | Sampling switch resistance, worst over 0 to 1.2 V (transistors) | at most 84 | 6.3288 | kOhm | ss_1v7_hot | 2.8008 | 6.3288 | met on the schematic |
 | VREF pmos resistance near VREF (transistors) | at most 84 | 8.4696 | kOhm | ff_1v9_cold | 5.9295 | 8.4696 | met on the schematic |
 | VSS nmos resistance near VSS (transistors) | at most 84 | 3.3491 | kOhm | ss_1v7_hot | 1.4305 | 3.3491 | met on the schematic |
 | TAP switch resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.3983 | kOhm | ss_1v7_hot | 1.4202 | 3.3983 | met on the schematic |
 | Tap-mux gate resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.3978 | kOhm | ss_1v7_hot | 1.4202 | 3.3978 | met on the schematic |
-| Top switch resistance at and around VCM (transistors) | at most 6.6 | 1.1217 | kOhm | ss_1v7_hot | 0.5216 | 1.1217 | met on the schematic |
-| One conversion of 1.199414 V after one of 0 V, within 2 LSB (transistors) | at most 2 | 0 | LSB | ss_1v7_hot vin=1.199414 | 0 | 0 | met on the schematic |
-| First conversion after reset (of 0 V), within 2 LSB (transistors) | at most 2 | 0 | LSB | ss_1v7_hot vin=1.199414 | 0 | 0 | met on the schematic |
+| Top switch resistance at and around VCM (transistors) | at most 6.6 | 1.7024 | kOhm | ss_1v7_hot | 0.79127 | 1.7024 | met on the schematic |
+| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 4.0355 | LSB | ff_1v7_hot vtop=1.5 | 0.00078475 | 4.0355 | missed on the schematic |
+| One conversion of 1.199414 V, the first after reset, acquired from 0 V, within 2 LSB (transistors, extracted array) | at most 2 | 0 | LSB | ss_1v7_hot vin=1.199414 | 0 | 0 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.208 | V | tt_rc_high vin=1.199414 | 0.208 | 0.32401 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.68265 | V | ff_1v7_hot vin=1.199414 | 0.68265 | 0.93585 | met on the schematic |

@@ -1,6 +1,8 @@
 # A 2 ns time step voided a testmode run
 
-Seen: the converter benches were run with a maximum time step of 1 ns and of
+## Seen
+
+The converter benches were run with a maximum time step of 1 ns and of
 2 ns (`tran 1n` against `tran 2n`), with breakpoints at every clock and
 control edge from the PULSE and PWL sources and the logic's events either
 way. Each set ran with `signoff sim`, three runs at once on three cores, on
@@ -30,7 +32,9 @@ VPI!", so signoff voided it. The time is the first rising edge of SMP after
 a test frame (the second frame's cycle 0 at 1.0 us, plus the wrapper's
 20 ns).
 
-Cause, as read in the source of d_cosim: it runs Icarus forward only when
+## Cause
+
+As read in the source of d_cosim, it runs Icarus forward only when
 ngspice accepts a step, and cuts the step short when the logic makes an
 output. When the shortened step fails in turn, ngspice goes back behind the
 time that Icarus has already reached, which the shim refuses (design note
@@ -42,7 +46,9 @@ steps of 13 to 43 ps through the dip of TOP when the mid code is applied
 (0.5 ns below 0.2 V at ss), and the convert post reads every accepted
 point.
 
-Fix: the convert, testmode and ripple benches keep `tran 1n`. Two other
+## Fix
+
+The convert, testmode and ripple benches keep `tran 1n`. Two other
 settings were tried on the earlier two-conversion convert deck at tt
 (0.559570 V, plain ngspice, three runs at once) and dropped. `set
 xtrtol=7`, which lifts the trtol of 1 that XSPICE imposes, made the runs

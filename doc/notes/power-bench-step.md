@@ -1,6 +1,8 @@
 # The power bench's longer time steps broke the conversion
 
-Seen: the power bench (benches/power.sp, the converter with its logic
+## Seen
+
+The power bench (benches/power.sp, the converter with its logic
 mapped to sky130_fd_sc_hd in transistors, one frame after a 0.3 us ramp)
 took 270 s at tt with `tran 1n 2.44u` (`taskset -c 3 signoff sim
 signoff/bankcapsar.toml power --corner tt`). To find a faster setting, the
@@ -11,12 +13,16 @@ these settings made a wrong frame. With KLU and a 10 ns step ceiling
 512. With KLU, a 5 ns ceiling and reltol 3e-3, DONE never rose and VREF
 drew nothing: the logic had stopped, and the pins read 75.6 uA.
 
-Cause: not traced further. Both settings let the solver take steps that
+## Cause
+
+Not traced further. Both settings let the solver take steps that
 the switching top plate and the logic's flip-flops cannot follow. The
 current read from a frame that does not convert, or converts wrongly,
 belongs to no real conversion.
 
-Fix: the bench uses KLU, a 5 ns step ceiling and the default reltol.
+## Fix
+
+The bench uses KLU, a 5 ns step ceiling and the default reltol.
 scripts/post.py power now fails when the frame has no DONE pulse or its
 code lies more than 2 LSB from the ideal code of the bench's input, so a
 setting like the two above gives no figure. The settings that were tried
