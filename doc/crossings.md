@@ -24,11 +24,11 @@ below.
 Every figure below is from transistors, cdac_array extracted from its layout
 and every other block from its schematic with estimated wire loads (signoff
 names the netlist schematic). The run was `signoff run
-crossings/bankcapsar-crossings.toml` at commit c4e788d92138 with uncommitted
-changes, and its verdict was `SIGNOFF FAIL bankcapsar-crossings (not signed
-off): 1 passed; failed: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals, faults`. A run that gave no figure shows "no
-value". The table below gives every row at every crossing.
+crossings/bankcapsar-crossings.toml` at commit ead359f472db, and its verdict
+was `SIGNOFF FAIL bankcapsar-crossings (not signed off): 1 passed; failed:
+spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
+faults`. A run that gave no figure shows "no value". The table below gives
+every row at every crossing.
 
 | Row | Figure | Limit | Unit | ss_1v7_hot | ff_1v7_hot | ff_1v9_cold | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|
@@ -43,8 +43,11 @@ value". The table below gives every row at every crossing.
 | ron_top | switch_ron.ron_top_kohm | at most 6.6 | kOhm | 1.7024 | 1.2036 | 0.79127 | 1.2091 | 1.2091 |
 | top_droop (vtop=0.3) | droop.droop_lsb | at most 0.25 | LSB | 0.039009 | 0.05385 | 0.0016363 | 0.00078475 | 0.0013355 |
 | top_droop (vtop=1.5) | droop.droop_lsb | at most 0.25 | LSB | 0.56621 | 4.0355 | 0.0030766 | 0.19077 | 0.032131 |
+| convert_far (vin=0.000586) | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
 | convert_far (vin=1.199414) | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
+| top_plate_low (vin=0.000586) | convert.top_min_v | at least 0 | V | 0.85656 | 0.85829 | 0.84607 | 0.85039 | 0.85224 |
 | top_plate_low (vin=1.199414) | convert.top_min_v | at least 0 | V | 0.27437 | 0.32401 | 0.23622 | 0.208 | 0.27237 |
+| top_plate_high (vin=0.000586) | convert.top_headroom_v | at least 0 | V | 0.28218 | 0.30225 | 0.49556 | 0.38045 | 0.40037 |
 | top_plate_high (vin=1.199414) | convert.top_headroom_v | at least 0 | V | 0.7174 | 0.68265 | 0.93585 | 0.82995 | 0.83237 |
 
 ## 3. Sign-off table
@@ -63,6 +66,6 @@ The table below is signoff's own, spec/table.md of the same run.
 | Tap-mux gate resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.3978 | kOhm | ss_1v7_hot | 1.4202 | 3.3978 | met on the schematic |
 | Top switch resistance at and around VCM (transistors) | at most 6.6 | 1.7024 | kOhm | ss_1v7_hot | 0.79127 | 1.7024 | met on the schematic |
 | Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 4.0355 | LSB | ff_1v7_hot vtop=1.5 | 0.00078475 | 4.0355 | missed on the schematic |
-| One conversion of 1.199414 V, the first after reset, acquired from 0 V, within 2 LSB (transistors, extracted array) | at most 2 | 0 | LSB | ss_1v7_hot vin=1.199414 | 0 | 0 | met on the schematic |
-| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.208 | V | tt_rc_high vin=1.199414 | 0.208 | 0.32401 | met on the schematic |
-| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.68265 | V | ff_1v7_hot vin=1.199414 | 0.68265 | 0.93585 | met on the schematic |
+| One conversion, the first after reset, acquired from the far end of the range, within 2 LSB (transistors, extracted array) | at most 2 | 0 | LSB | ss_1v7_hot vin=0.000586 | 0 | 0 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.208 | V | tt_rc_high vin=1.199414 | 0.208 | 0.85829 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.28218 | V | ss_1v7_hot vin=0.000586 | 0.28218 | 0.93585 | met on the schematic |
