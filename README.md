@@ -1,20 +1,22 @@
 # bankcapsar
 
 bankcapsar is a 10-bit, 500 kS/s successive-approximation ADC on SKY130 at
-1.8 V (1.7 to 1.9 V, -40 to 125 C): the on-die supply and thermal monitor
-converter of a processor, built to hold its codes while the cores beside it
-switch, with a forced-code test mode for the production tester.
+1.8 V (1.7 to 1.9 V, -40 to 125 C). It is the on-die supply and thermal
+monitor converter of a processor, built to hold its codes while the cores
+beside it switch, with a forced-code test mode for the production tester.
 
-Its DAC is a capacitor-resistor hybrid on a non-lumped array: 32 identical
-MIM units (cap_mim_m3_1, no binary grouping) give the five MSBs, and each
-unit's bottom plate switches on its own to VREF, to the string tap VREF' or
-to ground, so adding one LSB never regroups capacitors; a 32-segment
-res_high_po string and a one-hot transmission-gate selector give the five
-LSBs. The input is sampled on the bottom plates while the top plate is held
-at VCM; a dummy array matches the top plate on the comparator's other input.
-The comparator is a resistively loaded preamp (nfet_01v8_lvt pair) and a
-StrongARM latch with an SR latch behind it. The SAR logic is synthesisable
-SystemVerilog with a 16-cycle normal frame and a 5-cycle forced-code frame.
+Its DAC is a capacitor-resistor hybrid on a non-lumped array. Thirty-two
+identical MIM units (cap_mim_m3_1, no binary grouping) give the five MSBs,
+and each unit's bottom plate switches on its own to VREF, to the string tap
+VREFP or to ground, so adding one LSB never regroups capacitors. A
+32-segment res_high_po string and a one-hot transmission-gate selector give
+the five LSBs. The input is sampled on the bottom plates while the top plate
+is held at VCM, and a dummy array matches the top plate on the comparator's
+other input. The comparator is a resistively loaded preamp with an
+nfet_01v8_lvt pair and a StrongARM latch with an SR latch behind it. The SAR
+logic is synthesisable SystemVerilog with a 16-cycle normal frame and a
+5-cycle forced-code frame. The unit array is drawn and extracted. The
+datasheet is doc/datasheet.md.
 
 ```
             VIN --[10k]--+--------------------------------+
@@ -40,27 +42,26 @@ SystemVerilog with a 16-cycle normal frame and a 5-cycle forced-code frame.
 
 ## Results
 
-The table below is copied from spec/table.md of the CI run of commit
-3963046 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
-signoff/bankcapsar.toml`, verdict SIGNOFF OPEN). Every figure in it comes
-from the schematic: every block in transistors, with the wire loads
-estimated as capacitors in netlists/adc_core.spice, and the logic in
-ngspice's d_cosim; no block is drawn yet. Rows not measured are on
-signoff/pending, with the reason. offset_no_trim is placed to 1 LSB
-outside the testmode bench's fine window (design note "The testmode
-bench's 31 frames did not fit CI's time"). The same run's power bench
-printed the analog part of the supply current at tt, i_analog_ua =
-72.4 uA (VDD 39.4 uA, VREFR 32.6 uA, VREF 0.41 uA, VCM 0.00 uA); the
-logic draws nothing in d_cosim, so supply_current is not measured.
+The table below is spec/table.md of the CI run of commit 7494064 (`.ci/run` on
+a clean clone with the shared folder beside it, 2026-12-25: `signoff run
+signoff/bankcapsar.toml`, verdict SIGNOFF OPEN). Every transistor figure
+comes from the converter with the unit array extracted from its layout
+(capacitance only) and every other block from its schematic with estimated
+wire loads; the logic runs in ngspice's d_cosim, except in the power bench,
+where it is its mapped sky130_fd_sc_hd netlist in transistors. signoff names
+such a mixed netlist "schematic" in its status column. Rows not met or not
+built are on signoff/pending, with the reason. The same CI run gave
+SIGNOFF PASS for signoff/cdac_array.toml (DRC, LVS, extraction, the row
+unit_spread at 0.0005 % against 0.02 %, and both layout faults caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | One whole conversion at mid-scale, typical corner (transistors) | at most 2 | 0 | LSB | tt vin=0.55957 | 0 | 0 | met on the schematic |
 | Codes of 16 DC inputs across 0 to 1.2 V, within 2 LSB of ideal (transistors, extracted array) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
-| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.375 | LSB | ff code=512 | 0.125 | 0.375 | met on the schematic |
-| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 5 | LSB | tt code=1 sample 2 | 0.125 | 5 | met on the schematic |
+| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.3125 | LSB | ff code=512 | 0.0625 | 0.3125 | met on the schematic |
+| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 3.8125 | LSB | tt code=1 sample 11 | 0.1875 | 3.8125 | met on the schematic |
 | 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
-| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 |  | uA |  |  |  | not measured |
+| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 78.595 | uA | tt | 78.595 | 78.595 | met on the schematic |
 | Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 |  | LSB |  |  |  | not measured |
 | No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 |  |  |  |  |  | not measured |
 | SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 |  | dB |  |  |  | not measured |
@@ -74,69 +75,93 @@ logic draws nothing in d_cosim, so supply_current is not measured.
 | Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
 | Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DAC: MSB step settles to 0.1 LSB after its control edge (design review R4; transistors) | at most 35 | 6.7072 | ns | ss | 6.7072 | 6.7072 | met on the schematic |
-| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (design review R4; transistors) | at most 30 | 11.705 | ns | ss | 11.705 | 11.705 | met on the schematic |
-| First conversion after reset, of the far end of the range, within 2 LSB (design review R6; transistors) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
-| Test mode: SMP falls before LCLK rises in every frame (design review R1; transistors) | at least 0 | 105.49 | ns | ff code=0 | 105.49 | 105.5 | met on the schematic |
-| Sampling switch resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 84 | 11.073 | kOhm | ss | 11.073 | 11.073 | met on the schematic |
-| VREF pmos resistance near VREF (design review R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
-| VSS nmos resistance near VSS (design review R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
-| TAP switch resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 42 | 6.6455 | kOhm | ss | 6.6455 | 6.6455 | met on the schematic |
-| Tap-mux gate resistance, worst over 0 to 1.2 V (design review R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
-| Top switch resistance at and around VCM (design review R5; transistors) | at most 6.6 | 1.8742 | kOhm | ss | 1.8742 | 1.8742 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 7.51 | ns | ss | 7.51 | 7.51 | met on the schematic |
+| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 11.905 | ns | ss | 11.905 | 11.905 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.16491 | V | ss vin=1.199414 | 0.16491 | 0.85566 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.27802 | V | ss vin=0.000586 | 0.27802 | 0.96062 | met on the schematic |
+| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.49 | ns | tt code=512 | 105.49 | 105.5 | met on the schematic |
+| Sampling switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 84 | 11.073 | kOhm | ss | 11.073 | 11.073 | met on the schematic |
+| VREF pmos resistance near VREF (R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
+| VSS nmos resistance near VSS (R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
+| TAP switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6455 | kOhm | ss | 6.6455 | 6.6455 | met on the schematic |
+| Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
+| Top switch resistance at and around VCM (R5; transistors) | at most 6.6 | 3.0278 | kOhm | ss | 3.0278 | 3.0278 | met on the schematic |
+| Comparator alone with its top-plate loads: input-referred offset, sigma over 20 mismatch seeds (R7; transistors, extracted arrays) | at most 2.3 | 2.0774 | mV | tt, sigma of 20 samples | 2.0774 | 2.0774 | met on the schematic |
+| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.19699 | LSB | ff vtop=1.5 | 0.05316 | 0.19699 | met on the schematic |
 
 ## Make targets
 
     make                                       build the logic: Icarus for d_cosim, and its sky130_fd_sc_hd netlist
     make convert VIN=0.6 CORNER=ss TEMP=-40    one transistor-level conversion; prints the code
-    make testmode CODE=512 CORNER=ff           forces the code, steps the input, prints the flip point
-    make pytest                                the Python tests (bench readers and argument checks)
+    make testmode CODE=512 CORNER=ff           forces the code, searches the input, prints the flip point
+    make layout                                draws the array, runs DRC, LVS and extraction, prints the unit map and gradient INL, writes doc/cdac_array.png
+    make crossings                             the block benches at the crossings of the ranges, into doc/crossings.md
+    make pytest                                the Python tests (bench readers, tables, placement, argument checks)
     make test                                  everything CI runs: build, Python tests, `signoff run` on each configuration
 
 VIN is 0 to 1.2 V, CODE 0 to 1023, CORNER one of tt, ss, ff (the corners of
 the specification: tt 1.8 V 27 C, ss 1.7 V -40 C, ff 1.9 V 125 C), TEMP
--40 to 125 C (optional); anything else stops with a one-line message naming
-the allowed values. `make layout` and `make linearity` are not built yet
-(signoff/pending).
+-40 to 125 C (optional). Anything else stops with a one-line message naming
+the allowed values. `make linearity` is not built yet (signoff/pending:
+model).
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command: `make test` and
-CI (`.ci/run`) run `signoff run signoff/bankcapsar.toml`, whose last line is
-its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is on signoff/pending, the one list of what is not met or not
-built yet, which CI prints. `make convert` and `make testmode` use
-`signoff sim`, a design run, not a sign-off.
+The project needs `signoff`, the machine's sign-off command. `make test`
+and CI (`.ci/run`) run `signoff run` on signoff/bankcapsar.toml and
+signoff/cdac_array.toml, and the last line of each is its verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on
+signoff/pending, the one list of what is not met or not built yet, which CI
+prints. `make convert` and `make testmode` use `signoff sim`, a design run,
+not a sign-off.
 
-Run times of that CI run, on 8 cores (`signoff run` keeps 8 runs going;
-each ngspice run on one thread). The whole `.ci/run` took 27 min 41 s;
-the spec check of `signoff run`, which runs every bench, took 1656 s
-(27.6 min), and the build and the Python tests a few seconds. An earlier
-CI run of commit 2ad06ac, with the same benches and the same figures,
-took 31 min 43 s: the run time varies by some minutes between runs.
+## Run times
 
-| bench | runs | one run, least to most | sum of runs | from first start to last end |
-|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners) | 63 to 102 s | 63.0 min | 7.9 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 177 to 255 s | 136.4 min | 18.4 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 293 s | 4.9 min | 4.9 min |
-| power | 1 (tt) | 194 s | 3.2 min | 3.2 min |
-| comparator | 3 (tt, ss, ff) | 15 s | 0.8 min | 0.5 min |
-| settle | 1 (ss) | 70 s | 1.2 min | 1.2 min |
-| switch_ron | 1 (ss) | 3 s | 0.05 min | 0.05 min |
+The CI run of 7494064 ran on 8 cores (`signoff run` keeps 8 runs going, each
+ngspice run on one thread). The whole `.ci/run` took 13 min 29 s. A run's time
+is from its deck's writing to its last file, read from the run folders
+under build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of
+the run times of every `signoff run` in CI is 90.8 core-minutes, against
+a budget of 120. The last run ended 13.2 min after the first one started.
+signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
+two layout faults, took about 8 s of wall time.
 
-A run's time is from its deck's writing to its last file, read from the
-run folders under build/signoff/bankcapsar/spec/. With 8 runs at once
-each run took up to about 1.5 times as long as alone (convert at tt: 69 s
-alone in `signoff sim`).
+| bench | runs | least run | longest run | sum of runs | first start | last end |
+|---|---|---|---|---|---|---|
+| convert | 48 (16 inputs x 3 corners) | 30.3 s | 57.2 s | 31.4 min | 0.0 min | 4.1 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 59.2 s | 115.9 s | 49.7 min | 3.7 min | 10.5 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 219.2 s | 219.2 s | 3.7 min | 9.5 min | 13.1 min |
+| power | 1 (tt) | 146.1 s | 146.1 s | 2.4 min | 9.5 min | 11.9 min |
+| comparator | 3 (tt, ss, ff) | 12.8 s | 15.3 s | 0.7 min | 10.1 min | 10.6 min |
+| settle | 1 (ss) | 69.1 s | 69.1 s | 1.2 min | 10.4 min | 11.5 min |
+| switch_ron | 1 (ss) | 1.9 s | 1.9 s | 0.03 min | 10.4 min | 10.4 min |
+| comp_offset | 20 (seeds at tt) | 4.3 s | 6.8 s | 1.7 min | 10.4 min | 10.9 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.5 s | 0.02 min | 10.8 min | 10.8 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 2.0 s | 2.0 s | 0.03 min | 13.1 min | 13.2 min |
+| array_ac and the shield_gap fault | 6 (3 corners, twice) | 0.2 s | 0.3 s | 0.03 min | after the above | after the above |
+| all | 122 | | | 90.8 min | | 13.2 min |
+
+Times of first start and last end count from the first run's start in
+signoff/bankcapsar.toml's spec check (788 s in all). On a 2-core machine the
+same 90.8 core-minutes would take about 45 minutes, less the slowdown that
+eight runs at once give each run here.
+
+## Review and design notes
+
+The design review table, with every finding's test or run and its result,
+is doc/design_review.rst. Each design failure met in the work has a short
+note with its cause and fix under doc/notes/. The crossings table is
+doc/crossings.md.
 
 ## Layout of the repository
 
-    cells/       leaf cells, hand-written SPICE subcircuits (sizes explained beside each device)
-    netlists/    adc_core (the analog core with estimated wire loads) and the d_cosim logic fixture
+    cells/       leaf cells, hand-written SPICE subcircuits (sizes beside each device)
+    netlists/    adc_core (the analog core, wire loads outside the array estimated) and the d_cosim logic fixture
     rtl/         sar_logic, sar_seq, therm_dec (SystemVerilog) and rtl.mk
-    benches/     ngspice decks; benches/logic/ holds the bench-only timing wrapper of the logic
+    benches/     ngspice decks; benches/logic/ holds the bench timing wrapper and the test-mode input search
+    layout/      the array's Magic script, its make fragment, the gradient INL and the picture
+    crossings/   the crossings configuration, its make fragment and table writer
     scripts/     bench readers (post.py), argument checks, the mapped-logic SPICE writer
-    tests/       Python tests; tests/cases/ holds the inputs they run
-    signoff/     the sign-off configuration, the locked limits (an equal copy) and pending
-    docs/        review table (docs/review.md) and design notes (docs/design-notes/)
+    tests/       Python tests; tests/cases/ holds their inputs, tests/faults/ the planted faults
+    signoff/     the sign-off configurations, the locked limits (an equal copy) and pending
+    doc/         datasheet, design review, crossings table, design notes

@@ -117,3 +117,96 @@ its sizes.
 Every switch that passes a mid-rail or upper voltage uses LVT devices sized
 at ss, 1.7 V, -40 C at its worst node voltage (design review R5). Standard-Vt
 devices there would have no overdrive near 0.9 V and near tap 31.
+
+## 5 Characteristics
+
+The figures below come from the CI run of commit 7494064 (`signoff run
+signoff/bankcapsar.toml` and `signoff run signoff/cdac_array.toml` on a
+clean clone), from transistors with the unit array extracted from its
+layout and every other block from its schematic with estimated wire loads.
+Typical is tt, 1.8 V, 27 C. The least and greatest values are over the
+corners tt, ss (1.7 V, -40 C) and ff (1.9 V, 125 C) unless a row says
+otherwise.
+
+| Parameter | Least | Typical | Greatest | Unit | Conditions |
+|---|---|---|---|---|---|
+| Resolution | | 10 | | bit | |
+| Conversion rate | | 500 | | kS/s | CLK 8 MHz, 16 cycles |
+| Input range | 0 | | 1.2 | V | VREF = 1.2 V |
+| Supply | 1.7 | 1.8 | 1.9 | V | |
+| Temperature | -40 | | 125 | C | |
+| Code error, 16 DC inputs | 0 | 0 | 0 | LSB | 48 conversions, each the first after reset |
+| Test-mode transition error | 0.0625 | | 0.3125 | LSB | codes 0, 31, 32, 511, 512, 1023 |
+| Offset, no trim, worst of 20 seeds | | | 3.81 | LSB | tt |
+| Comparator offset, sigma of 20 seeds | | 2.08 | | mV | at the comparator's input, tt |
+| Code shift, 50 mVpp 1.37 MHz on VDD | | | 0 | LSB | ss, 1.8 V, 125 C |
+| Supply current, all pins | | 78.6 | | uA | VDD 45.5, VREFR 32.6, VREF 0.49 uA |
+| MSB step settling to 0.1 LSB | | | 7.51 | ns | ss |
+| Tap-31 step settling to 0.1 LSB | | | 11.91 | ns | ss |
+| Top-plate droop over 2 us | | | 0.197 | LSB | ff, TOP at 1.5 V, referred to VIN |
+| Least top-plate voltage | 0.165 | | | V | ss, 1.199414 V input |
+| Unit capacitance, extracted | 30.85 | 36.02 | 41.76 | fF | ff, tt, ss |
+| Unit spread about the mean | | | 0.0005 | % | extracted routing |
+| Top-plate capacitance to VSS in the array | | 122.6 | | fF | extracted, tt |
+
+The unit capacitance is least at ff (cap low) and greatest at ss (cap high).
+The top plate's own capacitance to VSS comes from `signoff extract
+signoff/cdac_array.toml cdac_array`.
+
+## 6 Verification
+
+Every bench is a plain ngspice deck under benches/ and runs through
+`signoff`. The converter benches run the logic in d_cosim on Icarus, inside
+a bench wrapper that delays every control output by 20 ns and LCLK by
+0.5 ns, and start with a 100 ns supply ramp. The table lists each bench and
+the rows that it feeds.
+
+| Bench | What it does | Rows |
+|---|---|---|
+| convert | holds VIN at the far end of the range through start-up and reset, steps it to the input at the first frame's cycle 0 and judges that conversion; prints the code error and the range of the top plate | convert_typical, codes_16dc, top_plate_low, top_plate_high |
+| testmode | forced code; a bench tester searches VIN by halving from +/-16 LSB around the ideal transition down to 1/8 LSB in 8 test frames | testmode_flip, offset_no_trim, smp_before_lclk |
+| ripple | four mid-scale conversions on a quiet VDD, four with 25 mV of 1.37 MHz added | ripple_code_shift |
+| power | the logic as its mapped sky130_fd_sc_hd netlist in transistors; average over one whole frame | supply_current |
+| comparator | 0.1 LSB decisions right after full-scale ones | comparator_decisions |
+| comp_offset | comparator with both arrays and top switches; bisection of the bottom-plate step for each seed | comparator_offset |
+| settle | MSB and tap-31 steps of the DAC at ss | settle_msb, settle_tap31 |
+| switch_ron | each switch's resistance over 0 to 1.2 V at ss | ron_sample, ron_up, ron_dn, ron_tap, ron_mux, ron_top |
+| droop | top plate held at 0.3 and 1.5 V with the switch off, at ff | top_droop |
+| array_ac | each unit's capacitance from its pin to TOP, extracted array | unit_spread (signoff/cdac_array.toml) |
+
+The block benches also run at the crossings of the specification's ranges
+(`make crossings`, outside CI). Their figures are in doc/crossings.md. The
+held-top-plate droop misses there at a 1.7 V supply and 125 C (section 8).
+
+Three planted faults are applied to copies of the project by `signoff`. A
+tap-mux pmos drawn with the standard-Vt model must fail ron_mux, a missing
+top-plate via must fail LVS of the array, and a missing shield under a TOP
+line must fail unit_spread.
+
+## 7 Layout of the array
+
+The array is drawn by layout/cdac_array.tcl in Magic from the kit's
+cap_mim_m3_1 generator, one 4 x 4 um unit at a time, and measures
+70 x 43.4 um. The 32 units sit in an 8 x 4 grid inside a ring of 28 dummy
+units with both plates at VSS. Each thermometer pair (units 2k and 2k+1) is
+point-symmetric about the array's centre, so a linear gradient cancels in
+every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
+this placement, against 0.17 LSB for the same tiles filled row by row
+(`make layout`). TOP runs on metal5, one line a column joined at the north
+edge, with metal5 VSS lines between the TOP lines and a metal4 VSS sheet
+below them. Each bottom plate leaves on its own metal2 lead at the south
+edge.
+
+![The drawn unit array, generated by make layout](cdac_array.png)
+
+## 8 Limitations
+
+The held top plate droops 4.04 LSB over 2 us at ff, 1.7 V, 125 C with TOP at
+1.5 V, because the top switch's LVT pmos then sees only 0.2 V of reverse gate
+drive. In conversion the top plate reaches at most 1.40 V at a 1.7 V supply,
+and only for the first decision's cycle. Both far-end conversions are exact
+at every crossing. A bootstrapped nmos top switch would remove the pmos and
+is not built.
+
+The real-number model, the agreement bench, the logic's own bench and the
+OpenROAD flow are not built yet. signoff/pending lists them.
