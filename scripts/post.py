@@ -214,7 +214,7 @@ def post_testmode():
     if bracket[1] - bracket[0] > 1.001 * SEARCH_STEP_LSB * lsb:
         raise BenchDataError(f"the search closed to {(bracket[1] - bracket[0]) / lsb:.4g} LSB, "
                              f"not {SEARCH_STEP_LSB} LSB")
-    flip = sum(bracket) / 2
+    flip = flip_point(steps)
     return {"flip_v": flip, "flip_error_lsb": abs(flip - code * lsb) / lsb, **figures}
 
 
