@@ -101,7 +101,10 @@ edge of CLK after RST_N rises.
 Each block is one hand-written SPICE subcircuit under cells/, and
 netlists/adc_core.spice wires them with the wire loads that the layout does
 not yet hold. The table gives each block's content and the figures that set
-its sizes.
+its sizes. They are from the schematic. The top switch's 3.0 kOhm and the
+latch's 1.0 ns come from the switch_ron and comparator benches at ss in the
+CI run of 7494064. The others come from operating-point and ac runs of each
+cell made when it was sized, which CI does not repeat.
 
 | Cell | Content | Sizing |
 |---|---|---|
