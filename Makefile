@@ -7,7 +7,14 @@ CONFIG := signoff/bankcapsar.toml
 CORNER ?= tt
 VIN    ?= 0.559570
 CODE   ?= 512
-TEMP   ?=
+
+# ---- temperature -----------------------------------------------------------
+# TEMP is read from the command line only, and never reaches a tool: make
+# exports command-line variables to its recipes and sub-makes, and Icarus and
+# Python take TEMP from the environment as their temporary folder.
+TEMP_C        := $(if $(filter command line,$(origin TEMP)),$(TEMP))
+MAKEOVERRIDES := $(filter-out TEMP=%,$(MAKEOVERRIDES))
+unexport TEMP
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -23,21 +30,22 @@ build: logic model
 # ---- argument checks -------------------------------------------------------
 # A wrong VIN, CODE, CORNER or TEMP stops make at once with one line.
 ifneq ($(filter convert,$(MAKECMDGOALS)),)
-  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'VIN=$(VIN)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP)')
+  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'VIN=$(VIN)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
 endif
 ifneq ($(filter testmode,$(MAKECMDGOALS)),)
-  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'CODE=$(CODE)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP)')
+  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'CODE=$(CODE)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
 endif
 ifneq ($(ARGS_MSG),)
   $(error $(ARGS_MSG))
 endif
 
 # ---- design runs -----------------------------------------------------------
-convert: build
-	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) $(if $(TEMP),--at temp=$(TEMP))
+# Both simulate the extracted array, so they draw it first.
+convert: build layout-gds
+	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) $(if $(TEMP_C),--at temp=$(TEMP_C))
 
-testmode: build
-	signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
+testmode: build layout-gds
+	signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) --samples 0 $(if $(TEMP_C),--at temp=$(TEMP_C))
 
 # ---- tests and sign-off ----------------------------------------------------
 pytest:

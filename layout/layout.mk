@@ -11,6 +11,7 @@ LAYOUT_BUILD := build/layout
 LAYOUT_GDS   := $(LAYOUT_BUILD)/cdac_array.gds
 LAYOUT_PLACE := $(LAYOUT_BUILD)/cdac_array.place
 LAYOUT_LOG   := $(LAYOUT_BUILD)/magic.log
+LAYOUT_PNG   := $(LAYOUT_BUILD)/cdac_array.png
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-gds
@@ -28,7 +29,7 @@ layout-gds:
 layout: layout-gds
 	signoff run signoff/cdac_array.toml --only drc,lvs,pex
 	$(PYTHON) layout/gradient_inl.py $(LAYOUT_PLACE)
-	$(KLAYOUT_PYTHON) layout/cdac_array_png.py $(LAYOUT_GDS) doc/cdac_array.png
+	$(KLAYOUT_PYTHON) layout/cdac_array_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 # signoff/cdac_array.toml reads the GDS.
 signoff: layout-gds

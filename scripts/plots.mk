@@ -6,7 +6,7 @@
 # The model rows are set at the slow corner, so make linearity runs there
 # and at -40 C unless CORNER or TEMP is given.
 LINEARITY_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
-LINEARITY_TEMP   := $(or $(TEMP),-40)
+LINEARITY_TEMP   := $(or $(TEMP_C),-40)
 LINEARITY_SIM    := build/signoff/bankcapsar.sim.model
 LINEARITY_BUILD  := build/linearity
 LINEARITY_TITLE  := model at $(LINEARITY_CORNER), $(LINEARITY_TEMP) C, nominal devices
@@ -47,7 +47,8 @@ linearity: build layout-gds
 	$(PYTHON) scripts/linearity_plots.py $(LINEARITY_BUILD)/density.csv $(LINEARITY_BUILD)/spectrum.csv \
 	  --cycles $(SINE_CYCLES) --points $(SINE_CODES) --rate-ksps $(RATE_KSPS) \
 	  --title "$(LINEARITY_TITLE)" \
-	  --density-png doc/linearity_dnl_inl.png --spectrum-png doc/linearity_spectrum.png
+	  --density-png $(LINEARITY_BUILD)/linearity_dnl_inl.png \
+	  --spectrum-png $(LINEARITY_BUILD)/linearity_spectrum.png
 
 # ---- datasheet plots -------------------------------------------------------
 # From the last whole signoff run. DATASHEET_SPEC may name other spec folders
@@ -55,6 +56,8 @@ linearity: build layout-gds
 DATASHEET_SPEC ?= build/signoff/bankcapsar/spec
 DATASHEET_RUN  ?= signoff run $(CONFIG)
 
-datasheet-plots:
+datasheet-plots: layout-gds
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_SPEC) --run "$(DATASHEET_RUN)" \
-	  --codes-png doc/datasheet_codes.png --current-png doc/datasheet_current.png
+	  --codes-png doc/datasheet_codes.png --current-png doc/datasheet_current.png \
+	  --dnl-png doc/linearity_dnl_inl.png --spectrum-png doc/linearity_spectrum.png
+	$(KLAYOUT_PYTHON) layout/cdac_array_png.py $(LAYOUT_GDS) doc/cdac_array.png
