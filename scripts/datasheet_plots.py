@@ -11,14 +11,21 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 import linearity  # noqa: E402
+import linearity_plots  # noqa: E402
+import model_bench  # noqa: E402
 
 SIZE_IN       = (6.4, 4.0)        # 640 x 400 px at 100 dpi
 DPI           = 100
 COLUMNS       = ["row", "where", "value", "unit", "netlist"]
 CODES_ROW     = "codes_16dc"
 CURRENT_ROW   = "supply_current"
+NOMINAL_ROW   = "dnl_model_typical"   # the model with no mismatch
+DNL_ROW       = "dnl_model"           # worst seed: greatest DNL
+SNDR_ROW      = "sndr_model"          # worst seed: least SNDR
+RATE_KSPS     = 500
 WHERE_VIN     = re.compile(r"(\w+) vin=([-+0-9.eE]+)")
 PART_LINE     = re.compile(r"i_(\w+)_ua = ([-+0-9.eE]+|nan|inf)")
 SUM_TOLERANCE = 1e-3              # the post script prints six digits a part
@@ -124,6 +131,51 @@ def supply_current(located):
     return entry["where"], entry["value"], read_current_parts(log, entry["value"])
 
 
+# ---- model runs ------------------------------------------------------------
+def model_run(located, row, greatest):
+    """(spec folder, where, value) of the row's run of greatest or least value.
+
+    On equal values the first listed is taken.
+    """
+    found = [(d, e) for d, e in located if e["row"] == row]
+    if not found:
+        raise SpecDataError(f"no {row} row")
+    pick = max if greatest else min
+    spec_dir, entry = pick(found, key=lambda pair: pair[1]["value"])
+    return spec_dir, entry["where"], entry["value"]
+
+
+def model_codes(spec_dir, where, name, expect):
+    """The codes of one model run's record (codes_ramp or codes_sine)."""
+    path = os.path.join(run_folder(spec_dir, "model", where), f"codes_{name}.txt")
+    try:
+        return linearity.read_codes(path, expect, 10)
+    except linearity.CodeFileError as e:
+        raise SpecDataError(str(e))
+
+
+def checked(row, where, value, figure, digits=4):
+    """A figure recomputed from a run's record must be the row's own value."""
+    if abs(figure - value) > 10 ** -digits * max(1.0, abs(value)):
+        raise SpecDataError(f"{row} at {where}: the record gives {figure:.6g}, "
+                            f"the row {value:.6g}")
+
+
+def density_of(located, row, greatest):
+    spec_dir, where, value = model_run(located, row, greatest)
+    result = linearity.density(model_codes(spec_dir, where, "ramp", model_bench.RAMP_CODES))
+    checked(row, where, value, result["dnl_abs_lsb"])
+    return where, linearity.density_columns(result)
+
+
+def spectrum_of(located, row):
+    spec_dir, where, value = model_run(located, row, greatest=False)
+    codes = model_codes(spec_dir, where, "sine", model_bench.SINE_CODES)
+    result = linearity.spectrum(codes, model_bench.SINE_CYCLES)
+    checked(row, where, value, result["sndr_db"])
+    return where, {"bin": np.arange(result["dbfs"].size), "dbfs": result["dbfs"]}
+
+
 # ---- plots -----------------------------------------------------------------
 def plot_code_errors(errors, netlist, run, path):
     fig, axis = plt.subplots(figsize=SIZE_IN, dpi=DPI)
@@ -177,6 +229,8 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--codes-png", required=True)
     parser.add_argument("--current-png", required=True)
+    parser.add_argument("--dnl-png", required=True)
+    parser.add_argument("--spectrum-png", required=True)
     args = parser.parse_args(argv)
     try:
         located = [(d, e) for d in args.spec_dirs
@@ -187,7 +241,17 @@ def main(argv):
         corner, total, parts = supply_current(located)
         plot_code_errors(errors, "/".join(netlists), args.run, args.codes_png)
         plot_current(corner, total, parts, args.run, args.current_png)
-    except (SpecDataError, OSError) as e:
+        nominal_at, nominal = density_of(located, NOMINAL_ROW, greatest=True)
+        worst_at, worst = density_of(located, DNL_ROW, greatest=True)
+        linearity_plots.plot_density_pair(
+            [nominal, worst], [f"{nominal_at}, no mismatch", f"{worst_at}, worst DNL of the seeds"],
+            "Code density of the model, 256 hits a code", args.run, args.dnl_png)
+        sine_at, sine = spectrum_of(located, SNDR_ROW)
+        linearity_plots.plot_spectrum(
+            sine, model_bench.SINE_CYCLES, model_bench.SINE_CODES, RATE_KSPS,
+            f"Sine spectrum of the model, {sine_at}, least SNDR of the seeds",
+            args.spectrum_png, footer=args.run)
+    except (SpecDataError, linearity_plots.TableError, ValueError, OSError) as e:
         print(f"datasheet_plots.py: {e}", file=sys.stderr)
         return 1
     for c in sorted(errors):
@@ -195,7 +259,9 @@ def main(argv):
               f"{max(e for _, e in errors[c]):g} LSB")
     print(f"{CURRENT_ROW} {corner}: " + ", ".join(f"{p} {v:g} uA" for p, v in parts.items())
           + f", {total:g} uA in all")
-    print(f"wrote {args.codes_png} and {args.current_png}")
+    print(f"density: {nominal_at} (no mismatch) beside {worst_at} (worst {DNL_ROW})")
+    print(f"spectrum: {sine_at} (least {SNDR_ROW})")
+    print(f"wrote {args.codes_png}, {args.current_png}, {args.dnl_png} and {args.spectrum_png}")
     return 0
 
 

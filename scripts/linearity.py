@@ -107,16 +107,25 @@ def density(codes, bits=10):
     }
 
 
+def density_columns(result, bits=10):
+    """code, hits, dnl and inl of every code as arrays; NaN where a figure has no value."""
+    full = 1 << bits
+    dnl = np.full(full, np.nan)
+    inl = np.full(full, np.nan)
+    dnl[1:full - 1] = result["dnl"]
+    inl[1:] = result["inl"]
+    return {"code": np.arange(full), "hits": np.asarray(result["hits"]), "dnl": dnl, "inl": inl}
+
+
 def write_density_table(path, result, bits=10):
     """code, hits, dnl, inl for every code; blank where a figure has no value."""
-    full = 1 << bits
+    columns = density_columns(result, bits)
     with open(path, "w", newline="") as f:
         out = csv.writer(f)
         out.writerow(["code", "hits", "dnl", "inl"])
-        for code in range(full):
-            dnl = f"{result['dnl'][code - 1]:.6f}" if 1 <= code <= full - 2 else ""
-            inl = f"{result['inl'][code - 1]:.6f}" if code >= 1 else ""
-            out.writerow([code, int(result["hits"][code]), dnl, inl])
+        for code, hits, dnl, inl in zip(*(columns[c] for c in ["code", "hits", "dnl", "inl"])):
+            out.writerow([code, int(hits), "" if np.isnan(dnl) else f"{dnl:.6f}",
+                          "" if np.isnan(inl) else f"{inl:.6f}"])
 
 
 # ---- spectrum --------------------------------------------------------------

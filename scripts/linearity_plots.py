@@ -58,10 +58,10 @@ def read_spectrum_table(path):
 
 
 # ---- plots -----------------------------------------------------------------
-def plot_density(table, title, path):
+def draw_density(axes, table, label=None):
+    """DNL on the first axis, INL on the second, each titled with its worst."""
     code = table["code"]
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
-    for axis, name in ((top, "dnl"), (bottom, "inl")):
+    for axis, name in zip(axes, ("dnl", "inl")):
         values = table[name]
         known = ~np.isnan(values)
         value, index = linearity.worst(values[known])
@@ -69,18 +69,37 @@ def plot_density(table, title, path):
         axis.plot(code[known], values[known], lw=0.6, color="tab:blue")
         axis.axhline(0, lw=0.5, color="black")
         axis.set_ylabel(f"{name.upper()} (LSB)")
-        axis.set_title(f"{name.upper()}: worst {value:+.3f} LSB at code {at}",
+        head = f"{label}: " if label else ""
+        axis.set_title(f"{head}{name.upper()} worst {value:+.3f} LSB at code {at}",
                        fontsize=9, loc="left")
         axis.grid(True, lw=0.3)
-    bottom.set_xlabel("code")
-    bottom.set_xlim(0, code.max())
+        axis.set_xlim(0, code.max())
+    axes[-1].set_xlabel("code")
+
+
+def plot_density(table, title, path):
+    fig, axes = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
+    draw_density(axes, table)
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
 
 
-def plot_spectrum(table, cycles, points, rate_ksps, title, path):
+def plot_density_pair(tables, labels, title, footer, path):
+    """Two records side by side, each column DNL above INL, on shared scales."""
+    fig, axes = plt.subplots(2, 2, sharex=True, sharey="row",
+                             figsize=(2 * SIZE_IN[0], SIZE_IN[1] * 1.2), dpi=DPI)
+    for column, (table, label) in enumerate(zip(tables, labels)):
+        draw_density(axes[:, column], table, label)
+    fig.suptitle(title, fontsize=10)
+    fig.text(0.01, 0.01, footer, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_spectrum(table, cycles, points, rate_ksps, title, path, footer=None):
     bins = table["bin"].astype(int)
     if bins[-1] != points // 2:
         raise TableError(f"spectrum table ends at bin {bins[-1]}, not {points // 2} "
@@ -103,7 +122,9 @@ def plot_spectrum(table, cycles, points, rate_ksps, title, path):
                    fontsize=9, loc="left")
     axis.grid(True, lw=0.3)
     fig.suptitle(title, fontsize=10)
-    fig.tight_layout()
+    if footer:
+        fig.text(0.01, 0.01, footer, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03 if footer else 0, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 

@@ -8,9 +8,13 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import datasheet_plots as plots  # noqa: E402
+import linearity  # noqa: E402
+import model_bench  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist"
 VALUES = [
@@ -140,6 +144,72 @@ class SpecFolder(unittest.TestCase):
         with self.assertRaises(plots.SpecDataError):
             plots.supply_current(self.located())
 
+    # ---- model runs
+    def model_rows(self, values):
+        """dnl_model rows at three seeds of the given values, in that order."""
+        return [(self.spec, {"row": "dnl_model", "where": f"ss temp=125 sample {k}",
+                             "value": v, "unit": "LSB", "netlist": "schematic"})
+                for k, v in enumerate(values, start=1)]
+
+    def test_model_run_picks_greatest_in_both_orders(self):
+        for values, seed in (([0.1, 0.3, 0.2], 2), ([0.3, 0.1, 0.2], 1), ([0.1, 0.2, 0.3], 3)):
+            with self.subTest(values=values):
+                _, where, value = plots.model_run(self.model_rows(values), "dnl_model", True)
+                self.assertEqual((where, value), (f"ss temp=125 sample {seed}", 0.3))
+
+    def test_model_run_picks_least_in_both_orders(self):
+        for values, seed in (([58.0, 57.5, 59.0], 2), ([57.5, 58.0, 59.0], 1)):
+            with self.subTest(values=values):
+                _, where, value = plots.model_run(self.model_rows(values), "dnl_model", False)
+                self.assertEqual((where, value), (f"ss temp=125 sample {seed}", 57.5))
+
+    def test_model_run_of_no_row_fails(self):
+        with self.assertRaises(plots.SpecDataError):
+            plots.model_run(self.located(), "dnl_model", True)
+
+    def test_recomputed_figure_must_be_the_rows(self):
+        plots.checked("dnl_model", "ss", 0.138142, 0.1381423)
+        for figure in (0.276284, 0.069071, -0.138142, 0.1391):
+            with self.subTest(figure=figure), self.assertRaises(plots.SpecDataError):
+                plots.checked("dnl_model", "ss", 0.138142, figure)
+
+    def write_model_records(self, where, step_code=None):
+        """A ramp of about 256 hits a code (one code twice as wide if step_code)
+        and a full-scale coherent sine, as the model bench writes them."""
+        folder = plots.run_folder(self.spec, "model", where)
+        position = np.linspace(-6, 1030, model_bench.RAMP_CODES, endpoint=False)
+        if step_code is not None:
+            position = np.where(position >= step_code + 1, position - 1.0, position)
+            position = np.where((position >= step_code) & (position < step_code + 1),
+                                step_code, position)
+        ramp = np.clip(np.floor(position), 0, 1023).astype(int)
+        k = np.arange(model_bench.SINE_CODES)
+        sine = np.floor(511.5 + 500 * np.sin(2 * np.pi * model_bench.SINE_CYCLES * k
+                                             / model_bench.SINE_CODES) + 0.5).astype(int)
+        write(os.path.join(folder, "codes_ramp.txt"), [str(c) for c in ramp])
+        write(os.path.join(folder, "codes_sine.txt"), [str(c) for c in sine])
+        return (linearity.density(ramp)["dnl_abs_lsb"],
+                linearity.spectrum(sine, model_bench.SINE_CYCLES)["sndr_db"])
+
+    def test_density_of_the_worst_seed(self):
+        dnl_flat, _ = self.write_model_records("ss temp=125 sample 1")
+        dnl_wide, _ = self.write_model_records("ss temp=125 sample 2", step_code=300)
+        self.assertGreater(dnl_wide, 0.9)
+        values = {1: dnl_flat, 2: dnl_wide}
+        for order in ((1, 2), (2, 1)):
+            with self.subTest(order=order):
+                located = [(self.spec, {"row": "dnl_model", "value": values[k], "unit": "LSB",
+                                        "where": f"ss temp=125 sample {k}", "netlist": "schematic"})
+                           for k in order]
+                where, table = plots.density_of(located, "dnl_model", greatest=True)
+                self.assertEqual(where, "ss temp=125 sample 2")
+                self.assertAlmostEqual(np.nanmax(table["dnl"]), dnl_wide, places=6)
+
+    def test_missing_record_fails(self):
+        located = self.model_rows([0.1])
+        with self.assertRaises(plots.SpecDataError):
+            plots.density_of(located, "dnl_model", greatest=True)
+
     # ---- command
     def run_main(self, argv):
         out, err = io.StringIO(), io.StringIO()
@@ -147,12 +217,18 @@ class SpecFolder(unittest.TestCase):
             status = plots.main(argv)
         return status, out.getvalue(), err.getvalue()
 
-    def test_command_writes_both_plots(self):
-        codes, current = (os.path.join(self.spec, n) for n in ("codes.png", "current.png"))
-        status, out, err = self.run_main([self.spec, "--run", "test run", "--codes-png", codes,
-                                          "--current-png", current])
+    def test_command_writes_every_plot(self):
+        dnl, sndr = self.write_model_records("tt")
+        rows = [f"dnl_model_typical,tt,{dnl:.6g},LSB,schematic",
+                f"dnl_model,tt,{dnl:.6g},LSB,schematic",
+                f"sndr_model,tt,{sndr:.6g},dB,schematic"]
+        write(self.values, VALUES + rows)
+        paths = [os.path.join(self.spec, f"{n}.png") for n in ("codes", "current", "dnl", "sine")]
+        status, out, err = self.run_main([self.spec, "--run", "test run", "--codes-png", paths[0],
+                                          "--current-png", paths[1], "--dnl-png", paths[2],
+                                          "--spectrum-png", paths[3]])
         self.assertEqual(status, 0, err)
-        for path in (codes, current):
+        for path in paths:
             with open(path, "rb") as f:
                 self.assertEqual(f.read(8), b"\x89PNG\r\n\x1a\n")
 
@@ -160,7 +236,9 @@ class SpecFolder(unittest.TestCase):
         write(self.values, [line.rsplit(",", 1)[0] for line in VALUES])
         status, out, err = self.run_main([self.spec, "--run", "test run", "--codes-png",
                                           os.path.join(self.spec, "a.png"), "--current-png",
-                                          os.path.join(self.spec, "b.png")])
+                                          os.path.join(self.spec, "b.png"), "--dnl-png",
+                                          os.path.join(self.spec, "c.png"), "--spectrum-png",
+                                          os.path.join(self.spec, "d.png")])
         self.assertEqual(status, 1)
         self.assertEqual(out, "")
         self.assertEqual(len(err.strip().splitlines()), 1)
