@@ -41,10 +41,10 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
 * Eight conversions: the eighth's DONE falls at t0 + 7 x 2 us + 1.895 us.
 .control
 set num_threads=1
-save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd)
+save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) v(vins)
 tran 1n 16.3u
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd)
+wrdata ripple.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) v(vins)
 .endc
 .end

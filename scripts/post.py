@@ -259,12 +259,19 @@ def code_shift(quiet, rippled):
 
 
 def post_ripple():
-    vdd = env_float("SIGNOFF_VDD")
-    codes = codes_at_done(read_table(data_path("ripple.dat"), DOUT_COLS), vdd)
+    vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
+    table = read_table(data_path("ripple.dat"), DOUT_COLS + ["v(vins)"])
+    codes = codes_at_done(table, vdd)
     if len(codes) != 8:
         raise BenchDataError(f"expected 8 conversions, found {len(codes)}")
+    # the input is held through the record: its ideal code at the last point
+    ideal = ideal_code(table["v(vins)"][-1], vref)
+    distances = [c - ideal for c in codes[4:]]
     print("codes quiet " + " ".join(map(str, codes[:4])) + ", rippled " + " ".join(map(str, codes[4:])))
-    return {"code_shift_lsb": code_shift(codes[:4], codes[4:])}
+    print(f"rippled codes from the ideal code {ideal} (LSB): "
+          + " ".join(f"{d:+d}" for d in distances))
+    return {"code_shift_lsb": code_shift(codes[:4], codes[4:]),
+            "ideal_distance_lsb": max(abs(d) for d in distances)}
 
 
 POWER_PINS = [("i_vdd_ua", "i(vdd)"), ("i_vref_ua", "i(vref)"),

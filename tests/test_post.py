@@ -86,6 +86,13 @@ def convert_record(codes, top_edges, smp_top_edges):
     return merge(waves, t_end)
 
 
+def ripple_record(codes, vin=0.600586):
+    """Eight conversions of the ripple bench, with its input held."""
+    table = dout_record(codes)
+    table["v(vins)"] = [vin] * len(table["time"])
+    return table
+
+
 def search_steps(code, flip_lsb, frames=8):
     """(vin, bit) of each frame of the testmode bench's tester for a known flip.
 
@@ -475,6 +482,29 @@ class BadInput(unittest.TestCase):
             write_table(self.dir, "convert.dat", convert_record([477, 477], [(0.0, 0.9)], smp_top))
             with self.assertRaises(post.BenchDataError):
                 post.post_convert()
+
+    def test_ripple_distance_from_ideal(self):
+        # 0.600586 V is code 512. The quiet codes sit at 513, so the shift
+        # from them (2) and the distance from the ideal code (3) differ.
+        for rippled in ([515, 509, 513, 513], [509, 515, 513, 513]):
+            with Environment(dir=self.dir, vdd=1.8, vref=1.2):
+                write_table(self.dir, "ripple.dat", ripple_record([513] * 4 + rippled))
+                figures = post.post_ripple()
+                self.assertEqual(figures["code_shift_lsb"], 4)
+                self.assertEqual(figures["ideal_distance_lsb"], 3)
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2):
+            write_table(self.dir, "ripple.dat", ripple_record([513] * 4 + [515, 513, 513, 513]))
+            figures = post.post_ripple()
+            self.assertEqual(figures["code_shift_lsb"], 2)
+            self.assertEqual(figures["ideal_distance_lsb"], 3)
+
+    def test_ripple_needs_the_input(self):
+        table = ripple_record([512] * 8)
+        del table["v(vins)"]
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2):
+            write_table(self.dir, "ripple.dat", table)
+            with self.assertRaises(post.BenchDataError):
+                post.post_ripple()
 
     def test_testmode_known_flip(self):
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
