@@ -42,11 +42,11 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
 .control
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-+ v(vin) v(xadc.smp_top) v(xadc.xcore.top) v(xadc.xcore.topd)
++ v(vin) v(xadc.smp_top) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)
 tran 1n 2.3u
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-+ v(vin) v(xadc.smp_top) v(xadc.xcore.top) v(xadc.xcore.topd)
++ v(vin) v(xadc.smp_top) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)
 .endc
 .end

@@ -190,15 +190,90 @@ def top_range(t, top, smp_top, vdd):
     return min(held), max(held)
 
 
+def falls(t, y, threshold):
+    """Times at which y crosses threshold downwards, interpolated."""
+    return [when for when, rising in crossings(t, y, threshold) if not rising]
+
+
+def trial_codes(code):
+    """The code on the DAC at each decision of a conversion that ends in `code`.
+
+    Decision j (0 first) holds the bits above bit 9-j as decided, bit 9-j set
+    on trial and the bits below it clear.
+    """
+    return [(code >> (NBITS - j)) << (NBITS - j) | 1 << (NBITS - 1 - j) for j in range(NBITS)]
+
+
+def slope(xs, ys):
+    """Least-squares slope of ys against xs."""
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise BenchDataError("no spread in the DAC levels of the fit")
+    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+
+
+STRING_DECISIONS = 5      # the last five decisions move only the tap unit
+DECISION_LEAD    = 1e-9   # TOP is read this long before each LCLK rise
+ATTENUATION      = (0.5, 1.05)
+
+
+def decision_times(t, smp, lclk, vdd):
+    """The reference instant, just before SMP falls, and the ten decision instants."""
+    smp_falls = falls(t, smp, vdd / 2)
+    rises = rising_edges(t, lclk, vdd / 2)
+    if len(smp_falls) != 1:
+        raise BenchDataError(f"expected SMP to fall once, found {len(smp_falls)}")
+    if len(rises) != NBITS:
+        raise BenchDataError(f"expected {NBITS} LCLK rises, found {len(rises)}")
+    if not smp_falls[0] < rises[0]:
+        raise BenchDataError("LCLK rose before SMP fell")
+    return smp_falls[0] - DECISION_LEAD, [r - DECISION_LEAD for r in rises]
+
+
+def top_drift(t, top, vin, ref, decisions, code, vref):
+    """TOP's drift over a conversion, in LSB at VIN (signed), and the attenuation.
+
+    The top plate's charge is fixed once SMP_TOP opens, and the plates stay
+    at VIN until SMP opens. So at the last decision, with the DAC at Vdac,
+    charge conservation puts TOP at TOP_ref + a * (Vdac - VIN_ref), where
+    TOP_ref and VIN_ref are read at `ref`, just before SMP falls. The drift
+    is TOP's distance from that value divided by a. The attenuation a is
+    the slope of TOP against the DAC level over the five string decisions
+    of the same conversion, where TOP is within a few LSB of VCM, as it is
+    at the reference.
+    """
+    lsb = vref / FULL
+    top_ref, vin_ref = value_at(t, top, ref), value_at(t, vin, ref)
+    tops = [value_at(t, top, when) for when in decisions]
+    levels = [c * lsb for c in trial_codes(code)]
+    a = slope(levels[-STRING_DECISIONS:], tops[-STRING_DECISIONS:])
+    if not ATTENUATION[0] < a < ATTENUATION[1]:
+        raise BenchDataError(f"attenuation {a:.4g} from the string decisions is not "
+                             f"within {ATTENUATION[0]}..{ATTENUATION[1]}")
+    return ((tops[-1] - top_ref) / a - (levels[-1] - vin_ref)) / lsb, a
+
+
 def post_convert():
     vdd, vref, vin = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VIN")
-    table = read_table(data_path("convert.dat"), DOUT_COLS + ["v(xadc.smp_top)", "v(xadc.xcore.top)"])
+    table = read_table(data_path("convert.dat"),
+                       DOUT_COLS + ["v(vin)", "v(xadc.smp_top)", "v(xadc.smp)", "v(xadc.lclk)",
+                                    "v(xadc.xcore.top)", "v(xadc.xcore.topd)"])
+    t, top, topd = table["time"], table["v(xadc.xcore.top)"], table["v(xadc.xcore.topd)"]
     codes = codes_at_done(table, vdd)
     if len(codes) != 1:
         raise BenchDataError(f"expected 1 conversion, found {len(codes)}")
-    low, high = top_range(table["time"], table["v(xadc.xcore.top)"], table["v(xadc.smp_top)"], vdd)
+    low, high = top_range(t, top, table["v(xadc.smp_top)"], vdd)
+
+    # droop along the conversion (T8); the dummy's plates stay at VSS
+    ref, decisions = decision_times(t, table["v(xadc.smp)"], table["v(xadc.lclk)"], vdd)
+    drift, a = top_drift(t, top, table["v(vin)"], ref, decisions, codes[0], vref)
+    dummy = (value_at(t, topd, decisions[-1]) - value_at(t, topd, ref)) / a / (vref / FULL)
+    print(f"TOP drift {drift:+.4f} LSB at VIN over the conversion (attenuation {a:.4f}); "
+          f"TOPD moved {dummy:+.4f} LSB")
     return {"code": codes[0], "abs_error_lsb": abs(codes[0] - ideal_code(vin, vref)),
-            "top_min_v": low, "top_headroom_v": vdd - high}
+            "top_min_v": low, "top_headroom_v": vdd - high, "top_max_v": high,
+            "top_drift_lsb": abs(drift)}
 
 
 # ---- testmode --------------------------------------------------------------

@@ -54,6 +54,15 @@ class Values(unittest.TestCase):
         self.assertTrue(lines[0].endswith("| 1 | 0.5 |"))
         self.assertTrue(lines[1].endswith("| 3 | no value |"))
 
+    def test_row_kept_to_one_crossing(self):
+        # Outside its own crossing the row was not run: no failed run to report.
+        for line, want in (("conversion_top_drift,fast_cold vin=0.001758,0.07,LSB,schematic\n",
+                            "| not run | 0.07 |"),
+                           ("settle_msb,fast_cold,3.25,ns,schematic\n", "| not run | no value |")):
+            table = ct.figure_table(self.rows, self.corners, self.values(HEADER + line))
+            drift = next(ln for ln in table.splitlines() if ln.startswith("| conversion_top_drift"))
+            self.assertTrue(drift.endswith(want), drift)
+
     def test_bad_tables_fail(self):
         for text in ("", "a,b\n1,2\n",
                      HEADER + "settle_msb,nokit_corner,7.5,ns,schematic\n",

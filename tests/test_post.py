@@ -76,14 +76,50 @@ def merge(waves, t_end):
     return cols
 
 
-def convert_record(codes, top_edges, smp_top_edges):
-    """Conversions as the convert bench writes them: DOUT, DONE, SMP_TOP and TOP."""
-    dout = dout_record(codes)
-    t_end = dout["time"][-1]
-    waves = {name: (dout["time"], dout[name]) for name in post.DOUT_COLS}
-    waves["v(xadc.smp_top)"] = edge_wave(smp_top_edges)
-    waves["v(xadc.xcore.top)"] = edge_wave(top_edges)
-    return merge(waves, t_end)
+def conversion_record(code, vin, atten=0.85, droop_lsb=0.0, glitches=(), dones=1):
+    """One conversion as the convert bench writes it, on the logic's timing.
+
+    Cycle k starts at 375 + 125 k ns and its controls change 20 ns later.
+    SMP_TOP falls at cycle 3, SMP at cycle 3.5, LCLK rises 62.5 ns into each
+    of cycles 4 to 13, DOUT and DONE come at cycle 14, and SMP_TOP rises at
+    cycle 15. TOP follows charge conservation with attenuation `atten` from
+    0.898 V (VCM less the switch's kick), and drops by `droop_lsb` LSB at VIN
+    during the first decision. TOPD stays at 0.898 V. `glitches` are
+    (time, level) spikes of TOP, 2 ns long.
+    """
+    ns = 1e-9
+    cycle = lambda k: (375 + 125 * k) * ns
+    trials = post.trial_codes(code)
+    top_ref = 0.898
+    droop = atten * droop_lsb * LSB
+    top = [(0.0, 0.9), (cycle(3) + 20 * ns, top_ref)]
+    for j, trial in enumerate(trials + [code]):
+        level = top_ref + atten * (trial * LSB - vin)
+        if j == 0:
+            top += [(cycle(4) + 20 * ns, level), (cycle(4) + 40 * ns, level - droop)]
+        else:
+            top.append((cycle(4 + j) + 20 * ns, level - droop))
+    top.append((cycle(15) + 20 * ns, 0.9))
+    for when, level in glitches:
+        before = [lv for w, lv in top if w <= when][-1]
+        top += [(when, level), (when + 2 * ns, before)]
+    top.sort()
+    done = [(0.0, 0.0)]
+    for n in range(dones):
+        done += [(cycle(14 + n) + 20 * ns, VDD), (cycle(14 + n) + 100 * ns, 0.0)]
+    waves = {
+        "v(done)": edge_wave(done),
+        "v(vin)": edge_wave([(0.0, 1.2), (cycle(0), vin)]),
+        "v(xadc.smp_top)": edge_wave([(0.0, VDD), (cycle(3) + 20 * ns, 0.0), (cycle(15) + 20 * ns, VDD)]),
+        "v(xadc.smp)": edge_wave([(0.0, VDD), (cycle(3.5) + 20 * ns, 0.0)]),
+        "v(xadc.lclk)": edge_wave([(0.0, 0.0)] + [e for k in range(4, 14) for e in
+                                                   ((cycle(k + 0.5), VDD), (cycle(k + 1), 0.0))]),
+        "v(xadc.xcore.top)": edge_wave(top),
+        "v(xadc.xcore.topd)": edge_wave([(0.0, 0.9), (cycle(3) + 20 * ns, top_ref)]),
+    }
+    for k in range(10):
+        waves[f"v(dout{k})"] = edge_wave([(0.0, 0.0), (cycle(14) + 20 * ns, VDD * ((code >> k) & 1))])
+    return merge(waves, cycle(16))
 
 
 def ripple_record(codes, vin=0.600586):
@@ -168,6 +204,42 @@ class CodesFromDout(unittest.TestCase):
         (rise, fall), = post.pulses(t, y, 0.9)
         self.assertAlmostEqual(rise, 1.5)
         self.assertAlmostEqual(fall, 2.5)
+
+
+class TrialCodes(unittest.TestCase):
+    def test_known_sequences(self):
+        self.assertEqual(post.trial_codes(1), [512, 256, 128, 64, 32, 16, 8, 4, 2, 1])
+        # 700 = 1010111100b: each trial keeps the bits decided above it.
+        self.assertEqual(post.trial_codes(700), [512, 768, 640, 704, 672, 688, 696, 700, 702, 701])
+
+
+class TopDrift(unittest.TestCase):
+    def times(self, record):
+        return post.decision_times(record["time"], record["v(xadc.smp)"], record["v(xadc.lclk)"], VDD)
+
+    def test_drift_sign(self):
+        # TOP lower than charge conservation gives a negative drift, higher a positive one.
+        for droop, want in ((0.2, -0.2), (-0.3, 0.3)):
+            record = conversion_record(1, 0.001758, droop_lsb=droop)
+            ref, decisions = self.times(record)
+            drift, atten = post.top_drift(record["time"], record["v(xadc.xcore.top)"], record["v(vin)"],
+                                          ref, decisions, 1, 1.2)
+            self.assertAlmostEqual(drift, want, places=5)
+            self.assertAlmostEqual(atten, 0.85, places=6)
+
+    def test_decision_count(self):
+        record = conversion_record(1, 0.001758)
+        t, lclk = record["time"], record["v(xadc.lclk)"]
+        n = next(i for i, when in enumerate(t) if when > 2.0e-6)
+        with self.assertRaises(post.BenchDataError):
+            post.decision_times(t[:n], record["v(xadc.smp)"][:n], lclk[:n], VDD)
+
+    def test_flat_top_fails(self):
+        record = conversion_record(1, 0.001758)
+        ref, decisions = self.times(record)
+        with self.assertRaises(post.BenchDataError):
+            post.top_drift(record["time"], [0.9] * len(record["time"]), record["v(vin)"],
+                           ref, decisions, 1, 1.2)
 
 
 class IdealCode(unittest.TestCase):
@@ -466,20 +538,42 @@ class BadInput(unittest.TestCase):
             post.read_table(path, ["v(done)"])
 
     def test_convert_one_conversion(self):
-        smp_top = [(0.0, VDD), (0.5e-6, 0.0), (2.1e-6, VDD)]
-        top = [(0.0, 0.9), (0.6e-6, 0.07), (0.602e-6, 0.35), (0.7e-6, 1.45), (0.75e-6, 0.9)]
+        glitches = [(0.9e-6, 0.07), (0.95e-6, 1.45)]
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.55957):
-            write_table(self.dir, "convert.dat", convert_record([479], top, smp_top))
+            write_table(self.dir, "convert.dat", conversion_record(479, 0.55957, glitches=glitches))
             figures = post.post_convert()
             self.assertEqual(figures["code"], 479)
             self.assertEqual(figures["abs_error_lsb"], 2)
             self.assertAlmostEqual(figures["top_min_v"], 0.07, places=6)
             self.assertAlmostEqual(figures["top_headroom_v"], 1.8 - 1.45, places=6)
+            self.assertAlmostEqual(figures["top_max_v"], 1.45, places=6)
+            self.assertAlmostEqual(figures["top_drift_lsb"], 0.0, places=6)
+
+    def test_convert_known_drift(self):
+        # Code 1 at 1.5 LSB, as at the droop crossing: 0.2 LSB lost in the
+        # first decision, at two attenuations, so a drift left in TOP's
+        # volts or a fixed attenuation reads wrong.
+        for atten in (0.85, 0.7):
+            with Environment(dir=self.dir, vdd=1.7, vref=1.2, vin=0.001758):
+                write_table(self.dir, "convert.dat",
+                            conversion_record(1, 0.001758, atten=atten, droop_lsb=0.2))
+                figures = post.post_convert()
+                self.assertEqual(figures["code"], 1)
+                self.assertAlmostEqual(figures["top_drift_lsb"], 0.2, places=5, msg=atten)
+                self.assertAlmostEqual(figures["top_max_v"],
+                                       0.898 + atten * (512 * LSB - 0.001758), places=6)
 
     def test_convert_needs_one_conversion(self):
-        smp_top = [(0.0, VDD), (0.5e-6, 0.0), (2.1e-6, VDD)]
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.55957):
-            write_table(self.dir, "convert.dat", convert_record([477, 477], [(0.0, 0.9)], smp_top))
+            write_table(self.dir, "convert.dat", conversion_record(477, 0.55957, dones=2))
+            with self.assertRaises(post.BenchDataError):
+                post.post_convert()
+
+    def test_convert_missing_lclk_fails(self):
+        table = conversion_record(477, 0.55957)
+        del table["v(xadc.lclk)"]
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.55957):
+            write_table(self.dir, "convert.dat", table)
             with self.assertRaises(post.BenchDataError):
                 post.post_convert()
 

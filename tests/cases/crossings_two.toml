@@ -32,3 +32,12 @@ figure = "convert.abs_error_lsb"
 max = 2
 unit = "LSB"
 at = {vin = 1.199414}
+
+[[spec]]
+name = "conversion_top_drift"
+figure = "convert.top_drift_lsb"
+max = 0.25
+unit = "LSB"
+corners = ["fast_cold"]
+reason = "a row kept to one crossing"
+at = {vin = 0.001758}
