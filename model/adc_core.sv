@@ -129,11 +129,35 @@ module adc_core (
         end
     end
 
+    // ---- sampling order --------------------------------------------------
+    // Bottom plates that open while the top plate is still held (T2) leave
+    // their switches' input-dependent charge on TOP, which this model does
+    // not know: every decision until the top switch closes again is
+    // unknown. Edges at the same instant count as out of order.
+    logic bottom_first  = 1'b0;    // SMP fell while SMP_TOP was high
+    real  t_top_open    = -1.0;    // last fall of SMP_TOP (ns)
+    real  t_bottom_open = -1.0;    // last fall of SMP (ns)
+
+    always @(posedge SMP_TOP)
+        bottom_first = 1'b0;
+
+    always @(negedge SMP_TOP) begin
+        t_top_open = $realtime;
+        if (t_bottom_open == $realtime)
+            bottom_first = 1'b1;
+    end
+
+    always @(negedge SMP) begin
+        t_bottom_open = $realtime;
+        if (SMP_TOP !== 1'b0 || t_top_open == $realtime)
+            bottom_first = 1'b1;
+    end
+
     // ---- decision --------------------------------------------------------
     // V(TOP)  = VCM + ktc_top + sum c_unit[i] (Vb[i] - vin_held) / (c_sum + c_top)
     // V(TOPD) = VCM + ktc_topd (the dummy's bottom plates stay at VSS)
-    // A unit driven two ways, or a tap select that is not one-hot while a
-    // unit takes the tap, gives an unknown decision.
+    // A unit driven two ways, a tap select that is not one-hot while a unit
+    // takes the tap, or a sample out of order gives an unknown decision.
     real vrefp, vb, charge, v_top, v_topd;
     logic fault;
 
@@ -166,7 +190,7 @@ module adc_core (
         v_top  = VCM + ktc_top + charge / (c_sum + c_top);
         v_topd = VCM + ktc_topd;
 
-        if (fault)
+        if (fault || bottom_first)
             CMP <= 1'bx;
         else if (noise != 0.0)
             CMP <= (v_topd - v_top - vos + vn_rms * gauss()) > 0.0;

@@ -113,17 +113,32 @@ module logic_tb;
             $fatal(1, "logic_tb: fewer than %0d %s within %0d cycles", count, what, MAX_WAIT * count);
     endtask
 
-    // one check a frame: DONE, the wanted DOUT and, in test frames, CMP_OUT
+    // One check a frame: DONE, the wanted DOUT and, in test frames, CMP_OUT.
+    // A frame counts as checked only once its DONE came and its DOUT was
+    // compared (T3).
     task automatic check_frame(input string label, input int want_dout,
                                input logic test, input logic want_cmp_out);
         logic seen;
         wait_for("frames", 1, seen);
-        checks = checks + 1;
-        if (!seen)
+        if (!seen) begin
             fail($sformatf("%s: no DONE within %0d cycles", label, MAX_WAIT));
-        else if (dout !== 10'(want_dout) || (test && cmp_out !== want_cmp_out))
+            return;
+        end
+        if (dout !== 10'(want_dout) || (test && cmp_out !== want_cmp_out))
             fail($sformatf("%s: DOUT %0d (%b), CMP_OUT %b", label, dout, dout, cmp_out));
+        checks = checks + 1;
     endtask
+
+    // ---- sampling order ---------------------------------------------------
+    // The top plate opens first: SMP may fall only while SMP_TOP is low (T2).
+    integer order_errors = 0;
+
+    always @(negedge smp)
+        if (watching && smp_top !== 1'b0) begin
+            order_errors = order_errors + 1;
+            fail($sformatf("order: SMP fell at %0.3f ns while SMP_TOP was %b",
+                           $realtime, smp_top));
+        end
 
     // CMP_OUT is 1 for an input a quarter LSB above the transition into the
     // forced code and 0 a quarter LSB below it; DOUT is the forced code.
@@ -183,6 +198,7 @@ module logic_tb;
         if (unknowns > MAX_SHOW)
             $display("(%0d more unknowns not printed)", unknowns - MAX_SHOW);
         $display("failures = %0d", failures);
+        $display("order_errors = %0d", order_errors);
         $display("checks = %0d", checks);
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknowns);
