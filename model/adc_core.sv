@@ -21,19 +21,22 @@ module adc_core (
     output logic        CMP
 );
     localparam real K_BOLTZMANN = 1.380649e-23;   // J/K
+    localparam int  N_DROP      = 14;             // points of the input drop
 
     // ---- block parameters ------------------------------------------------
-    real c_unit [0:31];    // unit i, bottom-plate pin to TOP (F)
-    real c_top;            // all else on TOP to ground (F)
-    real c_topd;           // all of TOPD to ground (F)
-    real tap    [0:31];    // tap k over the string's top node; tap 0 is ground
-    real vrefr_drop;       // VREFR source to the string's top (V)
-    real vref_drop;        // VREF source to the drivers (V)
-    real vos;              // V(TOPD) - V(TOP) at which CMP changes (V)
-    real vn_rms;           // comparator input noise, .noise estimate (V rms)
-    real temp_c;           // temperature (C)
-    real seed;             // noise seed
-    real noise;            // 1: noise drawn, 0: noiseless
+    real c_unit   [0:31];          // unit i, bottom-plate pin to TOP (F)
+    real c_top;                    // all else on TOP to ground (F)
+    real c_topd;                   // all of TOPD to ground (F)
+    real tap      [0:31];          // tap k over the string's top node; tap 0 is ground
+    real vrefr_drop;               // VREFR source to the string's top (V)
+    real vref_drop;                // VREF source to the drivers (V)
+    real vin_grid [0:N_DROP-1];    // VIN source, rising (V)
+    real vin_drop [0:N_DROP-1];    // its drop to the plates while sampling (V)
+    real vos;                      // V(TOPD) - V(TOP) at which CMP changes (V)
+    real vn_rms;                   // comparator input noise, .noise estimate (V rms)
+    real temp_c;                   // temperature (C)
+    real seed;                     // noise seed
+    real noise;                    // 1: noise drawn, 0: noiseless
 
     // derived once from them
     real c_sum;            // the 32 units (F)
@@ -48,11 +51,14 @@ module adc_core (
         string       file, name;
         integer      fd, index, got;
         real         value;
-        logic [31:0] have_unit, have_tap;
-        logic [8:0]  have;
+        logic [31:0]       have_unit, have_tap;
+        logic [N_DROP-1:0] have_grid, have_drop;
+        logic [8:0]        have;
 
         have_unit = '0;
         have_tap  = 32'h1;
+        have_grid = '0;
+        have_drop = '0;
         have      = '0;
         tap[0]    = 0.0;
         if (!$value$plusargs("params=%s", file))
@@ -69,6 +75,10 @@ module adc_core (
             // if, not case: Icarus 13 takes the first item of a case on a string
             if      (name == "c_unit")     begin c_unit[index] = value; have_unit[index] = 1'b1; end
             else if (name == "tap")        begin tap[index]    = value; have_tap[index]  = 1'b1; end
+            else if (name == "vin_grid" && index < N_DROP)
+                                           begin vin_grid[index] = value; have_grid[index] = 1'b1; end
+            else if (name == "vin_drop" && index < N_DROP)
+                                           begin vin_drop[index] = value; have_drop[index] = 1'b1; end
             else if (name == "c_top")      begin c_top      = value; have[0] = 1'b1; end
             else if (name == "c_topd")     begin c_topd     = value; have[1] = 1'b1; end
             else if (name == "vrefr_drop") begin vrefr_drop = value; have[2] = 1'b1; end
@@ -81,9 +91,12 @@ module adc_core (
             else $fatal(1, "adc_core: unknown parameter %s in %s", name, file);
         end
         $fclose(fd);
-        if (!(&have_unit) || !(&have_tap) || !(&have))
-            $fatal(1, "adc_core: %s lacks parameters (units %h, taps %h, others %b)",
-                   file, have_unit, have_tap, have);
+        if (!(&have_unit) || !(&have_tap) || !(&have_grid) || !(&have_drop) || !(&have))
+            $fatal(1, "adc_core: %s lacks parameters (units %h, taps %h, input %h %h, others %b)",
+                   file, have_unit, have_tap, have_grid, have_drop, have);
+        for (int k = 1; k < N_DROP; k++)
+            if (!(vin_grid[k] > vin_grid[k - 1]))
+                $fatal(1, "adc_core: vin_grid of %s does not rise at point %0d", file, k);
         rng = 64'h9E3779B97F4A7C15 * (longint'(seed) + 1);
 
         c_sum = 0.0;
@@ -110,17 +123,32 @@ module adc_core (
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
+    // ---- input drop ------------------------------------------------------
+    // VIN is the source behind the benches' 10 kOhm. While sampling, the off
+    // drivers' leakage flows through it, most at the fast corner and hot, so
+    // the plates take VIN less this drop: linear between the block run's
+    // points, and held at its ends.
+    function automatic real input_drop(real v);
+        if (v <= vin_grid[0])
+            return vin_drop[0];
+        for (int k = 1; k < N_DROP; k++)
+            if (v <= vin_grid[k])
+                return vin_drop[k - 1] + (vin_drop[k] - vin_drop[k - 1])
+                       * (v - vin_grid[k - 1]) / (vin_grid[k] - vin_grid[k - 1]);
+        return vin_drop[N_DROP - 1];
+    endfunction
+
     // ---- clock receiver --------------------------------------------------
     assign CLKI = CLK;
 
     // ---- sampling --------------------------------------------------------
-    // The top plate opens first: its charge, and so the sample, is VIN at
-    // the falling edge of SMP_TOP. Each array adds its kT/C.
+    // The top plate opens first: its charge, and so the sample, is the
+    // plates' input at the falling edge of SMP_TOP. Each array adds its kT/C.
     real vin_held;
     real ktc_top, ktc_topd;
 
     always @(negedge SMP_TOP) begin
-        vin_held = VIN;
+        vin_held = VIN - input_drop(VIN);
         ktc_top  = 0.0;
         ktc_topd = 0.0;
         if (noise != 0.0) begin
@@ -174,7 +202,7 @@ module adc_core (
         charge = 0.0;
         for (int i = 0; i < 32; i++) begin
             if (SMP)
-                vb = VIN;
+                vb = VIN - input_drop(VIN);
             else if (UP[i])
                 vb = VREF - vref_drop;
             else if (TAP[i])

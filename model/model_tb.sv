@@ -1,23 +1,25 @@
 `timescale 1ns/1ps
 // ============================================================================
-// model_tb.sv   ramp, sine and DC runs of the converter model
+// model_tb.sv   ramp, sine, DC and test-mode runs of the model
 // ============================================================================
 module model_tb;
     localparam real T_CLK = 125.0;    // ns, 8 MHz
-    localparam real VREF  = 1.2;
-    localparam real VCM   = 0.9;
-    localparam real VDD   = 1.8;
     localparam real PI    = 3.141592653589793;
 
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       clk     = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       test_en = 1'b0;
+    logic [9:0] fcode   = '0;
     logic [9:0] dout;
     logic       done, cmp_out;
     real        vin;
 
+    // the run's supplies; VREF and VREFR come from one source
+    real vdd, vref, vcm;
+
     bankcapsar_model u_adc (
-        .VDD(VDD), .VSS(0.0), .VREF(VREF), .VREFR(VREF), .VCM(VCM), .VIN(vin),
-        .CLK(clk), .RST_N(rst_n), .TEST_EN(1'b0), .FCODE(10'd0),
+        .VDD(vdd), .VSS(0.0), .VREF(vref), .VREFR(vref), .VCM(vcm), .VIN(vin),
+        .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en), .FCODE(fcode),
         .DOUT(dout), .DONE(done), .CMP_OUT(cmp_out)
     );
 
@@ -25,7 +27,7 @@ module model_tb;
 
     // ---- run arguments ---------------------------------------------------
     string  mode, out;
-    integer n, cycles, fd, count;
+    integer n, cycles, fd, count, forced;
     real    lo, hi, mid, amp, vdc;
 
     function automatic real input_of(integer k);
@@ -37,6 +39,9 @@ module model_tb;
     endfunction
 
     initial begin
+        if (!$value$plusargs("vdd=%g", vdd) || !$value$plusargs("vref=%g", vref)
+            || !$value$plusargs("vcm=%g", vcm))
+            $fatal(1, "model_tb: needs the run's supplies +vdd= +vref= +vcm=");
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("out=%s", out)
             || !$value$plusargs("n=%d", n) || n < 1)
             $fatal(1, "model_tb: needs +mode= +out= +n=");
@@ -48,22 +53,33 @@ module model_tb;
                          $fatal(1, "model_tb: sine needs +mid= +amp= +cycles=");
             "dc":    if (!$value$plusargs("vin=%g", vdc))
                          $fatal(1, "model_tb: dc needs +vin=");
+            "test":  if (!$value$plusargs("vin=%g", vdc) || !$value$plusargs("fcode=%d", forced)
+                         || forced < 0 || forced > 1023)
+                         $fatal(1, "model_tb: test needs +vin= +fcode= (0 to 1023)");
             default: $fatal(1, "model_tb: unknown mode %s", mode);
         endcase
         fd = $fopen(out, "w");
         if (fd == 0)
             $fatal(1, "model_tb: cannot write %s", out);
 
-        count = 0;
-        vin   = input_of(0);
+        count   = 0;
+        vin     = input_of(0);
+        test_en = (mode == "test");
+        fcode   = (mode == "test") ? 10'(forced) : 10'd0;
         repeat (4) @(posedge clk);
         rst_n = 1'b1;
     end
 
     // ---- one code a conversion -------------------------------------------
-    // The next input is set at DONE, well before the next sample.
+    // The next input is set at DONE, well before the next sample. A test
+    // frame gives its decision (CMP_OUT) in place of the code.
     always @(posedge done) begin
-        $fdisplay(fd, "%0d", dout);
+        if (!test_en)
+            $fdisplay(fd, "%0d", dout);
+        else if (dout == fcode)
+            $fdisplay(fd, "%0d", cmp_out);
+        else
+            $fatal(1, "model_tb: test frame with DOUT %0d, forced code %0d", dout, fcode);
         count = count + 1;
         if (count == n) begin
             $fclose(fd);

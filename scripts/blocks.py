@@ -13,6 +13,7 @@ ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNITS    = 32
 TAPS     = 32
 NBITS    = 10
+DROPS    = 14          # points of the input drop, benches/blocks/input.sp
 ROOT_RUN = "root"      # link to the project in each run folder
 
 # name, deck, figures the deck must print
@@ -23,8 +24,10 @@ DECKS = {
                                             "topd_total_ff"]),
     "offset": ("benches/comp_offset.sp",   ["vos_mv"]),
     "noise":  ("benches/blocks/noise.sp",  ["gain_dc", "band_hz", "vn_rms_uv"]),
+    "input":  ("benches/blocks/input.sp",  [f"vin_grid_{k}" for k in range(DROPS)]
+                                           + [f"vin_drop_uv_{k}" for k in range(DROPS)]),
 }
-DC_RUNS    = ["units", "string", "core", "offset"]
+DC_RUNS    = ["units", "string", "core", "offset", "input"]
 NOISE_RUNS = ["noise"]
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -157,6 +160,8 @@ def model_parameters(runs, cond, noise):
     params += [("c_top", 0, 1e-15 * (1 - core["attenuation"]) * core["top_total_ff"]),
                ("c_topd", 0, 1e-15 * core["topd_total_ff"])]
     params += [("tap", k, string[f"tap_{k}"]) for k in range(1, TAPS)]
+    params += [("vin_grid", k, runs["input"][f"vin_grid_{k}"]) for k in range(DROPS)]
+    params += [("vin_drop", k, 1e-6 * runs["input"][f"vin_drop_uv_{k}"]) for k in range(DROPS)]
     params += [("vrefr_drop", 0, 1e-3 * string["vrefr_drop_mv"]),
                ("vref_drop", 0, 1e-6 * core["vref_drop_uv"]),
                ("vos", 0, 1e-3 * offset["vos_mv"]),
@@ -212,6 +217,8 @@ def block_figures(params, runs, vref):
         "tap_error_lsb": tap_error_lsb([value["tap"][k] for k in range(1, TAPS)]),
         "vrefr_drop_mv": 1e3 * value["vrefr_drop"][0],
         "vref_drop_uv": 1e6 * value["vref_drop"][0],
+        "vin_drop_max_uv": 1e6 * max(abs(value["vin_drop"][k]) for k in range(DROPS)
+                                     if -1e-9 <= value["vin_grid"][k] <= vref + 1e-9),
         "vos_mv": 1e3 * value["vos"][0],
         "vos_lsb": value["vos"][0] / attenuation / lsb,
     }

@@ -20,6 +20,7 @@ SINE_MID     = 0.6
 SINE_AMP     = 0.55        # 0.05 to 1.15 V
 DENSITY_FIGS = ["hits_per_code", "dnl_abs_lsb", "inl_abs_lsb", "missing_codes"]
 SINE_FIGS    = ["sndr_db", "sfdr_db"]
+SUPPLIES     = ["vdd", "vref", "vcm"]
 
 
 def ramp_args(vref):
@@ -34,15 +35,30 @@ def sine_args():
             f"+cycles={SINE_CYCLES}"]
 
 
+def supply_args(environ=os.environ):
+    """The model's +vdd= +vref= +vcm= plusargs from the run's corner (T11)."""
+    args = []
+    for name in SUPPLIES:
+        word = environ.get(f"SIGNOFF_{name.upper()}", "")
+        try:
+            value = float(word)
+        except ValueError:
+            raise blocks.BlockRunError(f"SIGNOFF_{name.upper()} is not a number: {word!r}")
+        if not 0 < value < 5:
+            raise blocks.BlockRunError(f"SIGNOFF_{name.upper()} = {value:g} V is not a supply")
+        args.append(f"+{name}={value:.9g}")
+    return args
+
+
 def run_model(outdir, codes_file, args):
     """One run of the built model; returns its wall time in seconds."""
     if not os.access(MODEL, os.X_OK):
         raise blocks.BlockRunError(f"{MODEL} is not built: run make model")
     log = os.path.join(outdir, codes_file.replace(".txt", ".log"))
+    command = [MODEL, "+params=params.txt", f"+out={codes_file}"] + supply_args() + args
     start = time.monotonic()
     with open(log, "w") as out:
-        code = subprocess.call([MODEL, "+params=params.txt", f"+out={codes_file}"] + args,
-                               cwd=outdir, stdout=out, stderr=subprocess.STDOUT)
+        code = subprocess.call(command, cwd=outdir, stdout=out, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
     if code != 0:
         raise blocks.BlockRunError(f"model exited with {code} (log {log})")

@@ -40,6 +40,9 @@ def block_runs(attenuation=0.8, top_total_ff=1000.0, vos_mv=-2.0, vn_rms_uv=200.
         "noise": {"gain_dc": 10.0, "band_hz": 2.5e8, "vn_rms_uv": vn_rms_uv},
     }
     runs["string"]["vrefr_drop_mv"] = 0.65
+    runs["input"] = {f"vin_grid_{k}": 0.1 * k for k in range(blocks.DROPS)}
+    runs["input"].update({f"vin_drop_uv_{k}": -100.0 * 0.1 * k for k in range(blocks.DROPS)})
+    runs["input"][f"vin_drop_uv_{blocks.DROPS - 1}"] = 300.0
     return runs
 
 
@@ -147,7 +150,9 @@ class Parameters(unittest.TestCase):
     def test_values(self):
         params = blocks.model_parameters(block_runs(), COND, noise=True)
         value = {(name, index): v for name, index, v in params}
-        self.assertEqual(len(params), 32 + 2 + 31 + 7)
+        self.assertEqual(len(params), 32 + 2 + 31 + 2 * 14 + 7)
+        self.assertAlmostEqual(value[("vin_grid", 6)], 0.6)
+        self.assertAlmostEqual(value[("vin_drop", 6)], -60e-6)
         self.assertAlmostEqual(value[("c_unit", 5)], 36e-15, delta=1e-21)
         self.assertAlmostEqual(value[("c_top", 0)], 200e-15, delta=1e-21)
         self.assertAlmostEqual(value[("c_topd", 0)], 1400e-15, delta=1e-21)
@@ -197,6 +202,8 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(figures["vos_lsb"], -2e-3 / 0.8 / LSB)
         self.assertAlmostEqual(figures["vn_rms_lsb"], 200e-6 / 0.8 / LSB)
         self.assertEqual(figures["tap_error_lsb"], 0.0)
+        # the point above VREF is left out of the largest drop
+        self.assertAlmostEqual(figures["vin_drop_max_uv"], 120.0)
         del runs["noise"]
         figures = blocks.block_figures(blocks.model_parameters(runs, COND, False), runs, 1.2)
         self.assertNotIn("vn_rms_uv", figures)
@@ -213,9 +220,11 @@ class ModelRuns(unittest.TestCase):
 
     def dc_code(self, script):
         """agree_bench.model_code with `script` as the model."""
+        supplies = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.9"}
         with tempfile.TemporaryDirectory() as folder:
             model = write_script(folder, "model_tb", script)
-            with mock.patch.object(model_bench, "MODEL", model):
+            with mock.patch.object(model_bench, "MODEL", model), \
+                 mock.patch.dict(os.environ, supplies):
                 return agree_bench.model_code(folder, 0.55957)
 
     def test_dc_code(self):
