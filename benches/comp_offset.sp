@@ -31,8 +31,8 @@ Cwd   topd  0    15f
 
 * ---- comparator ------------------------------------------------------------
 Xbias  vrefr  0    vbn   bias
-Xpre   topd   top  vbn   po    pon  vdd  0  preamp
-Xlat   po     pon  lclk  q     qb   vdd  0  latch
+Xpre   topd   top  vbn   0   po    pon  vdd  0  preamp
+Xlat   po     pon  lclk  0     q     qb   vdd  0  latch
 Cq     q      0    10f
 Cqb    qb     0    10f
 
@@ -40,10 +40,13 @@ Cqb    qb     0    10f
 set num_threads=1
 save v(top) v(topd) v(q)
 
-* bisection on the bottom-plate step, +/-25 mV at the comparator
-let a = 0.92
-let lo = 0.025/a
-let hi = -0.025/a
+* bisection on the bottom-plate step, +/-31 mV, about 24 mV at the comparator
+* The first two steps (0 and about 16 mV) also give the attenuation, the
+* move of TOP - TOPD over the plates' move, with this seed's loads.
+let lo = 0.025/0.8
+let hi = -0.025/0.8
+let vid0 = 0
+let atten = 0
 let vlo = 0
 let vhi = 0
 let have_lo = 0
@@ -57,6 +60,12 @@ while k < 13
   let vd = v(topd) - v(top)
   meas tran vid find vd at=$&tvid > /dev/null
   meas tran qv find v(q) at=$&tread > /dev/null
+  if k eq 0
+    let vid0 = vid
+  end
+  if k eq 1
+    let atten = (vid0 - vid)/dv
+  end
   if qv > vh
     let hi = dv
     let vhi = vid
@@ -72,9 +81,13 @@ end
 * no figure unless both sides of the flip were seen
 if have_lo and have_hi
   let vos_mv = 1e3*(vlo + vhi)/2
+  let vos_vin_mv = vos_mv/atten
+  let attenuation = atten
+  print attenuation
   print vos_mv
+  print vos_vin_mv
 else
-  echo "comp_offset: no flip inside +/-25 mV"
+  echo "comp_offset: no flip inside +/-31 mV on the plates"
 end
 .endc
 .end

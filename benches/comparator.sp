@@ -1,55 +1,77 @@
-bankcapsar comparator: decisions of 0.1 LSB after full-scale overdrive
+bankcapsar comparator: decisions of 0.1 LSB at VIN after full-scale overdrive
 * ============================================================================
 * comparator.sp   comparator chain against overdrive recovery
 * ============================================================================
 
 .param tper=125n thalf=62.5n t0=2u
-.param ds={0.1*1.2/1024*0.92} dl=0.55
+.param tcal=1.6u tcal2=1.8u dcal=5m
+.param ds={0.1*vref/1024} dl={vref/2} b0={vref/2}
 .csparam vh={vdd/2}
+.csparam dcal_c=5m
+.csparam ds_c={0.1*vref/1024}
 
-* ---- supplies and reference ------------------------------------------------
+* ---- supplies and references -----------------------------------------------
 Vvdd   vdd        0      pwl(0 0 1u {vdd})
-Vrefr  vrefr_src  0      pwl(0 0 1u 1.2)
+Vrefr  vrefr_src  0      pwl(0 0 1u {vref})
 Rrefr  vrefr_src  vrefr  20
+Vcm    vcm_src    0      pwl(0 0 1u {vcm})
+Rcm    vcm_src    vcm    1k
 
-* ---- top-plate stand-ins, 1.1 pF through 3.3 kOhm --------------------------
-* TOP steps 20 ns after LCLK falls: +0.55 V, -s, +s, -0.55 V, +s, -s, +s, -s
-Vtopd  topd_src  0     pwl(0 0 1u {vcm})
-Rtopd  topd_src  topd  3.3k
-Ctopd  topd      0     1.1p
-Vtop   top_src   0     pwl(0 0 1u {vcm} {t0+20n} {vcm} {t0+21n} {vcm-dl}
-+ {t0+tper+20n} {vcm-dl} {t0+tper+21n} {vcm+ds}
-+ {t0+2*tper+20n} {vcm+ds} {t0+2*tper+21n} {vcm-ds}
-+ {t0+3*tper+20n} {vcm-ds} {t0+3*tper+21n} {vcm+dl}
-+ {t0+4*tper+20n} {vcm+dl} {t0+4*tper+21n} {vcm-ds}
-+ {t0+5*tper+20n} {vcm-ds} {t0+5*tper+21n} {vcm+ds}
-+ {t0+6*tper+20n} {vcm+ds} {t0+6*tper+21n} {vcm-ds}
-+ {t0+7*tper+20n} {vcm-ds} {t0+7*tper+21n} {vcm+ds})
-Rtop  top_src  top  3.3k
-Ctop  top      0    1.1p
-
-* ---- LCLK, high in the second half of each cycle ---------------------------
+* ---- controls, 200 ps edges ------------------------------------------------
+Vrst   rst   0  pwl(0 0 1u {vdd} 1.3u {vdd} 1.3002u 0)
 Vlclk  lclk  0  pulse(0 {vdd} {t0+thalf-0.1n} 0.2n 0.2n {thalf-0.2n} {tper})
 
-* ---- comparator ------------------------------------------------------------
+* ---- DAC stand-in: the 32 bottom plates on one node ------------------------
+* VIN-referred steps 20 ns after LCLK falls: -dl, +s, -s, +dl, -s, +s, -s, +s
+* (TOP moves by the attenuation times each). The calibration pulse of dcal
+* from tcal to tcal2 gives the attenuation.
+Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal} {tcal2+1n} {b0}
++ {t0+20n} {b0} {t0+21n} {b0-dl}
++ {t0+tper+20n} {b0-dl} {t0+tper+21n} {b0+ds}
++ {t0+2*tper+20n} {b0+ds} {t0+2*tper+21n} {b0-ds}
++ {t0+3*tper+20n} {b0-ds} {t0+3*tper+21n} {b0+dl}
++ {t0+4*tper+20n} {b0+dl} {t0+4*tper+21n} {b0-ds}
++ {t0+5*tper+20n} {b0-ds} {t0+5*tper+21n} {b0+ds}
++ {t0+6*tper+20n} {b0+ds} {t0+6*tper+21n} {b0-ds}
++ {t0+7*tper+20n} {b0-ds} {t0+7*tper+21n} {b0+ds})
+Rb   b_src  b   10k                    ; about 0.4 pF of plates: 4 ns, 0.1 LSB in 35 ns
+Rbd  0      bd  10k                    ; the dummy's plates alike, so that reset injects alike
+
+* ---- top plates with their arrays and switches -----------------------------
+Xarr b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b top 0 cdac_array
+Xdum bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd bd topd 0 cdac_array
+Xsw   top   vcm  rst  vdd  0  top_switch
+Xswd  topd  vcm  rst  vdd  0  top_switch
+Cw    top   0    15f
+Cwd   topd  0    15f
+
+* ---- comparator, 10-bit setting --------------------------------------------
 Xbias  vrefr  0     vbn   bias
-Xpre   topd   top   vbn   outp  outn  vdd  0  preamp
-Xlat   outp   outn  lclk  q     qb    vdd  0  latch
+Xpre   topd   top   vbn   0     outp  outn  vdd  0  preamp
+Xlat   outp   outn  lclk  0     q     qb    vdd   0   latch
 Cq     q      0     10f
 Cqb    qb     0     10f
 
 .control
 set num_threads=1
-save v(lclk) v(q) v(qb) v(topd) v(top) v(outp) v(outn) vvdd#branch vrefr#branch
+* TOP and TOPD float: at the default reltol a 0.5 V swing left 0.1 mV of
+* charge error on them.
+option reltol=1e-5
+save v(lclk) v(q) v(qb) v(topd) v(top) v(outp) v(outn) v(b) vvdd#branch vrefr#branch
 tran 0.05n 3.01u
 
 let tp = 125n
 let th = 62.5n
 let t0 = 2u
 
+* attenuation, TOPD - TOP over the plates' step
+let vid = v(topd) - v(top)
+meas tran ca find vid at=1.58u > /dev/null
+meas tran cb find vid at=1.78u > /dev/null
+let attenuation = (ca - cb)/dcal_c
+
 * preamp gain between decisions 5 and 6
 let vod = v(outp) - v(outn)
-let vid = v(topd) - v(top)
 let ta = t0 + 5*tp + th - 0.5n
 let tb = t0 + 6*tp + th - 0.5n
 meas tran oa find vod at=ta > /dev/null
@@ -58,7 +80,7 @@ meas tran ob find vod at=tb > /dev/null
 meas tran ib find vid at=tb > /dev/null
 let preamp_gain = (ob - oa)/(ib - ia)
 
-* decisions: sign of vid, and whether the resolve time counts
+* decisions: sign of the input, and whether the resolve time counts
 compose sgn values 1 0 1 0 1 0 1 0
 compose small values 0 1 1 0 1 1 1 1
 let errs = 0
@@ -89,6 +111,9 @@ meas tran iref avg vrefr#branch from=t0 to=te > /dev/null
 let t_resolve_ns = tworst*1e9
 let decision_errors = errs
 let i_comp_ua = -(ivdd + iref)*1e6
+let step_uv = 1e6*ds_c*attenuation
+print attenuation
+print step_uv
 print preamp_gain
 print t_resolve_ns
 print decision_errors

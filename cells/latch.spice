@@ -1,7 +1,7 @@
 * ============================================================================
 * latch.spice   StrongARM latch with SR hold
 * ============================================================================
-.subckt latch INP INN CLK Q QB VDD VSS
+.subckt latch INP INN CLK NR Q QB VDD VSS
 
 * ---- clock buffer ----------------------------------------------------------
 XMC1N  ckb  CLK  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42   ; one small gate for the LCLK bridge
@@ -14,7 +14,7 @@ XMC2P  ck   ckb  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    a
 XM0  ts  ck  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; resolves 0.1 LSB in 1.0 ns at ss
 
 * input pair
-XM1  d1  INP  ts  VSS  sky130_fd_pr__nfet_01v8  w=4  l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   ; 1.2 um2: pair sigma 4.3 mV; inputs near VDD - 0.5 V
+XM1  d1  INP  ts  VSS  sky130_fd_pr__nfet_01v8  w=4  l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   ; 1.2 um2: pair sigma 4.3 mV; inputs near VDD - 0.7 V
 XM2  d2  INN  ts  VSS  sky130_fd_pr__nfet_01v8  w=4  l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * cross-coupled pair
@@ -28,6 +28,21 @@ XM7   o1  ck  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.1
 XM8   o2  ck  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XM9   d1  ck  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XM10  d2  ck  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ---- quiet setting (NR high): integration capacitors -----------------------
+* They stay off in the 10-bit setting: integrating longer there let the kick
+* of LCLK onto TOP and TOPD, which the plates take up unequally in the core,
+* move the decision (1.3 LSB at ff, code 512).
+XMNI   nrb  NR   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42    ; NR complement
+XMPI   nrb  NR   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMG1N  m1   NR   d1   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58    ; passes d's whole swing
+XMG1P  m1   nrb  d1   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMG2N  m2   NR   d2   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMG2P  m2   nrb  d2   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMH1   m1   nrb  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42    ; held at VSS while idle
+XMH2   m2   nrb  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMK1   VSS  m1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=32    l=1     ad=9.28    as=9.28    pd=64.58  ps=64.58   ; 0.27 pF: integrates 2 ns at ss, 125 C, 12 times as long
+XMK2   VSS  m2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=32    l=1     ad=9.28    as=9.28    pd=64.58  ps=64.58
 
 * ---- equal buffers ahead of the SR latch -----------------------------------
 * A NAND input loads o1 or o2 by an amount that depends on the held state,

@@ -98,6 +98,6 @@ Xtopswd  TOPD  VCM  SMP_TOP  VDD  VSS  top_switch
 
 * ---- comparator ------------------------------------------------------------
 Xbias   VREFR  VSS  VBN   bias
-Xpre    TOPD   TOP  VBN   PO    PON   VDD  VSS  preamp
-Xlatch  PO     PON  LCLK  CMP   CMPB  VDD  VSS  latch
+Xpre    TOPD   TOP  VBN   VSS   PO    PON   VDD  VSS  preamp   ; NR at VSS: the 10-bit setting
+Xlatch  PO     PON  LCLK  VSS   CMP   CMPB  VDD  VSS  latch
 .ends adc_core

@@ -21,9 +21,11 @@ DECKS = {
     "string": ("benches/blocks/string.sp", [f"tap_{k}" for k in range(1, TAPS)] + ["vrefr_drop_mv"]),
     "core":   ("benches/blocks/core.sp",   ["attenuation", "vref_drop_uv", "top_total_ff",
                                             "topd_total_ff"]),
-    "offset": ("benches/comp_offset.sp",   ["vos_mv"]),
-    "noise":  ("benches/blocks/noise.sp",  ["gain_dc", "band_hz", "vn_rms_uv"]),
+    "offset": ("benches/comp_offset.sp",   ["vos_mv", "attenuation"]),
+    "noise":  ("benches/blocks/noise.sp",  ["gain_dc", "band_hz", "pre_uv", "latch_part_uv",
+                                            "vn_rms_uv", "attenuation"]),
 }
+NOISE_SUM_TOL = 1e-3   # the noise run's sum against its two parts, relative
 DC_RUNS    = ["units", "string", "core", "offset"]
 NOISE_RUNS = ["noise"]
 
@@ -145,6 +147,19 @@ def run_deck(name, path, want, outdir, cond):
 
 
 # ---- parameters of the model -----------------------------------------------
+def noise_sum(noise_run):
+    """The comparator's input noise, uV: the preamp and the latch in quadrature.
+
+    The noise deck prints both parts and their sum; a sum that disagrees
+    with its parts is a garbled run.
+    """
+    total = math.hypot(noise_run["pre_uv"], noise_run["latch_part_uv"])
+    if abs(noise_run["vn_rms_uv"] - total) > NOISE_SUM_TOL * total:
+        raise BlockRunError(f"noise: vn_rms_uv {noise_run['vn_rms_uv']:g} is not the sum of "
+                            f"{noise_run['pre_uv']:g} and {noise_run['latch_part_uv']:g}")
+    return total
+
+
 def model_parameters(runs, cond, noise):
     """(name, index, value) lines of the model's parameter file, in SI units.
 
@@ -160,7 +175,7 @@ def model_parameters(runs, cond, noise):
     params += [("vrefr_drop", 0, 1e-3 * string["vrefr_drop_mv"]),
                ("vref_drop", 0, 1e-6 * core["vref_drop_uv"]),
                ("vos", 0, 1e-3 * offset["vos_mv"]),
-               ("vn_rms", 0, 1e-6 * runs["noise"]["vn_rms_uv"] if noise else 0.0),
+               ("vn_rms", 0, 1e-6 * noise_sum(runs["noise"]) if noise else 0.0),
                ("temp", 0, cond["temp"]),
                ("seed", 0, cond["seed"]),
                ("noise", 0, 1 if noise else 0)]
@@ -194,7 +209,13 @@ def unit_spread(caps):
 
 
 def block_figures(params, runs, vref):
-    """The figures printed for the parameters that the model takes."""
+    """The figures printed for the parameters that the model takes.
+
+    The comparator's offset and noise are referred to VIN through the
+    attenuation that its own run measured, plates to TOP - TOPD (T4), which
+    is lower than the model's plates to TOP: the preamp's Miller capacitance
+    pulls TOPD along with TOP.
+    """
     value = {}
     for name, index, v in params:
         value.setdefault(name, {})[index] = v
@@ -213,13 +234,18 @@ def block_figures(params, runs, vref):
         "vrefr_drop_mv": 1e3 * value["vrefr_drop"][0],
         "vref_drop_uv": 1e6 * value["vref_drop"][0],
         "vos_mv": 1e3 * value["vos"][0],
-        "vos_lsb": value["vos"][0] / attenuation / lsb,
+        "vos_attenuation": runs["offset"]["attenuation"],
+        "vos_lsb": value["vos"][0] / runs["offset"]["attenuation"] / lsb,
     }
     if value["noise"][0]:
+        noise = runs["noise"]
+        figures["vn_preamp_uv"] = noise["pre_uv"]
+        figures["vn_latch_uv"] = noise["latch_part_uv"]
         figures["vn_rms_uv"] = 1e6 * value["vn_rms"][0]
-        figures["vn_rms_lsb"] = value["vn_rms"][0] / attenuation / lsb
-        figures["preamp_gain"] = runs["noise"]["gain_dc"]
-        figures["preamp_band_mhz"] = 1e-6 * runs["noise"]["band_hz"]
+        figures["vn_attenuation"] = noise["attenuation"]
+        figures["vn_rms_lsb"] = value["vn_rms"][0] / noise["attenuation"] / lsb
+        figures["preamp_gain"] = noise["gain_dc"]
+        figures["preamp_band_mhz"] = 1e-6 * noise["band_hz"]
     return figures
 
 

@@ -29,15 +29,21 @@ def write_script(folder, name, text):
     return path
 
 
-def block_runs(attenuation=0.8, top_total_ff=1000.0, vos_mv=-2.0, vn_rms_uv=200.0):
-    """Figures of the block runs with a known answer."""
+def block_runs(attenuation=0.8, top_total_ff=1000.0, vos_mv=-2.0, pre_uv=120.0, latch_uv=160.0):
+    """Figures of the block runs with a known answer.
+
+    The comparator runs' own attenuations (plates to TOP - TOPD) differ from
+    the core's and from each other, so that a figure referred through the
+    wrong one shows.
+    """
     runs = {
         "units": {f"unit_ff_{i}": 36.0 for i in range(32)},
         "string": {f"tap_{k}": k / 32 for k in range(1, 32)},
         "core": {"attenuation": attenuation, "top_total_ff": top_total_ff,
                  "topd_total_ff": 1400.0, "vref_drop_uv": 2.0},
-        "offset": {"vos_mv": vos_mv},
-        "noise": {"gain_dc": 10.0, "band_hz": 2.5e8, "vn_rms_uv": vn_rms_uv},
+        "offset": {"vos_mv": vos_mv, "attenuation": 0.75},
+        "noise": {"gain_dc": 10.0, "band_hz": 2.5e8, "pre_uv": pre_uv, "latch_part_uv": latch_uv,
+                  "vn_rms_uv": math.hypot(pre_uv, latch_uv), "attenuation": 0.7},
     }
     runs["string"]["vrefr_drop_mv"] = 0.65
     return runs
@@ -158,6 +164,16 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(value[("vn_rms", 0)], 200e-6)
         self.assertEqual([value[(k, 0)] for k in ["temp", "seed", "noise"]], [27.0, 3, 1])
 
+    def test_noise_sum(self):
+        for pre, latch in [(120.0, 160.0), (160.0, 120.0)]:
+            run = block_runs(pre_uv=pre, latch_uv=latch)["noise"]
+            self.assertAlmostEqual(blocks.noise_sum(run), 200.0)
+        run = block_runs()["noise"]
+        for garbled in [120.0 + 160.0, 2 * 200.0, 160.0]:
+            run["vn_rms_uv"] = garbled
+            with self.assertRaises(blocks.BlockRunError, msg=garbled):
+                blocks.noise_sum(run)
+
     def test_noise_off(self):
         runs = block_runs()
         del runs["noise"]
@@ -194,8 +210,10 @@ class Parameters(unittest.TestCase):
         figures = blocks.block_figures(blocks.model_parameters(runs, COND, True), runs, 1.2)
         self.assertAlmostEqual(figures["c_top_ff"], 288.0)
         self.assertAlmostEqual(figures["attenuation"], 0.8)
-        self.assertAlmostEqual(figures["vos_lsb"], -2e-3 / 0.8 / LSB)
-        self.assertAlmostEqual(figures["vn_rms_lsb"], 200e-6 / 0.8 / LSB)
+        self.assertAlmostEqual(figures["vos_lsb"], -2e-3 / 0.75 / LSB)
+        self.assertAlmostEqual(figures["vn_rms_lsb"], 200e-6 / 0.7 / LSB)
+        self.assertEqual((figures["vn_preamp_uv"], figures["vn_latch_uv"]), (120.0, 160.0))
+        self.assertAlmostEqual(figures["vn_rms_uv"], 200.0)
         self.assertEqual(figures["tap_error_lsb"], 0.0)
         del runs["noise"]
         figures = blocks.block_figures(blocks.model_parameters(runs, COND, False), runs, 1.2)
