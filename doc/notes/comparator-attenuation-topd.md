@@ -1,0 +1,24 @@
+# The comparator sees less attenuation than the model's TOP
+
+## Seen
+
+An .ac scratch run of the comparator on the extracted arrays at tt (plates
+driven, top switches open, the first preamp) gave 0.832 from the plates to
+TOP, the model's attenuation, but 0.794 from the plates to TOPD - TOP, what
+the comparator decides on. With the preamp taken off both were 0.888.
+
+## Cause
+
+TOP's move swings the preamp's outputs by half the gain, and the pair's
+drain-gate capacitance on the TOPD side pulls TOPD the same way. The model
+holds TOPD at VCM plus its kT/C, so it refers the comparator's offset and
+noise to VIN through 0.832 where the circuit gives 0.794: both 5 % low at
+VIN. A larger gain or a wider pair widens the gap.
+
+## Fix
+
+The comparator benches measure their own attenuation, plates to TOPD - TOP,
+in the same run, and refer their figures to VIN through it; the model
+bench's vos_lsb and vn_rms_lsb use those of the offset and noise runs. The
+model itself still holds TOPD fixed, so its code-density and sine figures
+carry the 5 % shortfall; the model's parameters are unchanged.
