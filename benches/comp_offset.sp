@@ -3,23 +3,28 @@ bankcapsar comp_offset: comparator input-referred offset by bisection
 * comp_offset.sp   comparator offset at its input, one seed
 * ============================================================================
 
-.param tsw=250n tstep=300n tlclk=342.5n
-.csparam tvid=342n tread=360n
-.param dvb=0
+* Supplies up in 40 ns, the top switches open at 120 ns, the plates step
+* 50 ns later and LCLK rises 42.5 ns after the step, as in a cycle.
+.param tramp=40n tsw=120n tstep=170n tlclk=212.5n
+.csparam tvid=212n tread=230n
 .param vbp0=0.6
 .csparam vh={vdd/2}
 
 * ---- supplies and references -----------------------------------------------
-Vdd    vdd      0      pwl(0 0 100n {vdd})
-Vrefr  vrefr_s  0      pwl(0 0 100n {vref})
+Vdd    vdd      0      pwl(0 0 {tramp} {vdd})
+Vrefr  vrefr_s  0      pwl(0 0 {tramp} {vref})
 Rrefr  vrefr_s  vrefr  20
-Vcm    vcm_s    0      pwl(0 0 100n {vcm})
+Vcm    vcm_s    0      pwl(0 0 {tramp} {vcm})
 Rcm    vcm_s    vcm    1k
 
 * ---- controls, 200 ps edges ------------------------------------------------
-Vrst   rst   0  pwl(0 0 100n {vdd} {tsw} {vdd} {tsw+0.2n} 0)
+Vrst   rst   0  pwl(0 0 {tramp} {vdd} {tsw} {vdd} {tsw+0.2n} 0)
 Vlclk  lclk  0  pwl(0 0 {tlclk-0.1n} 0 {tlclk+0.1n} {vdd})
-Vbp    bp    0  pwl(0 {vbp0} {tstep} {vbp0} {tstep+0.2n} {vbp0+dvb})
+* the plates' step: a unit step scaled by Ebp's gain, which each trial alters
+* (an alter needs no reset, which would expand the netlist again)
+Vbp0   bp0   0  dc {vbp0}
+Vstp   stp   0  pwl(0 0 {tstep} 0 {tstep+0.2n} 1)
+Ebp    bp    bp0  stp  0  0
 
 * ---- top plates with their arrays and switches -----------------------------
 Xarr bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp top 0 cdac_array
@@ -54,9 +59,8 @@ let have_hi = 0
 let k = 0
 while k < 13
   let dv = (lo + hi)/2
-  alterparam dvb = $&dv
-  reset
-  tran 0.1n 362n 0 0.5n
+  alter @ebp[gain] = $&dv
+  tran 0.1n 232n 0 0.5n
   let vd = v(topd) - v(top)
   meas tran vid find vd at=$&tvid > /dev/null
   meas tran qv find v(q) at=$&tread > /dev/null

@@ -13,7 +13,7 @@ ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNITS    = 32
 TAPS     = 32
 NBITS    = 10
-DROPS    = 14          # points of the input drop, benches/blocks/input.sp
+DROPS    = 14          # points of the input drop, benches/blocks/core.sp
 ROOT_RUN = "root"      # link to the project in each run folder
 
 # name, deck, figures the deck must print
@@ -21,15 +21,15 @@ DECKS = {
     "units":  ("benches/blocks/units.sp",  [f"unit_ff_{i}" for i in range(UNITS)]),
     "string": ("benches/blocks/string.sp", [f"tap_{k}" for k in range(1, TAPS)] + ["vrefr_drop_mv"]),
     "core":   ("benches/blocks/core.sp",   ["attenuation", "vref_drop_uv", "top_total_ff",
-                                            "topd_total_ff"]),
+                                            "topd_total_ff"]
+                                           + [f"vin_grid_{k}" for k in range(DROPS)]
+                                           + [f"vin_drop_uv_{k}" for k in range(DROPS)]),
     "offset": ("benches/comp_offset.sp",   ["vos_mv", "attenuation"]),
     "noise":  ("benches/blocks/noise.sp",  ["gain_dc", "band_hz", "pre_uv", "latch_part_uv",
                                             "vn_rms_uv", "attenuation"]),
-    "input":  ("benches/blocks/input.sp",  [f"vin_grid_{k}" for k in range(DROPS)]
-                                           + [f"vin_drop_uv_{k}" for k in range(DROPS)]),
 }
 NOISE_SUM_TOL = 1e-3   # the noise run's sum against its two parts, relative
-DC_RUNS    = ["units", "string", "core", "offset", "input"]
+DC_RUNS    = ["units", "string", "core", "offset"]
 NOISE_RUNS = ["noise"]
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -175,8 +175,8 @@ def model_parameters(runs, cond, noise):
     params += [("c_top", 0, 1e-15 * (1 - core["attenuation"]) * core["top_total_ff"]),
                ("c_topd", 0, 1e-15 * core["topd_total_ff"])]
     params += [("tap", k, string[f"tap_{k}"]) for k in range(1, TAPS)]
-    params += [("vin_grid", k, runs["input"][f"vin_grid_{k}"]) for k in range(DROPS)]
-    params += [("vin_drop", k, 1e-6 * runs["input"][f"vin_drop_uv_{k}"]) for k in range(DROPS)]
+    params += [("vin_grid", k, core[f"vin_grid_{k}"]) for k in range(DROPS)]
+    params += [("vin_drop", k, 1e-6 * core[f"vin_drop_uv_{k}"]) for k in range(DROPS)]
     params += [("vrefr_drop", 0, 1e-3 * string["vrefr_drop_mv"]),
                ("vref_drop", 0, 1e-6 * core["vref_drop_uv"]),
                ("vos", 0, 1e-3 * offset["vos_mv"]),

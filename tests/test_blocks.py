@@ -46,9 +46,9 @@ def block_runs(attenuation=0.8, top_total_ff=1000.0, vos_mv=-2.0, pre_uv=120.0, 
                   "vn_rms_uv": math.hypot(pre_uv, latch_uv), "attenuation": 0.7},
     }
     runs["string"]["vrefr_drop_mv"] = 0.65
-    runs["input"] = {f"vin_grid_{k}": 0.1 * k for k in range(blocks.DROPS)}
-    runs["input"].update({f"vin_drop_uv_{k}": -100.0 * 0.1 * k for k in range(blocks.DROPS)})
-    runs["input"][f"vin_drop_uv_{blocks.DROPS - 1}"] = 300.0
+    runs["core"].update({f"vin_grid_{k}": 0.1 * k for k in range(blocks.DROPS)})
+    runs["core"].update({f"vin_drop_uv_{k}": -100.0 * 0.1 * k for k in range(blocks.DROPS)})
+    runs["core"][f"vin_drop_uv_{blocks.DROPS - 1}"] = 300.0
     return runs
 
 

@@ -1,7 +1,9 @@
-bankcapsar blocks core: attenuation, top-plate loads and the VREF drop
+bankcapsar blocks core: input drop, attenuation, top-plate loads and the VREF drop
 * ============================================================================
-* core.sp   loads on TOP and TOPD, and the VREF drop, one seed
+* core.sp   input drop, loads on TOP and TOPD, and the VREF drop, one seed
 * ============================================================================
+* One deck for every DC and AC run of the core, so that ngspice expands the
+* core's 573 devices once: each expansion takes about 3 s of a block run.
 .include $ROOT/netlists/adc_core.spice
 .csparam vdd_now={vdd}                 ; the supply for alter in .control
 
@@ -20,14 +22,16 @@ Rin    vin_s   vin     10k
 Cin    vin     0       0.5p
 
 * ---- controls, held: bottom plates at VIN, tap 0 selected ------------------
+* The top switches start closed, for the input drop, and open after it.
+Vsmpt  smpt    0       dc {vdd}
 Vsmp   smp     0       dc {vdd}
 Vup    up      0       dc 0
 Vdn    dn      0       dc 0
 Vtap   tp      0       dc 0
 Vsel   sel     0       dc {vdd}
 
-* ---- converter core, top switches open -------------------------------------
-Xcore vdd 0 vref vrefr vcm vin 0 clki 0 smp
+* ---- converter core ----------------------------------------------------------
+Xcore vdd 0 vref vrefr vcm vin 0 clki smpt smp
 + up up up up up up up up up up up up up up up up 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dn dn dn dn dn dn dn dn dn dn dn dn dn dn dn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -46,10 +50,30 @@ Rtopd  xcore.topd  vcm  1g
 
 .control
 set num_threads=1
-set numdgt=7
+set numdgt=9
 let w = 2*pi*1e6
 
-* attenuation, bottom plates at VIN
+* input drop while sampling: both switches closed, drivers open, tap 0
+* selected. The off drivers and TAP switches leak into the bottom plates,
+* and so into VIN through its source; VREFP sits on tap 0, as after any code
+* on a carry. The top plates sit on VCM, so their 1 GOhm carry nothing.
+* Source voltage and its drop, 0 to 1.3 V, 14 points.
+dc vin 0 1.3001 0.1
+let grid = v(vin_s)
+let drop = 1e6 * (v(vin_s) - v(vin))
+let input_points = length(grid)
+print input_points
+let k = 0
+while k < length(grid)
+  set n = "$&k"
+  let vin_grid_$n = grid[k]
+  let vin_drop_uv_$n = drop[k]
+  print vin_grid_$n vin_drop_uv_$n
+  let k = k + 1
+end
+alter vsmpt dc = 0
+
+* attenuation, bottom plates at VIN, top switches open
 ac lin 1 1meg 1meg
 let attenuation = real(v(xcore.top) / v(vin))
 print attenuation
