@@ -12,6 +12,12 @@ bankcapsar testmode: forced code {code}, the input searched for the comparator's
 .param tcyc  = 125n                     ; 8 MHz
 .param t0    = 375n                     ; first test frame's cycle 0, the third rising edge
 .param lsb   = {vref/1024}
+* The tester's search (benches/logic/vin_search.sv): 7 test frames of 5
+* cycles at code 1 (+/-8 LSB), 5 at every other code (+/-2 LSB). The last
+* frame's DONE falls at t0 + frames x 625 ns + 20 ns.
+.param frames = {code == 1 ? 7 : 5}
+.param tstop  = {t0 + frames*5*tcyc + 50n}
+.csparam tstop = {tstop}
 
 * ---- supplies and references -----------------------------------------------
 Vdd    vdd    0      pwl(0 0 {tramp} {vdd})
@@ -22,11 +28,11 @@ Vcm    vcms   0      pwl(0 0 {tramp} {vcm})
 Rcm    vcms   vcm    1k
 
 * ---- input from the tester's word ------------------------------------------
-* VIN = (VSET / 8 - 16) LSB, rising with the reference during the ramp.
+* VIN = (VSET / 8 - 8) LSB, rising with the reference during the ramp.
 Bvin   vins   0      v = ({lsb/8} * (v(xadc.vset0) + 2*v(xadc.vset1) + 4*v(xadc.vset2)
 + + 8*v(xadc.vset3) + 16*v(xadc.vset4) + 32*v(xadc.vset5) + 64*v(xadc.vset6)
 + + 128*v(xadc.vset7) + 256*v(xadc.vset8) + 512*v(xadc.vset9) + 1024*v(xadc.vset10)
-+ + 2048*v(xadc.vset11) + 4096*v(xadc.vset12) + 8192*v(xadc.vset13)) - {16*lsb})
++ + 2048*v(xadc.vset11) + 4096*v(xadc.vset12) + 8192*v(xadc.vset13)) - {8*lsb})
 + * v(vrefs) / {vref}
 Rin    vins   vin    10k
 Cin    vin    0      0.5p
@@ -55,11 +61,10 @@ Xadc vdd 0 vref vrefr vcm vin clk rst_n test_en
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done cmp_out
 + converter_cosim
 
-* Eight test frames: the eighth's DONE falls at t0 + 8 x 625 ns + 20 ns.
 .control
 set num_threads=1
 save v(vins) v(cmp_out) v(done) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)
-tran 1n 5.425u
+tran 1n $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(vins) v(cmp_out) v(done) v(xadc.smp) v(xadc.lclk) v(xadc.xcore.top) v(xadc.xcore.topd)

@@ -165,8 +165,9 @@ applied at 3 with LCLK in the second half, and at 4 CMP_OUT takes the
 decision, DOUT takes FCODE and the top switch closes. CMP_OUT is therefore 1
 when VIN lies above the transition into FCODE. A tester searches VIN for the
 input at which CMP_OUT changes and compares it with FCODE x LSB. The
-testmode bench does this by halving from +/-16 LSB around the ideal
-transition down to 1/8 LSB in eight test frames.
+testmode bench does this by halving down to 1/8 LSB from +/-8 LSB around
+the ideal transition in seven test frames at code 1 (the offset with no
+trim), and from +/-2 LSB in five test frames at every other code.
 
 3.4 Reset
 ---------
@@ -538,7 +539,7 @@ lists each bench and the rows that it feeds.
      - holds VIN at the far end of the range through start-up and reset, steps it to the input at the first frame's cycle 0 and judges that conversion; prints the code error and the range of the top plate
      - convert_typical, codes_16dc, top_plate_low, top_plate_high
    * - testmode
-     - forced code; a bench tester searches VIN by halving from +/-16 LSB around the ideal transition down to 1/8 LSB in 8 test frames
+     - forced code; a bench tester searches VIN by halving around the ideal transition down to 1/8 LSB, from +/-8 LSB in 7 test frames at code 1 and from +/-2 LSB in 5 at every other code
      - testmode_flip, offset_no_trim, smp_before_lclk
    * - ripple
      - four mid-scale conversions on a quiet VDD, four with 25 mV of 1.37 MHz added

@@ -221,8 +221,9 @@ The table below holds one row a finding.
      - The testmode bench resolved only 2 LSB outside its 0.25 LSB window and
        cost two thirds of CI's time.
      - medium
-     - A bench-only tester in d_cosim searches VIN by halving, from +/-16 LSB
-       down to 1/8 LSB in 8 frames (design notes "A second d_cosim instance
+     - A bench-only tester in d_cosim searches VIN by halving down to
+       1/8 LSB, from +/-8 LSB in 7 frames at code 1 and from +/-2 LSB in 5 at
+       every other code (design notes "A second d_cosim instance
        stopped ngspice", "The nine-frame input search missed the testmode
        bench's time").
      - testmode bench; tests/test_post.py on the search's records.

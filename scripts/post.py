@@ -6,10 +6,19 @@ import math
 import os
 import sys
 
+import runkey
+
 NBITS           = 10
 FULL            = 1 << NBITS
-TEST_FRAMES     = 8        # the testmode bench's input search
-SEARCH_STEP_LSB = 0.125    # its last step
+SEARCH_STEP_LSB = 0.125    # the testmode bench's input search: its last step
+WIDE_CODE       = 1        # offset_no_trim's code, searched over +/-8 LSB
+WIDE_FRAMES     = 7        # +/-8 LSB to 1/8 LSB
+NARROW_FRAMES   = 5        # +/-2 LSB to 1/8 LSB, every other code
+
+
+def test_frames(code):
+    """Test frames of the testmode bench's search at a forced code."""
+    return WIDE_FRAMES if code == WIDE_CODE else NARROW_FRAMES
 
 
 # ---- records ---------------------------------------------------------------
@@ -288,8 +297,8 @@ def post_testmode():
         # VIN held since the frame began; CMP_OUT stable by the pulse's end.
         steps.append((value_at(t, table["v(vins)"], rise),
                       bit(value_at(t, table["v(cmp_out)"], fall - 1e-9), vdd)))
-    if len(steps) != TEST_FRAMES:
-        raise BenchDataError(f"expected {TEST_FRAMES} test frames, found {len(steps)}")
+    if len(steps) != test_frames(code):
+        raise BenchDataError(f"expected {test_frames(code)} test frames, found {len(steps)}")
     lsb = vref / FULL
     bracket = flip_bracket(steps)
     if bracket is None:
@@ -414,6 +423,7 @@ def post_power():
 BENCHES = {"convert": post_convert, "testmode": post_testmode,
            "ripple": post_ripple,
            "power": post_power}
+KEYED = {"convert": "benches/convert.sp", "testmode": "benches/testmode.sp"}
 
 
 # ---- command ---------------------------------------------------------------
@@ -426,6 +436,10 @@ def main(argv):
     except BenchDataError as e:
         print(f"post.py {argv[1]}: {e}", file=sys.stderr)
         return 1
+    if argv[1] in KEYED:
+        # the run's key beside its figures, for the benches that make the
+        # same run (scripts/runkey.py)
+        runkey.write(os.environ["SIGNOFF_DIR"], KEYED[argv[1]], figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -8,9 +8,10 @@ import sys
 
 import blocks
 import model_bench
+import runkey
 
 TESTMODE       = "benches/testmode.sp"
-SPAN_LSB       = 16        # the testmode bench's search span
+SPAN_LSB       = 8         # the model's bisection span, the testmode bench's widest
 RESOLUTION_LSB = 1e-4      # the model's last bracket
 MODEL_FRAMES   = 2         # noiseless, so both decisions must agree
 FRAMES_FILE    = "test_frames.txt"
@@ -71,13 +72,28 @@ def read_flip(text):
 
 
 def transistor_flip(outdir):
-    """The testmode deck through the run's header and netlist, read by post.py."""
-    blocks.run_deck("testmode", TESTMODE, [], outdir, blocks.conditions())
+    """The testmode deck through the run's header and netlist, read by post.py.
+
+    The testmode bench's run of this run's name in the same sign-off folder
+    (code 512 at each corner) is that very run when its key is this run's
+    (scripts/runkey.py): its flip is taken, and the second return value is
+    1. Else the deck runs here.
+    """
+    cond = blocks.conditions()
+    found = runkey.lookup("testmode", TESTMODE, cond["header"], cond["netlist"], outdir,
+                          blocks.failure_lines)
+    if found:
+        figures, twin = found
+        print(f"transistor flip from the testmode run {twin}, of the same key")
+        if "flip_v" not in figures:
+            raise blocks.BlockRunError("the testmode run found no flip in the search span")
+        return float(figures["flip_v"]), 1
+    blocks.run_deck("testmode", TESTMODE, [], outdir, cond)
     result = subprocess.run([sys.executable, os.path.join(blocks.ROOT, "scripts", "post.py"),
                              "testmode"], cwd=blocks.ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise blocks.BlockRunError(result.stderr.strip() or "post.py testmode failed")
-    return read_flip(result.stdout)
+    return read_flip(result.stdout), 0
 
 
 # ---- figures ---------------------------------------------------------------
@@ -104,8 +120,9 @@ def measure(outdir, code_word, vref_word):
     lsb = float(vref_word) / (1 << blocks.NBITS)
     block_figures = blocks.run_blocks(outdir, noise=False)
     model_v = model_transition(outdir, code, lsb)
-    transistor_v = transistor_flip(outdir)
-    return {**transition_figures(model_v, transistor_v, lsb), **block_figures}
+    transistor_v, reused = transistor_flip(outdir)
+    return {**transition_figures(model_v, transistor_v, lsb), "testmode_run_reused": reused,
+            **block_figures}
 
 
 def main():

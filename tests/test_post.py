@@ -129,20 +129,22 @@ def ripple_record(codes, vin=0.600586):
     return table
 
 
-def search_steps(code, flip_lsb, frames=8):
+def search_steps(code, flip_lsb, frames=None):
     """(vin, bit) of each frame of the testmode bench's tester for a known flip.
 
-    The tester's register counts eighths of an LSB above code - 16 LSB, starts
-    at 128 and decides one bit a frame, MSB first: 1 (input above the flip)
-    drops the trial bit.
+    The tester's offset counts eighths of an LSB above code - 8 LSB and
+    starts at 64. Code 1 begins at trial 6 (+/-8 LSB in 7 frames), every
+    other code at trial 4 (+/-2 LSB in 5 frames); at trial k an input above
+    the flip takes 2^k off, and the next trial adds 2^(k-1).
     """
-    offset, steps = 128, []
-    for trial in range(7, 7 - frames, -1):
-        vin_lsb = code + offset / 8 - 16
+    first = 6 if code == 1 else 4
+    frames = first + 1 if frames is None else frames
+    offset, steps = 64, []
+    for trial in range(first, first - frames, -1):
+        vin_lsb = code + offset / 8 - 8
         decision = 1 if vin_lsb - code > flip_lsb else 0
         steps.append((vin_lsb * LSB, decision))
-        if decision:
-            offset -= 1 << trial
+        offset -= decision << trial
         if trial > 0:
             offset += 1 << (trial - 1)
     return steps
@@ -284,26 +286,37 @@ class FlipSearch(unittest.TestCase):
     def test_known_flip(self):
         # Flip at +0.6 LSB: the search closes on +0.5 (0) and +0.625 (1).
         steps = search_steps(512, 0.6)
-        self.assertEqual(len(steps), 8)
+        self.assertEqual(len(steps), 5)
         low, high = post.flip_bracket(steps)
         self.assertAlmostEqual(low / LSB, 512.5, places=6)
         self.assertAlmostEqual(high / LSB, 512.625, places=6)
         self.assertAlmostEqual(post.flip_point(steps) / LSB, 512.5625, places=6)
 
     def test_same_resolution_across_the_span(self):
-        for flip in [-15.8, -10.3, -8.05, -0.01, 0.01, 3.3, 8.2, 15.8]:
-            steps = search_steps(31, flip)
-            low, high = post.flip_bracket(steps)
-            self.assertAlmostEqual((high - low) / LSB, 0.125, places=6, msg=flip)
-            self.assertLessEqual(abs(post.flip_point(steps) / LSB - 31 - flip), 1 / 16, msg=flip)
+        # code 1 over +/-8 LSB, code 31 over +/-2 LSB
+        for code, flips in [(1, [-7.8, -5.3, -4.05, -0.01, 0.01, 3.3, 4.2, 7.8]),
+                            (31, [-1.85, -1.3, -0.01, 0.01, 0.7, 1.8])]:
+            for flip in flips:
+                steps = search_steps(code, flip)
+                low, high = post.flip_bracket(steps)
+                self.assertAlmostEqual((high - low) / LSB, 0.125, places=6, msg=flip)
+                self.assertLessEqual(abs(post.flip_point(steps) / LSB - code - flip), 1 / 16,
+                                     msg=flip)
+
+    def test_frames_by_code(self):
+        self.assertEqual(post.test_frames(1), 7)
+        for code in [0, 31, 32, 511, 512, 1023]:
+            self.assertEqual(post.test_frames(code), 5)
 
     def test_either_order(self):
         steps = search_steps(1, 5.3)
         self.assertEqual(post.flip_bracket(steps), post.flip_bracket(list(reversed(steps))))
 
     def test_flip_outside_the_span(self):
-        self.assertIsNone(post.flip_bracket(search_steps(512, 20)))
-        self.assertIsNone(post.flip_bracket(search_steps(512, -20)))
+        self.assertIsNone(post.flip_bracket(search_steps(1, 8.1)))
+        self.assertIsNone(post.flip_bracket(search_steps(1, -8.1)))
+        self.assertIsNone(post.flip_bracket(search_steps(512, 2.1)))
+        self.assertIsNone(post.flip_bracket(search_steps(512, -2.1)))
 
 
 class TopRange(unittest.TestCase):
@@ -616,7 +629,7 @@ class BadInput(unittest.TestCase):
 
     def test_testmode_coarse_search_fails(self):
         # Steps 0.25 LSB apart at the flip: the search did not reach 1/8 LSB.
-        steps = [((512 + k / 4) * LSB, 1 if k > 1 else 0) for k in range(-4, 4)]
+        steps = [((512 + k / 4) * LSB, 1 if k > 1 else 0) for k in range(-2, 3)]
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
             write_table(self.dir, "testmode.dat", testmode_record(steps))
             with self.assertRaises(post.BenchDataError):
@@ -624,7 +637,7 @@ class BadInput(unittest.TestCase):
 
     def test_testmode_frame_count(self):
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
-            write_table(self.dir, "testmode.dat", testmode_record(search_steps(512, 0.6, frames=7)))
+            write_table(self.dir, "testmode.dat", testmode_record(search_steps(512, 0.6, frames=4)))
             with self.assertRaises(post.BenchDataError):
                 post.post_testmode()
 
