@@ -112,3 +112,28 @@ The miss stays listed on signoff/pending as crossing_top_droop. Of the
 three, attempt 3 gives the least leakage (0.101 LSB at ff, 1.7 V, 125 C,
 1.5 V). It would need a resistance bench in transient and a precharge of
 the capacitor during reset before it can be judged.
+
+## After the comparator work
+
+`make crossings` at commit 5a8533065018, with the comparator's larger
+preamp pair and its quiet-setting switches, gave 1.74 LSB at ff, 1.7 V,
+125 C (from 4.04), 0.15 LSB at ss, 1.7 V, 125 C (from 0.57), and new misses
+of 0.44 LSB at ff, 1.9 V, -40 C and 0.38 LSB at tt with high resistors and
+capacitors (0.003 and 0.19 before); 0.11 LSB at the locked ff corner in the
+full run of the same commit. Copies of the 1.5 V runs with TOP written out,
+referred to VIN through 0.81, split each figure at 20 ns after the bench's
+first reading (340 ns):
+
+| Crossing | Bench figure (LSB) | 320 to 340 ns (LSB) | 340 ns to 2.32 us (LSB) |
+|---|---|---|---|
+| ff_1v7_hot | 1.74 | 0.012 | 1.642 |
+| ss_1v7_hot | 0.15 | 0.055 | 0.100 |
+| ff_1v9_cold | 0.44 | 0.43 | 0.012 |
+| tt_rc_high | 0.38 | 0.381 | 0.004 |
+
+At the hot 1.7 V crossing the figure is the pmos leak. At the cold and
+typical crossings it is charge that the preamp, with its larger pair still
+settling after the bottom-plate step, draws from the plate in the first
+20 ns of the bench's window (design review P13). The bench is unchanged: its
+figure overstates the leak and eases no row. The row stays on
+signoff/pending with these figures.
