@@ -3,12 +3,10 @@
 # agree_bench.py   model code against one transistor conversion
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import blocks
 import model_bench
-import runkey
 from linearity import CodeFileError, read_codes
 
 MODEL_CODES = 2            # noiseless, so both conversions must agree
@@ -29,30 +27,12 @@ def model_code(outdir, vin):
 
 
 def transistor_code(outdir):
-    """The convert deck through the same header and netlist, read by post.py.
-
-    The convert bench's run of this run's name in the same sign-off folder
-    is that very run when its key is this run's (scripts/runkey.py): its
-    code is taken, and the second return value is 1. Else the deck runs here.
-    """
-    cond = blocks.conditions()
-    found = runkey.lookup("convert", CONVERT, cond["header"], cond["netlist"], outdir,
-                          blocks.failure_lines)
-    if found:
-        figures, twin = found
-        if "code" not in figures:
-            raise blocks.BlockRunError(f"the convert run {twin} wrote no code")
-        print(f"transistor code from the convert run {twin}, of the same key")
-        return int(figures["code"]), 1
-    blocks.run_deck("convert", CONVERT, [], outdir, cond)
-    result = subprocess.run([sys.executable, os.path.join(blocks.ROOT, "scripts", "post.py"),
-                             "convert"], cwd=blocks.ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise blocks.BlockRunError(result.stderr.strip() or "post.py convert failed")
-    figures = blocks.parse_figures(result.stdout)
+    """The convert deck's code through the same header and netlist, and 1
+    when it was the convert bench's own run (blocks.converter_deck)."""
+    figures, reused = blocks.converter_deck("convert", CONVERT, outdir)
     if "code" not in figures:
         raise blocks.BlockRunError("post.py convert printed no code")
-    return int(figures["code"]), 0
+    return int(figures["code"]), reused
 
 
 def measure(outdir, vin):

@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import runkey
+
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNITS    = 32
 TAPS     = 32
@@ -147,6 +149,31 @@ def run_deck(name, path, want, outdir, cond):
     if missing:
         raise BlockRunError(f"{name}: no figure {', '.join(missing[:4])} (log {log})")
     return figures
+
+
+def converter_deck(bench, deck, outdir):
+    """Figures of a converter deck (read by post.py BENCH) through this run's
+    header and netlist, and 1 when they were taken from the deck bench's run.
+
+    The deck bench's run of this run's name in the same sign-off folder is
+    that very run when its key is this run's (scripts/runkey.py): its
+    figures are taken. Else the deck runs here, and the second value is 0.
+    """
+    cond = conditions()
+    found = runkey.lookup(bench, deck, cond["header"], cond["netlist"], outdir, failure_lines)
+    if found:
+        words, twin = found
+        print(f"transistor figures from the {bench} run {twin}, of the same key")
+        try:
+            return {k: float(v) for k, v in words.items() if k != "key"}, 1
+        except ValueError:
+            raise BlockRunError(f"{twin}: a figure of {runkey.KEY_FILE} is not a number")
+    run_deck(bench, deck, [], outdir, cond)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "post.py"), bench],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BlockRunError(result.stderr.strip() or f"post.py {bench} failed")
+    return parse_figures(result.stdout), 0
 
 
 # ---- parameters of the model -----------------------------------------------

@@ -3,12 +3,10 @@
 # transition_bench.py   model transition against the transistor flip
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import blocks
 import model_bench
-import runkey
 
 TESTMODE       = "benches/testmode.sp"
 SPAN_LSB       = 8         # the model's bisection span, the testmode bench's widest
@@ -63,37 +61,19 @@ def model_transition(outdir, code, lsb):
 
 
 # ---- transistors -----------------------------------------------------------
-def read_flip(text):
-    """flip_v of the testmode reader's output; none means no flip in the span."""
-    figures = blocks.parse_figures(text)
+def read_flip(figures):
+    """flip_v of the testmode reader's figures; none means no flip in the span."""
     if "flip_v" not in figures:
         raise blocks.BlockRunError("post.py testmode found no flip in the search span")
     return figures["flip_v"]
 
 
 def transistor_flip(outdir):
-    """The testmode deck through the run's header and netlist, read by post.py.
-
-    The testmode bench's run of this run's name in the same sign-off folder
-    (code 512 at each corner) is that very run when its key is this run's
-    (scripts/runkey.py): its flip is taken, and the second return value is
-    1. Else the deck runs here.
-    """
-    cond = blocks.conditions()
-    found = runkey.lookup("testmode", TESTMODE, cond["header"], cond["netlist"], outdir,
-                          blocks.failure_lines)
-    if found:
-        figures, twin = found
-        print(f"transistor flip from the testmode run {twin}, of the same key")
-        if "flip_v" not in figures:
-            raise blocks.BlockRunError("the testmode run found no flip in the search span")
-        return float(figures["flip_v"]), 1
-    blocks.run_deck("testmode", TESTMODE, [], outdir, cond)
-    result = subprocess.run([sys.executable, os.path.join(blocks.ROOT, "scripts", "post.py"),
-                             "testmode"], cwd=blocks.ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise blocks.BlockRunError(result.stderr.strip() or "post.py testmode failed")
-    return read_flip(result.stdout), 0
+    """The testmode deck's flip through the run's header and netlist, and 1
+    when it was the testmode bench's own run (blocks.converter_deck; the
+    testmode bench runs code 512 at each corner)."""
+    figures, reused = blocks.converter_deck("testmode", TESTMODE, outdir)
+    return read_flip(figures), reused
 
 
 # ---- figures ---------------------------------------------------------------

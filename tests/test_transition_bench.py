@@ -147,11 +147,12 @@ class BuiltModel(unittest.TestCase):
 # ---- transistors and figures -----------------------------------------------
 class Figures(unittest.TestCase):
     def test_flip(self):
-        self.assertEqual(transition_bench.read_flip("smp_lead_ns = 40.1\nflip_v = 0.600366\n"),
-                         0.600366)
+        self.assertEqual(transition_bench.read_flip(blocks.parse_figures(
+            "smp_lead_ns = 40.1\nflip_v = 0.600366\n")), 0.600366)
         with self.assertRaises(blocks.BlockRunError):
-            transition_bench.read_flip("no flip of CMP_OUT in the search span: flip_v has no value\n"
-                                       "smp_lead_ns = 40.1\n")
+            transition_bench.read_flip(blocks.parse_figures(
+                "no flip of CMP_OUT in the search span: flip_v has no value\n"
+                "smp_lead_ns = 40.1\n"))
 
     def test_gap(self):
         low, high = 0.6 + 0.1 * LSB, 0.6 + 0.3 * LSB

@@ -24,7 +24,8 @@ header (process files, seed, temperature, supply and the row's
 parameters), the netlist of the cells, the deck and every project file it
 reaches through $ROOT (the core, the logic fixture, the converter and the
 logic's compiled .vvp). post.py writes the key and its figures into each
-convert and testmode run's folder. The agree and transition benches compute
+convert and testmode run's folder. Through one function of the block runs'
+script (converter_deck), the agree and transition benches compute
 the key of the run that they would make and take the code, or the flip,
 from the deck bench's run of their own name (convert/ss_vin_0.55957 for
 agree/ss_vin_0.55957) in the same sign-off folder when the key is equal and
