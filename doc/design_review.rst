@@ -7,12 +7,15 @@ bankcapsar: design review
 
 This table answers every finding of the design reviews of bankcapsar: the
 review of the plan (R1 to R10), the second review after the first circuit
-(S1 to S4), the two cases of the second review of the plan (C1, C2), and the
-cases found in the project's own work (P1 to P8). Each row gives the failing
-case, its severity, the fix or the reason for none, the test or run that
-answers it, and its result now. A result names its run. "CI" is the run of
-``.ci/run`` on a clean clone of commit e779318 (``signoff run`` of
-signoff/bankcapsar.toml and signoff/cdac_array.toml, both SIGNOFF PASS).
+(S1 to S4), the two cases of the second review of the plan (C1, C2), the
+cases found in the project's own work (P1 to P13), and the third review of
+the built specification (T1 to T9, T11 and U2; T10, a ground-bounce case,
+is owed with the drawn-core work, and U1, U3 and U4 with the 12-bit mode).
+Each row gives the failing case, its severity, the fix or the reason for
+none, the test or run that answers it, and its result now. A result names
+its run. "CI" is the run of ``.ci/run`` on a clean clone of commit bb4fd74
+with an empty HOME (``signoff run`` of signoff/bankcapsar.toml and
+signoff/cdac_array.toml, both SIGNOFF PASS, and the four user commands).
 Every transistor figure below comes from the converter's schematic with the
 unit array extracted from its layout (capacitance only), and every model
 figure from the real-number model with its parameters from block runs of
@@ -41,8 +44,8 @@ The table below holds one row a finding.
      - testmode bench, rows testmode_flip (codes 0, 31, 32, 511, 512, 1023,
        every corner) and smp_before_lclk (least time from SMP falling to LCLK
        rising in any frame).
-     - Met in CI. testmode_flip worst 0.3125 LSB (limit 1); smp_lead_ns least
-       105.49 ns.
+     - Met in CI. testmode_flip worst 0.1875 LSB (limit 1); smp_lead_ns least
+       105.48 ns.
    * - R2
      - VREF's DC load through 20 Ohm gave a gain error of 0.6 LSB at code 1023.
      - medium
@@ -51,7 +54,7 @@ The table below holds one row a finding.
      - codes_16dc at ff includes 1.199414 V; testmode_flip at ff includes
        code 1023.
      - Met in CI. 1.199414 V converts to 1023 at ff; testmode at ff, code
-       1023, flip error 0.1875 LSB.
+       1023, flip error 0.0625 LSB.
    * - R3
      - The power figure was negative and left the logic out.
      - medium
@@ -59,7 +62,8 @@ The table below holds one row a finding.
        logic as its Yosys-mapped sky130_fd_sc_hd netlist in transistors.
      - tests/test_post.py reads known loads in ngspice (100, 10, 30 and 2 uA);
        power bench, row supply_current, over one whole frame at tt.
-     - Met in CI. i_total_ua 78.6 uA (limit 250). The kit's cell netlists
+     - Met in CI. i_total_ua 109.3 uA (limit 250); 78.6 uA in the CI run of
+       e779318, before T6. The kit's cell netlists
        carry no junction areas, so the logic's share reads low (P8).
    * - R4
      - The half cycle was over-budgeted and the benches hid the logic's delay.
@@ -89,21 +93,30 @@ The table below holds one row a finding.
    * - R7
      - The offset budget counted the input pair as the whole comparator.
      - medium
-     - Whole comparator at most 2.5 mV sigma referred to VIN (2.3 mV at its
-       input).
+     - Whole comparator at most 2.5 mV sigma referred to VIN, through the
+       attenuation that the bench measures (T4).
      - comp_offset bench (comparator with its arrays, switches and wire
        loads, bisection to 6 uV), row comparator_offset (sigma of 20 seeds);
        offset_no_trim (20 seeds).
-     - Met in CI. Comparator sigma 2.08 mV (limit 2.3); offset_no_trim
-       worst 3.81 LSB (limit 8). Split by variance in section 3.
+     - Met in CI. Comparator sigma 1.90 mV at VIN (limit 2.5);
+       offset_no_trim worst 4.56 LSB (limit 8). Split by variance in
+       section 3.
    * - R8
      - The CI cost did not add up.
      - medium
-     - The testmode bench searches in 8 frames, the convert bench judges one
-       conversion, the ramps are 100 ns (P5, C1).
+     - The testmode bench searches in 7 frames at code 1 and 5 at every
+       other code, the convert bench judges one conversion, the ramps are
+       100 ns (P5, C1); the agree and transition benches take the convert and
+       testmode benches' runs of the same key (design note "The agree and
+       transition benches ran the converter's decks twice").
      - CI's run times, read from the run folders.
-     - 114.5 core-minutes in CI (budget 200), last run ending 15.9 min after
-       the spec check began (README, section Run times).
+     - 122.7 core-minutes in CI over 221 runs (budget 150), the last run
+       ending 16.7 min after the spec check began; the whole ``.ci/run``
+       took 19.2 min on 8 cores (README, section Run times). 179.0
+       core-minutes before the cuts of design notes "The agree and transition
+       benches ran the converter's decks twice" and "The nine-frame input
+       search missed the testmode bench's time", in a ``signoff run`` of the
+       same design on the same machine.
    * - R9
      - 64 hits a code could not resolve the DNL stretch row.
      - low
@@ -112,16 +125,18 @@ The table below holds one row a finding.
        the code density on a known ramp, a missing code, a double-width code
        and a truncated file.
      - Met in CI. 253.0 hits a code in all 41 model runs; DNL worst
-       0.139 LSB over 20 seeds at ss and both temperatures (stretch limit
+       0.142 LSB over 20 seeds at ss and both temperatures (stretch limit
        0.3).
    * - R10
      - The SNDR estimate was optimistic.
      - low
      - Estimate corrected to 58.5 dB.
      - sndr_model at ss, both temperatures, 20 seeds.
-     - Met in CI. SNDR 57.98 to 59.71 dB (limit 56). The comparator's noise
-       (.noise estimate) is 0.27 to 0.28 LSB rms at ss, 125 C, above the
-       0.25 LSB that the estimate assumed, and the least SNDR is there.
+     - Met in CI. SNDR 58.86 to 60.33 dB (limit 56); 57.98 dB in the CI run of
+       e779318, before T6.
+       The comparator's noise, preamp and latch (.noise estimate), is at
+       most 0.230 LSB rms at ss, 125 C, within the 0.25 LSB that the
+       estimate assumed.
    * - S1
      - The power run with the logic in transistors would set CI's wall time.
      - medium
@@ -183,8 +198,9 @@ The table below holds one row a finding.
      - None needed so far: with the array extracted the dip is shallower.
      - convert bench, rows top_plate_low and top_plate_high at every corner
        (48 runs); the crossings.
-     - Met in CI. Least TOP 0.165 V (ss, 1.199414 V), least headroom to VDD
-       0.278 V (ss, 0.000586 V). Least at the crossings 0.208 V.
+     - Met in CI. Least TOP 0.184 V (ss, 1.199414 V), least headroom to VDD
+       0.304 V (ss, 0.000586 V). Least at the crossings 0.228 V
+       (doc/crossings.md, ``make crossings`` at commit 5a85330).
    * - P2
      - The held top plate at 1.5 V drooped 0.40 LSB over 2 us at ff, 1.9 V,
        125 C: the LVT pmos of the top switch at l = 0.35 leaked 225 pA.
@@ -192,7 +208,7 @@ The table below holds one row a finding.
      - Top switch pmos at l = 0.5 and nmos at l = 0.3 (design note "The held
        top plate drooped 0.40 LSB at the fast corner").
      - droop bench at ff, row top_droop (TOP at 0.3 and 1.5 V).
-     - Met in CI. 0.197 LSB at 1.5 V (limit 0.25).
+     - Met in CI. 0.106 LSB at 1.5 V (limit 0.25).
    * - P3
      - The same droop at the crossings with a 1.7 V supply: the pmos sees
        Vsg = -0.2 V with TOP at 1.5 V.
@@ -205,9 +221,13 @@ The table below holds one row a finding.
        switch on. In conversion TOP reaches at most 1.40 V at 1.7 V, for one
        cycle.
      - ``make crossings``, row top_droop, and the convert at both far ends.
-     - Unmet: 4.04 LSB at ff, 1.7 V, 125 C and 0.57 LSB at ss, 1.7 V, 125 C
-       (doc/crossings.md); listed on signoff/pending (crossing_top_droop).
-       Both far-end conversions are exact at every crossing.
+     - Unmet: 1.74 LSB at ff, 1.7 V, 125 C (leakage), and 0.44 and 0.38 LSB
+       at ff, 1.9 V, -40 C and tt with high resistors and capacitors (the
+       preamp's settling charge, see P13), ``make crossings`` at commit
+       5a85330 (doc/crossings.md); listed on signoff/pending
+       (bankcapsar-crossings:spec:top_droop, T8). Both far-end conversions
+       are exact at every crossing; along a conversion at ff, 1.7 V, 125 C
+       TOP drifts 0.011 LSB.
    * - P4
      - The preamp's recovery from a 0.55 V overdrive takes longer than the
        plan's 5 ns.
@@ -249,7 +269,7 @@ The table below holds one row a finding.
        mapped logic has no junction capacitance and no wire load in the power
        bench.
      - low
-     - None: the logic's part of the 78.6 uA is a few uA, and several times
+     - None: the logic's part of the 109.3 uA is a few uA, and several times
        that stays far under 250 uA.
      - power bench.
      - Noted; not measured.
@@ -297,21 +317,201 @@ The table below holds one row a finding.
        overstates the leak and eases no row.
      - droop bench, row top_droop.
      - Open. The figure stays as measured; the leak alone at ss, 1.7 V,
-       125 C is about 0.17 LSB per 2 us.
+       125 C is about 0.17 LSB per 2 us. With the larger preamp pair of T6
+       the settling charge grew: at ff, 1.9 V, -40 C and tt with high
+       resistors and capacitors 0.43 and 0.38 LSB fall in the 20 ns after
+       the first reading, 0.012 and 0.004 LSB in the 2 us after (copies of
+       the crossings' runs), and the row misses there (P3).
+   * - T1
+     - Two of the four user commands failed on a fresh clone: ``make convert
+       VIN=0.6 CORNER=ss TEMP=-40`` stopped in iverilog (make exported TEMP
+       to the recipes, and iverilog took it as its temporary folder), and
+       ``make convert`` and ``make testmode`` stopped in signoff with no
+       build/layout/cdac_array.gds.
+     - high
+     - TEMP is read from the command line only and unexported, so it never
+       reaches a tool; convert and testmode build the logic and model and
+       draw the array first; ``make linearity`` and ``make layout`` write
+       their pictures under build/, and only ``make datasheet-plots`` writes
+       doc/.
+     - ``.ci/run``, after ``make test``: the four user commands exactly as
+       the specification types them, each checked for the line of its
+       figure, and no tracked file changed.
+     - Met in CI. ``make convert VIN=0.6 CORNER=ss TEMP=-40`` printed code
+       511 (0.6 V is the transition into 512: 1 LSB, limit 2); ``make
+       testmode CODE=512 CORNER=ff`` a flip at 0.60022 V (0.1875 LSB);
+       ``make layout`` DRC and LVS passing, the unit map and a gradient INL
+       of 0.016 LSB; ``make linearity`` (ss, -40 C, no mismatch) DNL
+       0.087 LSB, INL 0.070 LSB and SNDR 60.19 dB. No tracked file
+       changed.
+   * - T2
+     - Opening SMP half a cycle before SMP_TOP passed the logic bench: the
+       model sampled at SMP_TOP's fall whatever SMP did.
+     - high
+     - The model gives an unknown decision for every decision of a sample
+       in which SMP fell while SMP_TOP was high; the logic bench counts each
+       such fall as an order error and a failure (design note "The logic
+       bench passed bottom plates opened before the top plate").
+     - logic bench, rows logic_bench and logic_bench_checks; the planted
+       fault fault_logic_order (SMP opened one cycle early in sar_seq, in a
+       copy), which must fail logic_bench.
+     - Met in CI: logic_bench 0 failures (order_errors 0), and
+       fault_logic_order caught. In a scratch copy with the patch the bench
+       gave 6151 failures.
+   * - T3
+     - logic_bench_checks was counted before the comparison, so it could not
+       fall below the loop count.
+     - medium
+     - A frame counts once its DONE has come and its DOUT (and in test
+       frames CMP_OUT) has been compared (design note "The logic bench
+       counted checks it had not made").
+     - logic bench; a scratch copy with no DONE for codes 0 to 31 gave 32
+       failures and 3039 checks.
+     - Met in CI: 3071 checks (limit at least 2048).
+   * - T4
+     - The comparator benches assumed an attenuation of 0.92; the extracted
+       array gives about 0.8, so the offset row held 2.54 mV at VIN against
+       the plan's 2.5 mV, and the 0.1 LSB decision test was 0.11 LSB.
+     - medium
+     - Each comparator bench measures its own attenuation in the same run,
+       plates to TOPD - TOP at the run's corner, and refers its figures to
+       VIN through it (design note "The comparator sees less attenuation than
+       the model's TOP"). The preamp's pair went from l = 0.5 to l = 0.8
+       (24 um2 a side), with the noise work of T6.
+     - comp_offset, row comparator_offset (sigma of 20 seeds at VIN, at most
+       2.5 mV); comparator, row comparator_decisions (0.1 LSB at VIN after
+       full-scale overdrive) at tt, ss, ff and the crossings.
+     - Met in CI. comparator_offset 1.90 mV sigma at VIN over 20 seeds at
+       tt (limit 2.5); comparator_decisions no wrong decision at tt, ss and
+       ff, with the benches' own attenuation 0.765, 0.786 and 0.742, and none
+       at any crossing (doc/crossings.md).
+   * - T5
+     - At the 16 code centres a model with ideal parameters gave the same
+       48 codes as the block-run model, so model_agreement could not see a
+       model error below half an LSB.
+     - medium
+     - transition bench: the noiseless model's transition into the forced
+       code, by bisection to 1e-4 LSB, against the transistor test-mode flip
+       through the same header and netlist (design note "The model's
+       transition into code 512 sat 0.3 LSB low at the fast corner").
+     - Row model_transition at codes 1 and 512, every corner, at most
+       0.25 LSB.
+     - Met in CI. model_transition worst 0.080 LSB (ss, code 1), least
+       0.056 LSB (ff, code 1); at every corner and code the model's
+       transition lies 0.056 to 0.080 LSB below the transistor flip.
+   * - T6
+     - The noise run held the StrongARM in reset, so the latch's own noise
+       was left out, and the preamp alone gave 0.27 to 0.28 LSB at ss,
+       125 C against the plan's 0.25 LSB.
+     - high
+     - The noise deck adds the latch's input noise in its sensing phase,
+       divided by the preamp's gain, in quadrature, and prints both parts
+       and the sum. The preamp: pair l = 0.8 (from 0.5), loads 20 kOhm a
+       side (from 28), tail five legs of 14 uA (from 8), so that gm rises
+       at the 10-bit speed (design notes "Band-limiting the
+       10-bit preamp broke its recovery", "A slower latch moved the
+       converter's test-mode flip at ff").
+     - Rows comparator_noise (ss at -40 and 125 C, 20 seeds each) and
+       comparator_noise_typical (tt), at most 0.25 LSB; sndr_model.
+     - Met in CI. comparator_noise at most 0.230 LSB over the 40 runs at ss
+       (0.140 at best); comparator_noise_typical 0.192 LSB. At ss, 125 C,
+       no mismatch, the comp_noise bench gives 196.5 uV from the preamp and
+       74.7 uV from the latch, 210.2 uV at the comparator, 0.225 LSB at VIN.
+       sndr_model at least 58.86 dB (see R10).
+   * - T7
+     - The settle bench stepped from settled states into tap 31, where the
+       string's source resistance is least.
+     - medium
+     - Three more steps at ss: the cycle-4 mid code onto floating plates,
+       the cycle-9 hand-over with TSEL changing on the same edge as a unit's
+       UP and TAP, and tap 0 to the mid-string tap 16, judged on the tap
+       unit's bottom plate at 3.75 mV. The existing rows keep their
+       conditions and thresholds.
+     - Rows settle_mid_code (at most 35 ns), settle_handover and
+       settle_tap_mid (at most 30 ns) at ss; the crossings.
+     - Met in CI. settle_mid_code 5.28 ns, settle_handover 19.06 ns,
+       settle_tap_mid 22.41 ns at ss; settle_msb 7.51 ns and settle_tap31
+       11.91 ns as before. Worst at the crossings 3.25, 22.47 and 26.12 ns
+       (ss, 1.7 V, 125 C; doc/crossings.md).
+   * - T8
+     - crossing_top_droop, a built row that misses, stood on signoff/pending
+       under a key without a colon, and its held state is not the
+       converter's.
+     - low
+     - The key is bankcapsar-crossings:spec:top_droop, the row unchanged.
+       post.py convert prints TOP's highest level (top_max_v) and its drift
+       over the conversion from its charge-conservation value
+       (top_drift_lsb); doc/crossings.md gives both at ff, 1.7 V, 125 C for
+       the centre of code 1 (design note "The held top plate's droop was not
+       the converter's").
+     - ``make crossings`` at commit 5a85330, rows conversion_top_drift and
+       conversion_top_high.
+     - At ff, 1.7 V, 125 C the conversion's drift is 0.011 LSB and TOP's
+       highest level 1.377 V, where the held row gives 1.74 LSB. The held
+       row stays on signoff/pending (see P3).
+   * - T9
+     - The logic's bridges drove a fixed 1.8 V, so no logic-driven gate saw
+       the ripple, and rippled codes were compared only with quiet codes.
+     - medium
+     - The output bridges give each level as a share of VDD, multiplied by
+       the rippled supply; post.py ripple prints each rippled code's
+       distance from the ideal code (design note "The logic's outputs stayed
+       at 1.8 V under the supply ripple").
+     - ripple bench at ss, 1.8 V, 125 C, row ripple_code_shift, and its
+       ideal_distance_lsb.
+     - Met in CI. All eight codes 512, the ideal code: code_shift_lsb 0 and
+       ideal_distance_lsb 0.
+   * - T11
+     - The datasheet's DNL and INL plot showed the model without mismatch
+       only; the string fault's first lines claimed codes about half an LSB
+       wide; model_tb hard-coded VREF, VCM and VDD.
+     - low
+     - The plot shows the worst-DNL seed of the run at ss beside the model
+       without mismatch, each named; the patch says the codes become about
+       1.5 LSB wide (DNL about +0.5 LSB); model_tb takes +vdd, +vref and
+       +vcm from the run and stops without them.
+     - ``make datasheet-plots`` from the CI run's spec folder;
+       fault_circuit_model (the string fault) on dnl_model_typical.
+     - Done. The fault is caught in CI.
+   * - U2
+     - The comparator's 12-bit noise did not fit the half cycle: more tail
+       current only widens the band.
+     - high
+     - A quiet setting on an NR pin of the preamp and the latch: 0.41 pF of
+       MIM switched between the preamp's outputs (plates held at VSS when
+       off), half the load with the same output level, and twice the tail
+       current; decisions take two cycles in the 12-bit mode (design notes
+       "The idle quiet capacitor gave the 10-bit comparator a memory at ff",
+       "The quiet capacitor's pmos switches opened on a full-scale swing",
+       "The quiet switches' standard pmos left a noise floor at ss, -40 C").
+     - comp_noise bench, row comparator_noise_quiet (latch included, at
+       most 0.35 LSB12 at VIN, ss at -40 and 125 C); comp_quiet bench, rows
+       comparator_recovery_quiet (to 0.1 LSB12 within 167.5 ns) and
+       comparator_decisions_quiet (0.1 LSB12 after full-scale overdrive), at
+       tt, ss, ff and the crossings; each setting's current printed.
+     - Met in CI. comparator_noise_quiet 0.188 and 0.288 LSB12 at ss, -40
+       and 125 C (limit 0.35; at 125 C 57.5 uV from the preamp and 35.3 uV
+       from the latch, 67.5 uV at the comparator); comparator_recovery_quiet
+       84.9 to 112.1 ns at ff, tt and ss (limit 167.5), 125.5 ns at worst
+       over the crossings; comparator_decisions_quiet no wrong decision at
+       tt, ss, ff or any crossing. The comparator draws 67.2, 76.8 and
+       90.7 uA in the 10-bit setting and 126.5, 144.5 and 167.4 uA in the
+       quiet one (ss, tt, ff).
 
 3 Offset split
 ==============
 
 A seed draws devices in netlist order, so seed N of the comparator bench is
 not the comparator of offset_no_trim's seed N. The two are compared by
-variance. In the CI run of e779318 the 20 seeds of offset_no_trim gave signed
-offsets (flip point less one LSB) with a mean of -0.35 LSB and a sigma of
-1.88 LSB, 2.20 mV at VIN. The comparator bench gave a sigma of 2.08 mV at the
-comparator's input, which is 2.54 mV at VIN with the extracted array's
-attenuation of 0.82 (droop bench, ff). With 20 seeds each sigma is known to
-about 16 %, so the comparator's variance (6.5 mV squared) accounts for the
-whole of the measured variance (4.9 mV squared) within that error, and the
-rest (the switches' charge injection and the array) cannot be told from zero
-by these runs. Neither row is near its limit. The worst seed of
-offset_no_trim is 3.81 LSB against 8, and the comparator's sigma is 2.08 mV
-against 2.3 mV.
+variance. In the CI run of bb4fd74 the 20 seeds of offset_no_trim gave signed
+offsets (flip point less one LSB) with a mean of -0.44 LSB and a sigma of
+1.39 LSB, 1.63 mV at VIN. The comparator bench gave a sigma of 1.90 mV at
+VIN, referred through the attenuation that it measures in each run (T4).
+With 20 seeds each sigma is known to about 16 %, so the comparator's
+variance (3.6 mV squared) accounts for the whole of the measured variance
+(2.7 mV squared) within that error, and the rest (the switches' charge
+injection and the array) cannot be told from zero by these runs. Neither
+row is near its limit. The worst seed of offset_no_trim is 4.56 LSB against
+8, and the comparator's sigma is 1.90 mV against 2.5 mV. In the CI run of
+e779318, before the comparator work, the same figures were a sigma of
+1.88 LSB (2.20 mV at VIN) and 2.08 mV at the comparator's input.

@@ -13,7 +13,10 @@ VREFP or to ground, so adding one LSB never regroups capacitors. A
 the five LSBs. The input is sampled on the bottom plates while the top plate
 is held at VCM, and a dummy array matches the top plate on the comparator's
 other input. The comparator is a resistively loaded preamp with an
-nfet_01v8_lvt pair and a StrongARM latch with an SR latch behind it. The SAR
+nfet_01v8_lvt pair and a StrongARM latch with an SR latch behind it. Its
+NR pin, tied low in the 10-bit mode, selects a quiet setting for the 12-bit
+mode to come: 0.41 pF switched between the preamp's outputs, half the load
+and twice the tail current, for decisions of two cycles. The SAR
 logic is synthesisable SystemVerilog with a 16-cycle normal frame and a
 5-cycle forced-code frame. The unit array is drawn and extracted. A
 real-number SystemVerilog model of the analog core, with its parameters
@@ -45,36 +48,38 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit e779318 (`.ci/run` on
-a clean clone with the shared folder beside it, 2026-12-25: `signoff run
-signoff/bankcapsar.toml`, verdict SIGNOFF PASS). Every transistor figure
-comes from the converter with the unit array extracted from its layout
-(capacitance only) and every other block from its schematic with estimated
-wire loads; the logic runs in ngspice's d_cosim, except in the power bench,
-where it is its mapped sky130_fd_sc_hd netlist in transistors. signoff names
-such a mixed netlist "schematic" in its status column. The model rows come
-from the real-number model with its parameters from block runs of the same
-netlist at the same corner and seed. The logic rows come from Icarus around
-the model, and the flow rows from the routed logic. The same CI run gave
-SIGNOFF PASS for signoff/cdac_array.toml (DRC, LVS, extraction, the row
-unit_spread, and both layout faults caught), and caught the three planted
-faults of signoff/bankcapsar.toml. signoff/pending holds one miss found at
-the crossings outside CI (crossing_top_droop), with three recorded attempts
-and its best figure.
+The table below is spec/table.md of the CI run of commit bb4fd74 (`.ci/run` on
+a clean clone with the shared folder beside it and an empty HOME,
+2026-12-25: `signoff run signoff/bankcapsar.toml`, verdict SIGNOFF PASS).
+Every transistor figure comes from the converter with the unit array
+extracted from its layout (capacitance only) and every other block from its
+schematic with estimated wire loads; the logic runs in ngspice's d_cosim,
+except in the power bench, where it is its mapped sky130_fd_sc_hd netlist in
+transistors. signoff names such a mixed netlist "schematic" in its status
+column. The model rows come from the real-number model with its parameters
+from block runs of the same netlist at the same corner and seed. The logic
+rows come from Icarus around the model, and the flow rows from the routed
+logic. The same CI run gave SIGNOFF PASS for signoff/cdac_array.toml (DRC,
+LVS, extraction, the row unit_spread, and both layout faults caught), caught
+the four planted faults of signoff/bankcapsar.toml (the sampling-order
+fault among them), and ran the four user commands, each printing its
+figure. signoff/pending holds one miss found at the crossings outside CI
+(bankcapsar-crossings:spec:top_droop), with three recorded attempts and its
+best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | One whole conversion at mid-scale, typical corner (transistors) | at most 2 | 0 | LSB | tt vin=0.55957 | 0 | 0 | met on the schematic |
 | Codes of 16 DC inputs across 0 to 1.2 V, within 2 LSB of ideal (transistors, extracted array) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
-| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.3125 | LSB | ff code=512 | 0.0625 | 0.3125 | met on the schematic |
-| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 3.8125 | LSB | tt code=1 sample 11 | 0.1875 | 3.8125 | met on the schematic |
+| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.1875 | LSB | ff code=512 | 0.0625 | 0.1875 | met on the schematic |
+| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 4.5625 | LSB | tt code=1 sample 11 | 0.0625 | 4.5625 | met on the schematic |
 | 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
-| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 78.595 | uA | tt | 78.595 | 78.595 | met on the schematic |
-| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.13851 | LSB | ss temp=125 sample 6 | 0.083086 | 0.13851 | met on the schematic |
+| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.3 | uA | tt | 109.3 | 109.3 | met on the schematic |
+| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.14247 | LSB | ss temp=125 sample 15 | 0.074991 | 0.14247 | met on the schematic |
 | No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 | 0 |  | ss temp=-40 sample 1 | 0 | 0 | met on the schematic |
-| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 57.981 | dB | ss temp=125 sample 14 | 57.981 | 59.71 | met on the schematic |
-| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.13851 | LSB | ss temp=125 sample 6 | 0.083086 | 0.13851 | met on the schematic (stretch) |
-| Stretch: SFDR of 68 dB (model) | at least 68 | 71.202 | dB | ss temp=-40 sample 14 | 71.202 | 84.223 | met on the schematic (stretch) |
+| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 58.864 | dB | ss temp=125 sample 9 | 58.864 | 60.329 | met on the schematic |
+| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.14247 | LSB | ss temp=125 sample 15 | 0.074991 | 0.14247 | met on the schematic (stretch) |
+| Stretch: SFDR of 68 dB (model) | at least 68 | 71.057 | dB | ss temp=-40 sample 14 | 71.057 | 84.271 | met on the schematic (stretch) |
 | Model and transistors agree within 1 LSB on each of the 16 DC codes | at most 1 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
 | Self-checking bench of the SAR sequencer and decoder around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: conversions checked (every code in normal and test mode) | at least 2048 | 3071 |  | tt | 3071 | 3071 | met |
@@ -82,41 +87,64 @@ and its best figure.
 | Stock OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.36948 | ns | tt | 0.36948 | 0.36948 | met |
 | Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.14816 | ns | tt | 0.14816 | 0.14816 | met |
 | Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.080111 | LSB | ss code=1 | 0.056246 | 0.080111 | met on the schematic |
 | DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 7.51 | ns | ss | 7.51 | 7.51 | met on the schematic |
 | DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 11.905 | ns | ss | 11.905 | 11.905 | met on the schematic |
-| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.16491 | V | ss vin=1.199414 | 0.16491 | 0.85566 | met on the schematic |
-| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.27802 | V | ss vin=0.000586 | 0.27802 | 0.96062 | met on the schematic |
-| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.49 | ns | tt code=512 | 105.49 | 105.5 | met on the schematic |
+| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 5.2771 | ns | ss | 5.2771 | 5.2771 | met on the schematic |
+| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VSS as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 30 | 19.058 | ns | ss | 19.058 | 19.058 | met on the schematic |
+| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (T7, U1; transistors, extracted array) | at most 30 | 22.408 | ns | ss | 22.408 | 22.408 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.18356 | V | ss vin=1.199414 | 0.18356 | 0.85785 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.30435 | V | ss vin=0.000586 | 0.30435 | 0.96317 | met on the schematic |
+| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.48 | ns | tt code=512 | 105.48 | 105.5 | met on the schematic |
 | Sampling switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 84 | 11.073 | kOhm | ss | 11.073 | 11.073 | met on the schematic |
 | VREF pmos resistance near VREF (R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
 | VSS nmos resistance near VSS (R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
 | TAP switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6455 | kOhm | ss | 6.6455 | 6.6455 | met on the schematic |
 | Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
 | Top switch resistance at and around VCM (R5; transistors) | at most 6.6 | 3.0278 | kOhm | ss | 3.0278 | 3.0278 | met on the schematic |
-| Comparator alone with its top-plate loads: input-referred offset, sigma over 20 mismatch seeds (R7; transistors, extracted arrays) | at most 2.3 | 2.0774 | mV | tt, sigma of 20 samples | 2.0774 | 2.0774 | met on the schematic |
-| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.19699 | LSB | ff vtop=1.5 | 0.05316 | 0.19699 | met on the schematic |
-| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.10263 | LSB | tt | 0.10263 | 0.10263 | met on the schematic |
+| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.10554 | LSB | ff vtop=1.5 | 0.053138 | 0.10554 | met on the schematic |
+| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.090761 | LSB | tt | 0.090761 | 0.090761 | met on the schematic |
+| Comparator chain: wrong decisions at 0.1 LSB at VIN after full-scale overdrive (T4; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Comparator alone with its top-plate loads: offset referred to VIN, sigma over 20 mismatch seeds (R7, T4; transistors, extracted arrays) | at most 2.5 | 1.902 | mV | tt, sigma of 20 samples | 1.902 | 1.902 | met on the schematic |
+| Comparator input noise, preamp and latch in quadrature, referred to VIN, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.22979 | LSB | ss temp=125 sample 8 | 0.14029 | 0.22979 | met on the schematic |
+| Comparator input noise at the typical corner, no mismatch, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.19163 | LSB | tt | 0.19163 | 0.19163 | met on the schematic |
+| Quiet setting: comparator input noise, latch included, referred to VIN in LSB12 = VREF/4096, .noise estimate (U2; transistors, extracted arrays) | at most 0.35 | 0.28839 | LSB12 | ss temp=125 | 0.18817 | 0.28839 | met on the schematic |
+| Quiet setting: preamp output within 0.1 LSB12 at VIN of its settled value after a full-scale decision (U2; transistors, extracted arrays) | at most 167.5 | 112.14 | ns | ss | 84.856 | 112.14 | met on the schematic |
+| Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive (U2; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The comparator work of this release (the latch's noise counted, the preamp
+brought within 0.25 LSB of noise, and the quiet setting) cost supply
+current: supply_current at tt is 109.3 uA, against 78.6 uA in the CI run of
+commit e779318, all of the 30.7 uA on VDD (76.2 uA from 45.5 uA; VREFR
+32.6 uA and VREF 0.49 uA as before). The preamp's tail went from five legs
+of 8 uA to five of 14 uA. In the quiet setting, not used by the 10-bit mode,
+the comparator alone draws 144.5 uA at tt against 76.8 uA (comp_quiet bench,
+same run).
 
 ## Make targets
 
     make                                       build the logic (Icarus for d_cosim, its sky130_fd_sc_hd netlist) and the model (Verilator)
     make convert VIN=0.6 CORNER=ss TEMP=-40    one transistor-level conversion; prints the code
     make testmode CODE=512 CORNER=ff           forces the code, searches the input, prints the flip point
-    make linearity CORNER=ss TEMP=-40          code-density DNL and INL and the sine's SNDR and SFDR on the model; writes doc/linearity_*.png
-    make layout                                draws the array, runs DRC, LVS and extraction, prints the unit map and gradient INL, writes doc/cdac_array.png
+    make linearity CORNER=ss TEMP=-40          code-density DNL and INL and the sine's SNDR and SFDR on the model; writes build/linearity/*.png
+    make layout                                draws the array, runs DRC, LVS and extraction, prints the unit map and gradient INL, writes build/layout/cdac_array.png
     make logic-bench                           the logic's self-checking bench and reset test in Icarus, around the model
     make flow                                  the stock OpenROAD flow on sar_logic; prints slack, violations and power
     make crossings                             the block benches at the crossings of the ranges, into doc/crossings.md
-    make datasheet-plots                       the datasheet's code-error and current plots from the last signoff run's spec folder
-    make pytest                                the Python tests (bench readers, code density, spectrum, tables, placement, argument checks)
+    make datasheet-plots                       the datasheet's plots and the layout picture into doc/, from the last signoff run's spec folder
+    make pytest                                the Python tests (bench readers, run keys, code density, spectrum, tables, placement, argument checks)
     make test                                  everything CI runs: build, Python tests, `signoff run` on each configuration
 
-VIN is 0 to 1.2 V, CODE 0 to 1023, CORNER one of tt, ss, ff (the corners of
-the specification: tt 1.8 V 27 C, ss 1.7 V -40 C, ff 1.9 V 125 C), TEMP
--40 to 125 C (optional). Anything else stops with a one-line message naming
-the allowed values. `make linearity` takes CORNER (default ss) and TEMP
-(default -40) in the same way.
+Every target that simulates builds what it needs first: the logic, the
+model and the drawn array. VIN is 0 to 1.2 V, CODE 0 to 1023, CORNER one of
+tt, ss, ff (the corners of the specification: tt 1.8 V 27 C, ss 1.7 V
+-40 C, ff 1.9 V 125 C), TEMP -40 to 125 C (optional). Anything else stops
+with a one-line message naming the allowed values. `make linearity` takes
+CORNER (default ss) and TEMP (default -40) in the same way. TEMP is read
+from the command line only and is never passed to a tool, since Icarus and
+Python take TEMP from the environment as their temporary folder. The user
+commands write only under build/; `make crossings` and `make
+datasheet-plots` are the only targets that write tracked files.
 
 ## Sign-off
 
@@ -136,45 +164,59 @@ packages and checks the rest.
 
 ## Run times
 
-The CI run of e779318 ran on 8 cores (`signoff run` keeps 8 runs going, each
-ngspice run on one thread). The whole `.ci/run` took 16 min 23 s. A run's time
-is from its deck's or command's start to its last file, read from the run
-folders under build/signoff/bankcapsar/ (spec/ and the faults' copies). The
-sum of the run times of every `signoff run` in CI is 114.5 core-minutes,
-against a budget of 200. The last run ended 15.9 min after the first one
+The CI run of bb4fd74 ran on 8 cores (`signoff run` keeps 8 runs going, each
+ngspice run on one thread) of this machine's kind (an 8-core AMD EPYC
+virtual machine). The whole `.ci/run` took 19.2 min (1150 s): `make test`
+17 min, then the four user commands. A run's time is from its deck's or
+command's start to its last file, read from the run folders under
+build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the
+run times of every `signoff run` in CI is 122.7 core-minutes over 221 runs,
+against a budget of 150. The last run ended 16.7 min after the first one
 started. The flow run uses up to two cores (NUM_CORES = 2) for parts of its
-137 s, so it counts at most 2.3 core-minutes more than the table gives.
+135 s, so it counts at most 2.3 core-minutes more than the table gives.
 signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
-two layout faults, took about 8 s of wall time.
+two layout faults, took about 5 s of wall time.
 
 | bench | runs | least run | longest run | sum of runs | first start | last end |
 |---|---|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners) | 26.7 s | 42.2 s | 26.5 min | 0.0 min | 3.5 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt) | 48.2 s | 104.8 s | 41.6 min | 3.2 min | 8.9 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 181.0 s | 181.0 s | 3.0 min | 8.0 min | 11.0 min |
-| power | 1 (tt) | 109.2 s | 109.2 s | 1.8 min | 8.4 min | 10.2 min |
-| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 8.6 s | 11.8 s | 6.4 min | 8.4 min | 14.1 min |
-| agree | 48 (16 inputs x 3 corners) | 29.6 s | 50.9 s | 29.7 min | 9.6 min | 13.9 min |
-| logic | 1 | 5.3 s | 5.3 s | 0.09 min | 13.4 min | 13.5 min |
-| flow | 1 | 136.8 s | 136.8 s | 2.3 min | 13.5 min | 15.8 min |
-| comparator | 3 (tt, ss, ff) | 10.8 s | 11.3 s | 0.6 min | 13.5 min | 13.7 min |
-| settle | 1 (ss) | 51.8 s | 51.8 s | 0.9 min | 13.6 min | 14.4 min |
-| switch_ron | 1 (ss) | 1.6 s | 1.6 s | 0.03 min | 13.7 min | 13.7 min |
-| comp_offset | 20 (seeds at tt) | 3.8 s | 4.6 s | 1.3 min | 13.7 min | 14.0 min |
-| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.6 s | 0.02 min | 14.0 min | 14.0 min |
-| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.7 s | 1.7 s | 0.03 min | 15.8 min | 15.8 min |
-| fault_circuit_model | 1 (model at tt, in a copy) | 9.6 s | 9.6 s | 0.16 min | 15.8 min | 15.9 min |
-| fault_logic | 1 (logic, in a copy) | 6.1 s | 6.1 s | 0.10 min | 15.8 min | 15.9 min |
-| array_ac and the shield_gap fault | 6 (3 corners, twice) | 0.2 s | 0.3 s | 0.02 min | after the above | after the above |
-| all | 215 | | | 114.5 min | | 15.9 min |
+| convert | 48 (16 inputs x 3 corners) | 31.6 s | 65.3 s | 39.9 min | 0.0 min | 5.2 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 53.4 s | 90.3 s | 46.1 min | 4.6 min | 11.2 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 277.7 s | 277.7 s | 4.6 min | 10.2 min | 14.8 min |
+| power | 1 (tt) | 148.6 s | 148.6 s | 2.5 min | 10.3 min | 12.7 min |
+| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 13.2 s | 28.1 s | 12.0 min | 10.6 min | 14.2 min |
+| agree | 48 (16 inputs x 3 corners; each took the convert run of its key) | 4.3 s | 13.5 s | 6.7 min | 12.7 min | 13.9 min |
+| transition | 6 (codes 1 and 512 x 3 corners; code 512 took the testmode run) | 5.0 s | 85.0 s | 3.9 min | 13.8 min | 15.3 min |
+| logic | 1 | 3.9 s | 3.9 s | 0.07 min | 13.8 min | 13.9 min |
+| flow | 1 | 134.9 s | 134.9 s | 2.3 min | 13.8 min | 16.1 min |
+| comparator | 3 (tt, ss, ff) | 20.3 s | 22.1 s | 1.1 min | 14.0 min | 14.7 min |
+| settle | 1 (ss) | 74.0 s | 74.0 s | 1.2 min | 14.0 min | 15.2 min |
+| switch_ron | 1 (ss) | 1.8 s | 1.8 s | 0.03 min | 14.0 min | 14.0 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.4 s | 0.4 s | 0.01 min | 14.0 min | 14.0 min |
+| comp_offset | 20 (seeds at tt) | 2.7 s | 3.8 s | 1.0 min | 14.6 min | 15.0 min |
+| comp_quiet | 3 (tt, ss, ff) | 4.3 s | 4.6 s | 0.2 min | 15.0 min | 15.1 min |
+| comp_noise | 2 (ss, -40 and 125 C) | 3.2 s | 3.3 s | 0.1 min | 15.0 min | 15.1 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.2 s | 1.2 s | 0.02 min | 16.1 min | 16.1 min |
+| fault_circuit_model | 1 (model at tt, in a copy) | 14.3 s | 14.3 s | 0.24 min | 16.1 min | 16.3 min |
+| fault_logic | 1 (logic, in a copy) | 3.8 s | 3.8 s | 0.06 min | 16.1 min | 16.1 min |
+| fault_logic_order | 1 (logic, in a copy) | 38.5 s | 38.5 s | 0.64 min | 16.1 min | 16.7 min |
+| all | 221 | | | 122.7 min | | 16.7 min |
 
 Times of first start and last end count from the first run's start in
-signoff/bankcapsar.toml's spec check (946 s in all). On a 2-core machine the
-same 114.5 core-minutes would take about 57 minutes, less the slowdown that
-eight runs at once give each run here. The model converts about 120,000
-inputs a second on one core (118,700 to 130,700 over the 41 model runs), so
-each run's 266,240 conversions take about 2 s of its 9 to 12 s; the block
-runs take the rest.
+signoff/bankcapsar.toml's spec check. The agree and transition benches make
+the same transistor runs as the convert and testmode benches, through the
+same header and netlist: each takes the deck bench's run of its own name
+when the key of everything that the run reads is equal, and runs the deck
+itself otherwise (design note "The agree and transition benches ran the
+converter's decks twice"). Before that and the test-mode search by the
+row's limit, a `signoff run signoff/bankcapsar.toml` of the same design on
+this machine took 179.0 core-minutes. On a 2-core machine the same
+122.7 core-minutes would take about 61 minutes, less the slowdown that eight
+runs at once give each run here: one convert run alone takes 27 s on this
+machine, and eight copies of it at once took 29 to 39 s each. The model
+converts 71,000 to 126,000 inputs a second on one core over the 41 model
+runs of the CI run, so each run's 266,240 conversions take 2 to 4 s of its
+13 to 28 s;
+the block runs take the rest.
 
 ## Review and design notes
 
