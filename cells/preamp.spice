@@ -14,7 +14,7 @@ XM2C  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175 
 XM2D  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
 
 * ---- loads -----------------------------------------------------------------
-XRL1A  VDD  rl1   VSS  sky130_fd_pr__res_high_po  w=0.69  l=20   ; 20 kOhm a side: gain 9 to 10, outputs near VDD - 0.6 V
+XRL1A  VDD  rl1   VSS  sky130_fd_pr__res_high_po  w=0.69  l=20   ; 20 kOhm a side: gain 9.5 to 12 (ff to ss), outputs near VDD - 0.6 V
 XRL1B  rl1  OUTP  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 XRL2A  VDD  rl2   VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 XRL2B  rl2  OUTN  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20

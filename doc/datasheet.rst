@@ -25,8 +25,9 @@ res_high_po string and a one-hot transmission-gate selector give the five
 LSBs. The input is sampled on the bottom plates while the top plate is held
 at VCM. A dummy array of the same cell sits on the comparator's other input.
 The comparator is a resistively loaded preamplifier with an nfet_01v8_lvt
-input pair, followed by a StrongARM latch and an SR latch. The SAR logic is
-synthesisable SystemVerilog.
+input pair, followed by a StrongARM latch and an SR latch. An NR pin on both
+cells selects a quiet setting for a 12-bit mode, and the converter ties it
+low. The SAR logic is synthesisable SystemVerilog.
 
 The block diagram below shows the analog core (netlists/adc_core.spice) with
 the bench's source impedances on the inputs, and the logic beside it.
@@ -122,9 +123,9 @@ ground, so the DAC level is D x LSB with LSB = VREF/1024 = 1.172 mV. The
 ideal code of an input is floor(VIN/LSB), limited to 0 to 1023, and the
 transition into code k lies at k x LSB. After sampling, the top plate moves by
 a(Vdac - VIN), where a = Ctot/(Ctot + Cpar) is the array's attenuation
-(0.81 to 0.85 with the extracted array, section 4). The decision is 1 when the top plate is
-below the dummy plate, that is, when VIN is above the DAC level, and the
-trial bit is then kept.
+(0.79 to 0.83 with the extracted array, section 4). The decision is 1 when
+the top plate is below the dummy plate, that is, when VIN is above the DAC
+level, and the trial bit is then kept.
 
 3.2 Normal frame
 ----------------
@@ -180,15 +181,16 @@ edge of CLK after RST_N rises.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit e779318 (``.ci/run`` on a
-clean clone, ``signoff run signoff/bankcapsar.toml``, SIGNOFF PASS). The
-transistor figures come from the converter with the unit array extracted
-from its layout (capacitance only) and every other block from its schematic
-with estimated wire loads. The model figures come from the real-number
-model with parameters from block runs at the same corner and seed. Typical
-is tt, 1.8 V, 27 C, ss is 1.7 V and -40 C, and ff is 1.9 V and 125 C,
-unless a row says otherwise. The last column names the source and the
-bench.
+The figures below come from the CI run of commit bb4fd74 (``.ci/run`` on a
+clean clone, ``signoff run signoff/bankcapsar.toml``, SIGNOFF PASS), read
+from its sign-off table and the logs of its runs. The transistor figures
+come from the converter with the unit array extracted from its layout
+(capacitance only) and every other block from its schematic with estimated
+wire loads. The comparator benches load the comparator with two extracted
+arrays. The model figures come from the real-number model with parameters
+from block runs at the same corner and seed. Typical is tt, 1.8 V, 27 C, ss
+is 1.7 V and -40 C, and ff is 1.9 V and 125 C, unless a row says otherwise.
+The last column names the source and the bench.
 
 .. list-table::
    :header-rows: 1
@@ -241,43 +243,71 @@ bench.
      - 0
      - 0
      - LSB
-     - each the first conversion after reset, acquired from the far end of the range
+     - tt, ss, ff, each the first conversion after reset, acquired from the far end of the range
      - transistors, array extracted; convert, 48 runs
    * - Test-mode transition error
      - 0.0625
      -
-     - 0.3125
+     - 0.1875
      - LSB
-     - codes 0, 31, 32, 511, 512 and 1023
+     - codes 0, 31, 32, 511, 512 and 1023 at tt, ss, ff (greatest at ff, code 512)
      - transistors, array extracted; testmode, 18 runs
    * - Offset with no trim, worst of 20 seeds
      -
      -
-     - 3.81
+     - 4.56
      - LSB
-     - tt
+     - tt, transition into code 1
      - transistors, array extracted; testmode, 20 runs
+   * - Model's transition against the transistor flip
+     - 0.056
+     -
+     - 0.080
+     - LSB
+     - codes 1 and 512 at tt, ss, ff; the noiseless model's transition lies below the flip in every run
+     - model and transistors, array extracted; transition, 6 runs
    * - Comparator offset, sigma of 20 seeds
      -
-     - 2.08
+     - 1.90
      -
      - mV
-     - at the comparator's input, tt
-     - transistors, array extracted; comp_offset, 20 runs
+     - tt, referred to VIN through the attenuation that each run measures (0.763 to 0.766)
+     - transistors, arrays extracted; comp_offset, 20 runs
+   * - Comparator wrong decisions, 0.1 LSB after full-scale overdrive
+     -
+     - 0
+     - 0
+     -
+     - tt, ss, ff, 0.1 LSB at VIN
+     - transistors, arrays extracted; comparator, 3 runs
    * - Code shift, 50 mVpp of 1.37 MHz on VDD
      -
      -
      - 0
      - LSB
-     - ss, 1.8 V, 125 C
+     - ss, 1.8 V, 125 C, mid-scale input; every rippled code is also 0 LSB from the ideal code 512
      - transistors, array extracted; ripple
    * - Supply current, all pins
      -
-     - 78.6
+     - 109.3
      -
      - uA
-     - tt (VDD 45.5, VREFR 32.6, VREF 0.49 uA)
+     - tt (VDD 76.2, VREFR 32.6, VREF 0.49 uA, VCM under 0.001 uA)
      - transistors, array extracted, logic as mapped cells; power
+   * - Comparator current, 10-bit setting
+     - 67.2
+     - 76.8
+     - 90.7
+     - uA
+     - ss, tt, ff; comparator and bias, from VDD and VREFR, LCLK low
+     - transistors, arrays extracted; comp_quiet, 3 runs
+   * - Comparator current, quiet setting
+     - 126.5
+     - 144.5
+     - 167.4
+     - uA
+     - ss, tt, ff; NR high, 59.3, 67.7 and 76.7 uA above the 10-bit setting
+     - transistors, arrays extracted; comp_quiet, 3 runs
    * - MSB step settling to 0.1 LSB
      -
      -
@@ -292,19 +322,47 @@ bench.
      - ns
      - ss
      - transistors, array extracted; settle
+   * - Mid code onto floating plates, TOP settling to 0.1 LSB at VIN
+     -
+     -
+     - 5.28
+     - ns
+     - ss, cycle 4 after a sample of 0 V, TSEL from tap 31 to tap 0
+     - transistors, array extracted; settle
+   * - Hand-over, TOP settling to 0.1 LSB at VIN
+     -
+     -
+     - 19.06
+     - ns
+     - ss, cycle 9, one unit from VREF to the tap and one from the tap to VSS as TSEL steps from tap 0 to tap 16
+     - transistors, array extracted; settle
+   * - Tap 0 to tap 16, tap unit settling to 3.75 mV
+     -
+     -
+     - 22.41
+     - ns
+     - ss, 3.75 mV on the unit is 0.1 LSB at VIN
+     - transistors, array extracted; settle
    * - Held top-plate droop over 2 us
      -
      -
-     - 0.197
+     - 0.106
      - LSB
-     - ff, TOP at 1.5 V, referred to VIN
-     - transistors, array extracted; droop
+     - ff, TOP at 1.5 V (0.053 LSB at 0.3 V), referred to VIN
+     - transistors, array extracted; droop, 2 runs
    * - Least top-plate voltage in conversion
-     - 0.165
+     - 0.184
      -
      -
      - V
      - ss, 1.199414 V input
+     - transistors, array extracted; convert
+   * - VDD less the greatest top-plate voltage in conversion
+     - 0.304
+     -
+     -
+     - V
+     - ss, 0.000586 V input
      - transistors, array extracted; convert
    * - Unit capacitance
      - 30.85
@@ -313,13 +371,20 @@ bench.
      - fF
      - ff, tt, ss
      - extracted array; agree block runs
-   * - Attenuation of the top plate
-     - 0.812
-     - 0.832
-     - 0.851
+   * - Attenuation of the top plate, plates to TOP
+     - 0.794
+     - 0.815
+     - 0.833
      -
      - ff, tt, ss
      - transistors, array extracted; agree block runs
+   * - Attenuation seen by the comparator, plates to TOPD - TOP
+     - 0.742
+     - 0.765
+     - 0.786
+     -
+     - ff, tt, ss
+     - transistors, arrays extracted; comparator, 3 runs
    * - VREFR drop through 20 Ohm
      - 0.58
      - 0.65
@@ -327,38 +392,59 @@ bench.
      - mV
      - ss, tt, ff
      - transistors; agree block runs
-   * - Comparator noise, input-referred
-     - 0.175
-     - 0.232
-     - 0.281
+   * - Comparator noise, referred to VIN
+     - 0.140
+     - 0.192
+     - 0.230
      - LSB rms
-     - ss and -40 C, tt, ss and 125 C
-     - schematic, estimate from .noise; model block runs
+     - ss and -40 C over 20 seeds, tt, ss and 125 C over 20 seeds; preamplifier and latch in quadrature
+     - transistors, arrays extracted, .noise estimate; model block runs, 41 runs
+   * - Comparator noise, quiet setting, referred to VIN
+     - 0.188
+     -
+     - 0.288
+     - LSB12 rms
+     - ss at -40 C and at 125 C, NR high, preamplifier and latch in quadrature; LSB12 = VREF/4096
+     - transistors, arrays extracted, .noise estimate; comp_noise, 2 runs
+   * - Preamplifier recovery, quiet setting, to 0.1 LSB12 at VIN
+     - 84.9
+     - 97.8
+     - 112.1
+     - ns
+     - ff, tt, ss, after a full-scale decision, from the plates' step
+     - transistors, arrays extracted; comp_quiet, 3 runs
+   * - Comparator wrong decisions, quiet setting, 0.1 LSB12 after full-scale overdrive
+     -
+     - 0
+     - 0
+     -
+     - tt, ss, ff, decisions of two cycles
+     - transistors, arrays extracted; comp_quiet, 3 runs
    * - DNL, code density
      -
-     - 0.103
+     - 0.091
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - DNL, code density
-     - 0.083
+     - 0.075
      -
-     - 0.139
+     - 0.142
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - INL, code density
      -
-     - 0.086
+     - 0.079
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - INL, code density
-     - 0.119
+     - 0.136
      -
-     - 0.348
+     - 0.316
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -371,29 +457,29 @@ bench.
      - model; model, 41 runs
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
      -
-     - 58.87
+     - 59.57
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
-     - 57.98
+     - 58.86
      -
-     - 59.71
+     - 60.33
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - SFDR, same sine
      -
-     - 83.6
+     - 84.0
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SFDR, same sine
-     - 71.2
+     - 71.1
      -
-     - 84.2
+     - 84.3
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -427,8 +513,29 @@ bench.
      - routed logic; flow estimate
 
 The unit capacitance is least at ff (cap low) and greatest at ss (cap high).
-The comparator's noise exceeds the 0.25 LSB rms that the noise budget gave
-it at ss and 125 C, and the SNDR there is still 2 dB above its 56 dB limit.
+The comparator's offset, decision and noise figures are referred to VIN
+through the attenuation that each bench measures in the same run, from the
+bottom plates to TOPD - TOP. It is about 6 % below the top plate's own
+attenuation, because the preamplifier's drain-gate capacitance pulls TOPD
+along with TOP (design note "The comparator sees less attenuation than the
+model's TOP").
+
+The comparator's noise is the preamplifier's and the latch's in quadrature,
+the latch's divided by the preamplifier's gain. At ss and 125 C with no
+mismatch the comp_noise bench gives 196.5 uV rms from the preamplifier
+(gain 9.7, band 138 MHz) and 74.7 uV from the latch, 210.2 uV in all at the
+comparator's input and 0.225 LSB at VIN. The noise is greatest at this
+corner, where the 20 seeds of the model bench give 0.222 to 0.230 LSB,
+within the 0.25 LSB rms of the noise budget. At -40 C the comp_noise bench
+gives 124.2 and 41.4 uV, 0.142 LSB at VIN.
+
+The quiet setting (NR high) is for a 12-bit mode, in which a decision takes
+two cycles. The converter ties NR low, so the quiet setting's rows
+describe the comparator alone. In the quiet setting the preamplifier's band
+falls to 13.5 MHz at ss and -40 C and to 11.9 MHz at ss and 125 C. At
+125 C the comparator's noise is then 57.5 uV from the preamplifier and
+35.3 uV from the latch, 67.5 uV in all (comp_noise bench, same run).
+
 The slow Liberty corner of the flow is ss_n40C_1v60, because the cell
 library has no 1.7 V view, and the fast one is ff_n40C_1v95.
 
@@ -441,24 +548,30 @@ names its run and its source.
 .. figure:: datasheet_codes.png
 
    Code error of the 16 DC inputs at tt, ss and ff (transistors, array
-   extracted; convert bench in the CI run of commit e779318, drawn by
+   extracted and every other block from its schematic, which signoff names
+   "schematic"; convert bench in the CI run of commit bb4fd74, drawn by
    ``make datasheet-plots``).
 
 .. figure:: linearity_dnl_inl.png
 
-   DNL and INL by code density, 262,144 conversions (model at ss, -40 C,
-   no mismatch; ``make linearity`` at commit e779318).
+   DNL and INL by code density, 262,144 conversions, of the model without
+   mismatch at tt (left) and of the seed with the greatest DNL of the run at
+   ss, 125 C (seed 15, right), each named above its plots (model; model
+   bench in the CI run of commit bb4fd74, drawn by ``make
+   datasheet-plots``).
 
 .. figure:: linearity_spectrum.png
 
-   Spectrum of the 4096-point coherent sine, 385 cycles (model at ss,
-   -40 C, no mismatch; ``make linearity`` at commit e779318).
+   Spectrum of the 4096-point coherent sine, 385 cycles, of the seed with
+   the least SNDR of the run, seed 9 at ss, 125 C (SNDR 58.9 dB, SFDR
+   77.3 dB; model; model bench in the CI run of commit bb4fd74, drawn by
+   ``make datasheet-plots``).
 
 .. figure:: datasheet_current.png
 
-   Supply current by pin at tt (transistors, array extracted, logic as
-   mapped sky130_fd_sc_hd cells; power bench in the CI run of commit
-   e779318, drawn by ``make datasheet-plots``).
+   Supply current by pin at tt, 109.3 uA in all (transistors, array
+   extracted, logic as mapped sky130_fd_sc_hd cells; power bench in the CI
+   run of commit bb4fd74, drawn by ``make datasheet-plots``).
 
 The layout of the array is shown in section 9.
 
@@ -469,9 +582,11 @@ Each block is one hand-written SPICE subcircuit under cells/, and
 netlists/adc_core.spice wires them with estimated loads for the wires
 outside the drawn array. The table gives each block's content and the
 figures that set its sizes. They are from the schematic. The top switch's
-3.0 kOhm and the latch's 1.0 ns come from the switch_ron and comparator
-benches at ss in CI. The others come from operating-point and ac runs of
-each cell made when it was sized, which CI does not repeat.
+3.0 kOhm, the latch's 1.0 ns and integration times, and the preamplifier's
+gain and bands come from the switch_ron, comparator, model and comp_noise
+benches of the CI run of commit bb4fd74. The others come from
+operating-point and ac runs of each cell made when it was sized, which CI
+does not repeat.
 
 .. list-table::
    :header-rows: 1
@@ -499,15 +614,40 @@ each cell made when it was sized, which CI does not repeat.
      - 77 kOhm res_high_po from VREFR into an LVT diode, 4/1
      - 8.0 uA at tt, no VDD in the cell
    * - preamp
-     - LVT pair of 4 x 7.5/0.5 a side, 28 kOhm poly loads, tail of five bias units
-     - 38 uA, gain 10 at tt; pair sigma 2.0 mV
+     - LVT pair of 4 x 7.5/0.8 a side; loads of 20 kOhm a side, two 10 kOhm res_high_po segments (w 0.69, l 20); tail of five LVT legs of 7/1 on the bias
+     - tail 5 x 14 uA; gain 10.9 and band 182 MHz at tt; pair sigma 1.6 mV; l sets the area, because w sets the Miller load on TOP
+   * - preamp, quiet setting
+     - five more tail legs of 7/1; a pmos of 8/0.15 across the upper segment of each load; 0.41 pF between the outputs (two crossed 10 x 10 um cap_mim_m3_1), each side through an LVT pmos of 48/0.35 and an nmos of 6/0.15, its plates held at VSS when off
+     - twice the tail, half the load at the same output level; band 13.5 MHz at ss, -40 C
    * - latch
-     - StrongARM (pair 4/0.3), equal inverter pairs, NAND SR latch
-     - resolves 0.1 LSB in 1.0 ns at ss
+     - StrongARM (pair 4/0.3, tail 2/0.15), equal inverter pairs, NAND SR latch
+     - resolves 0.1 LSB in 1.0 ns at ss; pair sigma 4.3 mV
+   * - latch, quiet setting
+     - an nmos capacitor of 32/1 (0.27 pF) switched onto each integrating node by a transmission gate, held at VSS when off
+     - integrates 1.93 ns against 0.16 ns at ss, 125 C
 
 Every switch that passes a mid-rail or upper voltage uses LVT devices sized
 at ss, 1.7 V, -40 C at its worst node voltage (design review R5). Standard-Vt
 devices there would have no overdrive near 0.9 V and near tap 31.
+
+The two comparator cells have the pins below. NR selects the quiet setting
+when high. netlists/adc_core.spice ties both NR pins to VSS, so the
+converter always runs the 10-bit setting and NR is not a pin of the
+converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Cell
+     - Pins, in order
+     - Connection in the core
+   * - preamp
+     - INP INN VBN NR OUTP OUTN VDD VSS
+     - INP = TOPD, INN = TOP, VBN from the bias, NR = VSS
+   * - latch
+     - INP INN CLK NR Q QB VDD VSS
+     - INP and INN from the preamplifier's outputs, CLK = LCLK, NR = VSS, Q = CMP
 
 7 Stability and start-up
 ========================
@@ -524,9 +664,12 @@ bench nevertheless starts from a supply ramp rather than an operating point.
 Every transistor bench is a plain ngspice deck under benches/ and runs
 through `signoff`. The converter benches run the logic in d_cosim on Icarus,
 inside a bench wrapper that delays every control output by 20 ns and LCLK by
-0.5 ns, and start with a 100 ns supply ramp. The model, agree, logic and flow
-benches are commands that `signoff` runs once a corner and seed. The table
-lists each bench and the rows that it feeds.
+0.5 ns, and start with a 100 ns supply ramp. The comparator benches load the
+comparator with both extracted arrays and their top switches, and each
+measures its own attenuation from the plates to TOPD - TOP. The model,
+agree, transition, logic and flow benches are commands that `signoff` runs
+once a corner and seed. The table lists each bench and the rows that it
+feeds.
 
 .. list-table::
    :header-rows: 1
@@ -542,32 +685,41 @@ lists each bench and the rows that it feeds.
      - forced code; a bench tester searches VIN by halving around the ideal transition down to 1/8 LSB, from +/-8 LSB in 7 test frames at code 1 and from +/-2 LSB in 5 at every other code
      - testmode_flip, offset_no_trim, smp_before_lclk
    * - ripple
-     - four mid-scale conversions on a quiet VDD, four with 25 mV of 1.37 MHz added
+     - four mid-scale conversions on a quiet VDD, four with 25 mV of 1.37 MHz added, the logic's outputs following the rippled VDD; prints the code shift and each rippled code's distance from the ideal code
      - ripple_code_shift
    * - power
      - the logic as its mapped sky130_fd_sc_hd netlist in transistors; average over one whole frame
      - supply_current
    * - model
-     - block runs at the run's corner and seed, then the model: a 262,144-conversion ramp and a 4096-point coherent sine
-     - dnl_model, missing_codes_model, sndr_model, dnl_stretch, sfdr_stretch, dnl_model_typical
+     - block runs at the run's corner and seed, then the model: a 262,144-conversion ramp and a 4096-point coherent sine; prints the comparator's noise at VIN from its noise block run
+     - dnl_model, missing_codes_model, sndr_model, dnl_stretch, sfdr_stretch, dnl_model_typical, comparator_noise, comparator_noise_typical
    * - agree
      - block runs with no mismatch and no noise give the model's code of one input; the convert deck gives the transistors' code of the same input
      - model_agreement
+   * - transition
+     - DC block runs with no noise, then a bisection of the model's transition into the forced code to 1e-4 LSB, against the testmode deck's flip through the same header and netlist
+     - model_transition
    * - logic
-     - Icarus: sar_logic around the core model with ideal parameters, every code of the normal frame and both sides of every transition in the test frame; reset at power-up and in mid-frame with every output watched for x and z
+     - Icarus: sar_logic around the core model with ideal parameters, every code of the normal frame and both sides of every transition in the test frame; every fall of SMP while SMP_TOP is high counts as an order error; reset at power-up and in mid-frame with every output watched for x and z
      - logic_bench, logic_bench_checks, logic_reset
    * - flow
      - the stock OpenROAD flow (sky130hd) on sar_logic, timed at its slow and fast Liberty corners with a 5 % derate
      - flow_setup_slack, flow_hold_slack, flow_violations
    * - comparator
-     - 0.1 LSB decisions right after full-scale ones
+     - 0.1 LSB decisions at VIN right after full-scale ones, 10-bit setting
      - comparator_decisions
    * - comp_offset
-     - comparator with both arrays and top switches; bisection of the bottom-plate step for each seed
+     - bisection of the bottom-plate step for each seed, referred to VIN
      - comparator_offset
+   * - comp_quiet
+     - quiet setting: two-cycle decisions of 0.1 LSB12 at VIN right after full-scale ones, the preamplifier's recovery, and the current of each setting
+     - comparator_recovery_quiet, comparator_decisions_quiet
+   * - comp_noise
+     - the model's noise block run alone: .noise of the preamplifier and of the latch in its sensing phase, in both settings
+     - comparator_noise_quiet
    * - settle
-     - MSB and tap-31 steps of the DAC at ss
-     - settle_msb, settle_tap31
+     - MSB and tap-31 steps of the DAC, the cycle-4 mid code onto floating plates, the cycle-9 hand-over and the step from tap 0 to tap 16, at ss
+     - settle_msb, settle_tap31, settle_mid_code, settle_handover, settle_tap_mid
    * - switch_ron
      - each switch's resistance over 0 to 1.2 V at ss
      - ron_sample, ron_up, ron_dn, ron_tap, ron_mux, ron_top
@@ -583,49 +735,66 @@ lists each bench and the rows that it feeds.
 
 model/adc_core.sv models the analog core with the pins of
 netlists/adc_core.spice, so the real sar_logic RTL runs around it. When
-SMP_TOP falls the top plate's charge is frozen with VIN and a kT/C draw for
-each array. At each rising edge of LCLK every unit's bottom plate is at VREF,
-at the selected tap of the string or at ground, and the decision compares
-the top plates' difference with the comparator's offset and a seeded
-Gaussian noise draw. The parameters come from block runs at the same corner,
-temperature and seed (scripts/blocks.py). These are each unit's capacitance
-from its pin to TOP on the extracted array, the rest of TOP's and TOPD's
-capacitance from the whole core, every string tap with the bias on VREFR,
-VREFR's and VREF's DC drops, the comparator's offset by a bisection, and its
-input-referred noise, an estimate from .noise over the preamplifier's band
-because ngspice's devices are silent in transient. The model is built once
-with Verilator (`make model`) and converts 118,700 to 130,700 inputs a
-second on one core (the 41 model runs of the CI run of commit e779318).
+SMP_TOP falls the top plate's charge is frozen with the plates' input and a
+kT/C draw for each array. The plates' input is VIN less its drop across the
+source, which the drivers' leakage causes while sampling. If SMP falls while
+SMP_TOP is still high, every decision of that sample is unknown. At each
+rising edge of LCLK every unit's bottom plate is at VREF, at the selected
+tap of the string or at ground, and the decision compares the top plates'
+difference with the comparator's offset and a seeded Gaussian noise draw.
+The parameters come from block runs at the same corner, temperature and
+seed (scripts/blocks.py). These are each unit's capacitance from its pin to
+TOP on the extracted array, the rest of TOP's and TOPD's capacitance from
+the whole core, every string tap with the bias on VREFR, VREFR's and VREF's
+DC drops, the input's drop at 14 points from 0 to 1.3 V, the comparator's
+offset by a bisection, and its input noise. The noise is the
+preamplifier's and the latch's in quadrature, each an estimate from .noise,
+because ngspice's devices are silent in transient. VDD, VREF and VCM are
+the run's own. The model is built once with Verilator (`make model`) and
+converts 71,300 to 126,000 inputs a second on one core, with eight runs at
+once (the 41 model runs of the CI run of commit bb4fd74).
 
 8.2 Planted faults
 ------------------
 
-Five planted faults are applied to copies of the project by `signoff`, each
-as a patch that says it is a deliberate test bug. The table gives each fault
-and the item that must fail.
+Six planted faults are applied to copies of the project by `signoff`, each
+as a patch that says it is a deliberate test bug. The first four belong to
+signoff/bankcapsar.toml and the last two to signoff/cdac_array.toml. The
+table gives each fault, the item that must fail and the figure that caught
+it in the CI run of commit bb4fd74.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 20 38 20 22
 
    * - Fault
      - Slip
      - Must fail
+     - Caught in CI
    * - fault_circuit
      - a tap-mux pmos drawn with the standard-Vt model
      - ron_mux
+     - 1219 kOhm at ss (limit 42)
    * - fault_circuit_model
      - one string segment drawn 18.1 um long instead of 12.1 um
      - dnl_model_typical (a figure of the model)
+     - 0.494 LSB at tt (limit 0.3)
    * - fault_logic
      - the trial bit is kept on a 0 decision
      - logic_bench
+     - 1022 failures (limit 0)
+   * - fault_logic_order
+     - SMP opened one cycle early, so the bottom plates open half a cycle before the top plate
+     - logic_bench
+     - 6151 failures (limit 0)
    * - top_via_missing
      - a missing via on the array's top-plate route
      - LVS of cdac_array
+     - caught (faults check, 2 of 2 passed)
    * - shield_gap
      - a missing shield under a TOP line
      - unit_spread
+     - caught (as above)
 
 9 Layout of the array
 =====================
@@ -637,36 +806,62 @@ units with both plates at VSS. Each thermometer pair (units 2k and 2k+1) is
 point-symmetric about the array's centre, so a linear gradient cancels in
 every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
 this placement, against 0.17 LSB for the same tiles filled row by row
-(`make layout`). TOP runs on metal5, one line a column joined at the north
-edge, with metal5 VSS lines between the TOP lines and a metal4 VSS sheet
-below them. Each bottom plate leaves on its own metal2 lead at the south
-edge.
+(`make layout` in the CI run of commit bb4fd74). TOP runs on metal5, one
+line a column joined at the north edge, with metal5 VSS lines between the
+TOP lines and a metal4 VSS sheet below them. Each bottom plate leaves on its
+own metal2 lead at the south edge.
 
 .. figure:: cdac_array.png
 
-   The drawn unit array (generated by `make layout`).
+   The drawn unit array (layout from layout/cdac_array.tcl, drawn by
+   ``make datasheet-plots``).
 
 10 Limitations
 ==============
 
-The held top plate droops 4.04 LSB over 2 us at ff, 1.7 V, 125 C with TOP at
-1.5 V, because the top switch's LVT pmos then sees only 0.2 V of reverse gate
-drive (``make crossings`` at commit ead359f, transistors, array extracted).
-In conversion the top plate reaches at most 1.40 V at a 1.7 V supply, and only for the first
-decision's cycle. Both far-end conversions are exact at every crossing.
-Three changes of the top switch were tried (two pmos in series, a
-standard-Vt pmos, and a bootstrapped nmos with no pmos) and none holds every
-figure. The bootstrapped nmos mends the leak but needs its capacitor charged
-before the first hold, which the reset does not do, so the miss stands on
-signoff/pending with its best figure.
+The held top plate at 1.5 V with the switch off droops 1.74 LSB over 2 us
+at ff, 1.7 V, 125 C, because the top switch's LVT pmos then sees
+Vsg = -0.2 V and leaks (``make crossings`` at commit 5a85330, transistors,
+array extracted). The same row gives 0.44 LSB at ff, 1.9 V, -40 C and
+0.38 LSB at tt with high resistors and capacitors, but there the figure is
+not leakage. In copies of those runs with TOP written out, 0.43 and
+0.38 LSB fall in the 20 ns after the bench's first reading, while the
+preamplifier's larger pair still settles and draws charge from the plate,
+and 0.012 and 0.004 LSB in the 2 us after (design note "The held top plate
+drooped 4 LSB at the 1.7 V hot crossings", section "After the comparator
+work"). A conversion does not hold the plate there. At ff, 1.7 V, 125 C,
+with an input at the centre of code 1, the top plate reaches at most
+1.377 V, during the first decision, and drifts 0.011 LSB from its
+charge-conservation value over the whole conversion (same crossings run).
+Both far-end conversions are exact at every crossing. Three changes of the
+top switch were tried (two pmos in series, a standard-Vt pmos, and a
+bootstrapped nmos with no pmos) and none holds every figure. The
+bootstrapped nmos mends the leak but needs its capacitor charged before the
+first hold, which the reset does not do, so the miss stands on
+signoff/pending with its figures.
+
+The model holds TOPD fixed, so it refers the comparator's offset and noise
+to VIN through the top plate's attenuation (0.815 at tt and 0.833 at ss in
+the CI run of commit bb4fd74), where the comparator sees 0.765 and 0.786.
+The offset and noise at VIN in the model's code-density and sine figures
+are therefore about 6 % low (design note "The comparator sees less
+attenuation than the model's TOP", whose scratch .ac run gave 0.832 and
+0.794 at tt, 5 %). The comparator rows are not affected, because each
+bench refers its figures through its own attenuation.
 
 The power figure leaves out the logic's junction and wire capacitance,
-because the cell library's netlists carry no junction areas. The 78.6 uA
-(power bench, CI run of commit e779318) holds the logic's current without
+because the cell library's netlists carry no junction areas. The 109.3 uA
+(power bench, CI run of commit bb4fd74) holds the logic's current without
 that capacitance. The logic's share was not measured separately.
 
-The model's comparator noise is an estimate from .noise over the
-preamplifier's band, because ngspice's devices make no noise in transient
-and it has no periodic noise analysis. The model holds no settling error,
-so its figures hold only while the DAC settles within its half cycle, which
-the settle bench shows at ss.
+The model's comparator noise is an estimate from .noise of the
+preamplifier over its band and of the latch over its integration time,
+because ngspice's devices make no noise in transient and it has no periodic
+noise analysis. The model holds no settling error, so its figures hold only
+while the DAC settles within its half cycle, which the settle bench shows at
+ss.
+
+The quiet setting was judged with the comparator alone. In the core the
+kick of LCLK reaches TOP and TOPD unequally, which the quiet bench does not
+hold, so its effect on a 12-bit decision is not measured (design note "A
+slower latch moved the converter's test-mode flip at ff").

@@ -218,8 +218,11 @@ The table below holds one row a finding.
        series, a standard-Vt pmos beside a wider nmos, and a bootstrapped
        nmos with no pmos. The last mends the leak (0.10 LSB at ff, 1.7 V,
        125 C) but its capacitor is never charged while reset holds the
-       switch on. In conversion TOP reaches at most 1.40 V at 1.7 V, for one
-       cycle.
+       switch on. In a conversion of the centre of code 1 TOP stands highest
+       for the first decision's cycle only: 1.377 V at ff, 1.7 V, 125 C
+       (``make crossings`` at 5a85330), and 1.417 V at ss, 1.7 V, 125 C
+       before the comparator work (design note "The held top plate's droop
+       was not the converter's").
      - ``make crossings``, row top_droop, and the convert at both far ends.
      - Unmet: 1.74 LSB at ff, 1.7 V, 125 C (leakage), and 0.44 and 0.38 LSB
        at ff, 1.9 V, -40 C and tt with high resistors and capacitors (the

@@ -26,8 +26,10 @@ layout-gds:
 	@test -s $(LAYOUT_GDS) && test -s $(LAYOUT_PLACE) \
 	  || { cat $(LAYOUT_LOG); echo "layout: Magic wrote no $(LAYOUT_GDS)"; exit 1; }
 
+# The design run writes under build/layout/signoff, so that it leaves the
+# last whole sign-off's record in build/signoff/cdac_array as it was.
 layout: layout-gds
-	signoff run signoff/cdac_array.toml --only drc,lvs,pex
+	signoff run signoff/cdac_array.toml --only drc,lvs,pex --out $(LAYOUT_BUILD)/signoff
 	$(PYTHON) layout/gradient_inl.py $(LAYOUT_PLACE)
 	$(KLAYOUT_PYTHON) layout/cdac_array_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 

@@ -245,7 +245,7 @@ def main(argv):
         worst_at, worst = density_of(located, DNL_ROW, greatest=True)
         linearity_plots.plot_density_pair(
             [nominal, worst], [f"{nominal_at}, no mismatch", f"{worst_at}, worst DNL of the seeds"],
-            "Code density of the model, 256 hits a code", args.run, args.dnl_png)
+            "Code density of the model, 262,144 conversions a run", args.run, args.dnl_png)
         sine_at, sine = spectrum_of(located, SNDR_ROW)
         linearity_plots.plot_spectrum(
             sine, model_bench.SINE_CYCLES, model_bench.SINE_CODES, RATE_KSPS,

@@ -22,3 +22,8 @@ in the same run, and refer their figures to VIN through it; the model
 bench's vos_lsb and vn_rms_lsb use those of the offset and noise runs. The
 model itself still holds TOPD fixed, so its code-density and sine figures
 carry the 5 % shortfall; the model's parameters are unchanged.
+
+In the CI run of bb4fd74, with the preamp of the noise work, the agree
+bench's block runs give TOP's attenuation as 0.794, 0.815 and 0.833 at ff,
+tt and ss (0.55957 V input), and the comparator bench its own, plates to
+TOPD - TOP, as 0.742, 0.765 and 0.786: 6 to 7 % less at each corner.
