@@ -201,6 +201,13 @@ two layout faults, took about 5 s of wall time.
 | fault_logic_order | 1 (logic, in a copy) | 38.5 s | 38.5 s | 0.64 min | 16.1 min | 16.7 min |
 | all | 221 | | | 122.7 min | | 16.7 min |
 
+A second `.ci/run`, on a clean clone of commit 25a19df (the documents of
+this release, the agree and transition benches' shared function and `make
+layout` writing its design run under build/layout), was green in 18.2 min
+with both configurations SIGNOFF PASS, the same figures in every row, and
+115.8 core-minutes over 221 runs, the last ending 15.8 min after the first
+began.
+
 Times of first start and last end count from the first run's start in
 signoff/bankcapsar.toml's spec check. The agree and transition benches make
 the same transistor runs as the convert and testmode benches, through the
