@@ -374,7 +374,7 @@ The table below holds one row a finding.
    * - T4
      - The comparator benches assumed an attenuation of 0.92; the extracted
        array gives about 0.8, so the offset row held 2.54 mV at VIN against
-       the plan's 2.5 mV, and the 0.1 LSB decision test was 0.11 LSB.
+       the budget's 2.5 mV, and the 0.1 LSB decision test was 0.11 LSB.
      - medium
      - Each comparator bench measures its own attenuation in the same run,
        plates to TOPD - TOP at the run's corner, and refers its figures to
@@ -405,7 +405,7 @@ The table below holds one row a finding.
    * - T6
      - The noise run held the StrongARM in reset, so the latch's own noise
        was left out, and the preamp alone gave 0.27 to 0.28 LSB at ss,
-       125 C against the plan's 0.25 LSB.
+       125 C against the noise budget's 0.25 LSB.
      - high
      - The noise deck adds the latch's input noise in its sensing phase,
        divided by the preamp's gain, in quadrature, and prints both parts
