@@ -23,10 +23,11 @@ voltage as its sample, and code 1 sits where the drop is near zero.
 
 ## Fix
 
-A DC block run (benches/blocks/input.sp) gives the drop at 14 source
-voltages from 0 to 1.3 V, and model/adc_core.sv samples the source less
-this drop, linear between the points. Every model, agree and transition run
-makes it (about 4 to 6 s). The reruns gave gaps of 0.062 and 0.060 LSB at
+A DC block run gives the drop at 14 source voltages from 0 to 1.3 V, and
+model/adc_core.sv samples the source less this drop, linear between the
+points. It was first a deck of its own (about 4 to 6 s a run); the sweep
+now opens the core block run (benches/blocks/core.sp), which every model,
+convert and transition run makes. The reruns gave gaps of 0.062 and 0.060 LSB at
 tt, 0.127 and 0.125 LSB at ss, and 0.074 and 0.201 LSB at ff (codes 1 and
 512); at ff the model's transition into 512 moved to 512.11 LSB.
 
