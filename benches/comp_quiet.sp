@@ -28,7 +28,8 @@ Vlclk  lclk  0  pulse(0 {vdd} {t0+tlclk-0.1n} 0.2n 0.2n {tper-tlclk-0.2n} {tper}
 * ---- DAC stand-in: the 32 bottom plates on one node ------------------------
 * Calibration pulse of dcal, then +s and -s held for the settled outputs,
 * then VIN-referred steps 20 ns after each decision's first clock edge:
-* -dl, +s, -s, +dl, -s, +s, -s, +s.
+* -dl, +s, -s, +dl, -s, +s, -s, +s, and the same-sign pairs +s held, -dl,
+* -s, -s held, +dl, +s (V3).
 Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal} {tcal2+1n} {b0}
 + {tsp} {b0} {tsp+1n} {b0+ds} {tsm} {b0+ds} {tsm+1n} {b0-ds}
 + {t0+20n} {b0-ds} {t0+21n} {b0-dl}
@@ -38,7 +39,11 @@ Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal}
 + {t0+4*tper+20n} {b0+dl} {t0+4*tper+21n} {b0-ds}
 + {t0+5*tper+20n} {b0-ds} {t0+5*tper+21n} {b0+ds}
 + {t0+6*tper+20n} {b0+ds} {t0+6*tper+21n} {b0-ds}
-+ {t0+7*tper+20n} {b0-ds} {t0+7*tper+21n} {b0+ds})
++ {t0+7*tper+20n} {b0-ds} {t0+7*tper+21n} {b0+ds}
++ {t0+9*tper+20n} {b0+ds} {t0+9*tper+21n} {b0-dl}
++ {t0+10*tper+20n} {b0-dl} {t0+10*tper+21n} {b0-ds}
++ {t0+12*tper+20n} {b0-ds} {t0+12*tper+21n} {b0+dl}
++ {t0+13*tper+20n} {b0+dl} {t0+13*tper+21n} {b0+ds})
 Rb   b_src  b   10k                    ; about 0.4 pF of plates: 4 ns, 0.1 LSB in 35 ns
 Rbd  0      bd  10k                    ; the dummy's plates alike, so that reset injects alike
 
@@ -62,8 +67,8 @@ set num_threads=1
 * TOP and TOPD float: at the default reltol a 0.5 V swing left 0.1 mV of
 * charge error on them.
 option reltol=1e-5
-save v(lclk) v(q) v(qb) v(topd) v(top) v(outp) v(outn) vvdd#branch vrefr#branch
-tran 0.1n 4.6u 0 0.5n
+save v(lclk) v(q) v(qb) v(xlat.sb) v(xlat.rb) v(topd) v(top) v(outp) v(outn) vvdd#branch vrefr#branch
+tran 0.1n 6.1u 0 0.5n
 
 let tp = 250n
 let tl = 187.5n
@@ -92,31 +97,56 @@ meas tran om find vod at=2.59u > /dev/null
 meas tran im find vid at=2.59u > /dev/null
 let preamp_gain = (op - om)/(ip - im)
 
-* recovery after each full-scale decision: the last time the output is
-* further than 0.1 LSB12 at VIN from its settled value, from the plates' step
+* recovery after each full-scale decision, in units of the 0.1 LSB12
+* tolerance at VIN: the error 0.5 ns before LCLK rises, and the time from the
+* plates' step after which the output stays within the band (V2). The search
+* ends 0.5 ns before LCLK falls, since the latch's reset then kicks the
+* output by up to 2 tolerances at ss. An output outside the band there
+* counts the window's whole 229.5 ns.
 let tol = preamp_gain*attenuation*ds_c
-let ep = abs(vod - op) - tol
-let em = abs(vod - om) - tol
+let ep = abs(vod - op)/tol
+let em = abs(vod - om)/tol
+
 let ta = t0 + tp + 20n
 let tb = t0 + tp + tl - 0.5n
-meas tran r1 when ep=0 cross=last from=$&ta to=$&tb > /dev/null
+let tc = t0 + 2*tp - 0.5n
+meas tran e1 find ep at=tb > /dev/null
+meas tran w1 find ep at=tc > /dev/null
+if w1 gt 1
+  let r1 = tc - ta
+else
+  meas tran r1 when ep=1 cross=last from=$&ta to=$&tc > /dev/null
+  let r1 = r1 - ta
+end
+
 let ta = t0 + 4*tp + 20n
 let tb = t0 + 4*tp + tl - 0.5n
-meas tran r4 when em=0 cross=last from=$&ta to=$&tb > /dev/null
-let r1 = r1 - (t0 + tp + 20n)
-let r4 = r4 - (t0 + 4*tp + 20n)
-let t_recover_ns = 1e9*((r1 gt r4)*r1 + (r1 le r4)*r4)
+let tc = t0 + 5*tp - 0.5n
+meas tran e4 find em at=tb > /dev/null
+meas tran w4 find em at=tc > /dev/null
+if w4 gt 1
+  let r4 = tc - ta
+else
+  meas tran r4 when em=1 cross=last from=$&ta to=$&tc > /dev/null
+  let r4 = r4 - ta
+end
 
-* decisions: sign of the input, and whether the resolve time counts
-compose sgn values 1 0 1 0 1 0 1 0
-compose small values 0 1 1 0 1 1 1 1
+let t_recover_ns = 1e9*((r1 gt r4)*r1 + (r1 le r4)*r4)
+let error_at_lclk_tol = (e1 gt e4)*e1 + (e1 le e4)*e4
+
+* decisions: sign of the input, and whether the resolve time counts (a
+* 0.1 LSB12 decision that moves Q). Q holds through a repeated sign, so each
+* decision is also judged on the set and reset pulses, sb and rb, that the
+* StrongARM gives the SR latch.
+compose sgn   values 1 0 1 0 1 0 1 0 0 1 1 1 0 0
+compose timed values 0 1 1 0 1 1 1 1 0 0 0 0 0 0
 let errs = 0
 let tworst = 0
 let k = 0
-while k < 8
+while k < 14
   let tx = t0 + k*tp + tl - 5n
   meas tran c when v(lclk)=vh rise=1 td=tx > /dev/null
-  if small[k]
+  if timed[k]
     meas tran rq when v(q)=vh cross=1 td=c > /dev/null
     meas tran rb when v(qb)=vh cross=1 td=c > /dev/null
     let r = (rq gt rb)*rq + (rq le rb)*rb - c
@@ -125,8 +155,11 @@ while k < 8
   let ts = c + tp - tl - 1n
   meas tran sq find v(q) at=ts > /dev/null
   meas tran sqb find v(qb) at=ts > /dev/null
-  let right = sgn[k]*((sq gt vh) and (sqb lt vh)) + (1 - sgn[k])*((sq lt vh) and (sqb gt vh))
-  let errs = errs + 1 - right
+  meas tran setb find v(xlat.sb) at=ts > /dev/null
+  meas tran resetb find v(xlat.rb) at=ts > /dev/null
+  let held = sgn[k]*((sq gt vh) and (sqb lt vh)) + (1 - sgn[k])*((sq lt vh) and (sqb gt vh))
+  let pulse = sgn[k]*((setb lt vh) and (resetb gt vh)) + (1 - sgn[k])*((setb gt vh) and (resetb lt vh))
+  let errs = errs + 1 - (held and pulse)
   let k = k + 1
 end
 
@@ -137,6 +170,7 @@ print attenuation
 print step_uv
 print preamp_gain
 print t_recover_ns
+print error_at_lclk_tol
 print t_resolve_ns
 print decision_errors
 print i_comp_ua

@@ -22,9 +22,10 @@ Vrst   rst   0  pwl(0 0 1u {vdd} 1.3u {vdd} 1.3002u 0)
 Vlclk  lclk  0  pulse(0 {vdd} {t0+thalf-0.1n} 0.2n 0.2n {thalf-0.2n} {tper})
 
 * ---- DAC stand-in: the 32 bottom plates on one node ------------------------
-* VIN-referred steps 20 ns after LCLK falls: -dl, +s, -s, +dl, -s, +s, -s, +s
-* (TOP moves by the attenuation times each). The calibration pulse of dcal
-* from tcal to tcal2 gives the attenuation.
+* VIN-referred steps 20 ns after LCLK falls: -dl, +s, -s, +dl, -s, +s, -s, +s,
+* and the same-sign pairs +s held, -dl, -s, -s held, +dl, +s (V3). TOP moves
+* by the attenuation times each. The calibration pulse of dcal from tcal to
+* tcal2 gives the attenuation.
 Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal} {tcal2+1n} {b0}
 + {t0+20n} {b0} {t0+21n} {b0-dl}
 + {t0+tper+20n} {b0-dl} {t0+tper+21n} {b0+ds}
@@ -33,7 +34,11 @@ Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal}
 + {t0+4*tper+20n} {b0+dl} {t0+4*tper+21n} {b0-ds}
 + {t0+5*tper+20n} {b0-ds} {t0+5*tper+21n} {b0+ds}
 + {t0+6*tper+20n} {b0+ds} {t0+6*tper+21n} {b0-ds}
-+ {t0+7*tper+20n} {b0-ds} {t0+7*tper+21n} {b0+ds})
++ {t0+7*tper+20n} {b0-ds} {t0+7*tper+21n} {b0+ds}
++ {t0+9*tper+20n} {b0+ds} {t0+9*tper+21n} {b0-dl}
++ {t0+10*tper+20n} {b0-dl} {t0+10*tper+21n} {b0-ds}
++ {t0+12*tper+20n} {b0-ds} {t0+12*tper+21n} {b0+dl}
++ {t0+13*tper+20n} {b0+dl} {t0+13*tper+21n} {b0+ds})
 Rb   b_src  b   10k                    ; about 0.4 pF of plates: 4 ns, 0.1 LSB in 35 ns
 Rbd  0      bd  10k                    ; the dummy's plates alike, so that reset injects alike
 
@@ -57,8 +62,8 @@ set num_threads=1
 * TOP and TOPD float: at the default reltol a 0.5 V swing left 0.1 mV of
 * charge error on them.
 option reltol=1e-5
-save v(lclk) v(q) v(qb) v(topd) v(top) v(outp) v(outn) v(b) vvdd#branch vrefr#branch
-tran 0.05n 3.01u
+save v(lclk) v(q) v(qb) v(xlat.sb) v(xlat.rb) v(topd) v(top) v(outp) v(outn) v(b) vvdd#branch vrefr#branch
+tran 0.05n 3.76u
 
 let tp = 125n
 let th = 62.5n
@@ -80,16 +85,19 @@ meas tran ob find vod at=tb > /dev/null
 meas tran ib find vid at=tb > /dev/null
 let preamp_gain = (ob - oa)/(ib - ia)
 
-* decisions: sign of the input, and whether the resolve time counts
-compose sgn values 1 0 1 0 1 0 1 0
-compose small values 0 1 1 0 1 1 1 1
+* decisions: sign of the input, and whether the resolve time counts (a
+* 0.1 LSB decision that moves Q). Q holds through a repeated sign, so each
+* decision is also judged on the set and reset pulses, sb and rb, that the
+* StrongARM gives the SR latch.
+compose sgn   values 1 0 1 0 1 0 1 0 0 1 1 1 0 0
+compose timed values 0 1 1 0 1 1 1 1 0 0 0 0 0 0
 let errs = 0
 let tworst = 0
 let k = 0
-while k < 8
+while k < 14
   let tx = t0 + k*tp + th - 5n
   meas tran c when v(lclk)=vh rise=1 td=tx > /dev/null
-  if small[k]
+  if timed[k]
     meas tran rq when v(q)=vh cross=1 td=c > /dev/null
     meas tran rb when v(qb)=vh cross=1 td=c > /dev/null
     let r = (rq gt rb)*rq + (rq le rb)*rb - c
@@ -98,12 +106,15 @@ while k < 8
   let ts = c + th - 1n
   meas tran sq find v(q) at=ts > /dev/null
   meas tran sqb find v(qb) at=ts > /dev/null
-  let right = sgn[k]*((sq gt vh) and (sqb lt vh)) + (1 - sgn[k])*((sq lt vh) and (sqb gt vh))
-  let errs = errs + 1 - right
+  meas tran setb find v(xlat.sb) at=ts > /dev/null
+  meas tran resetb find v(xlat.rb) at=ts > /dev/null
+  let held = sgn[k]*((sq gt vh) and (sqb lt vh)) + (1 - sgn[k])*((sq lt vh) and (sqb gt vh))
+  let pulse = sgn[k]*((setb lt vh) and (resetb gt vh)) + (1 - sgn[k])*((setb gt vh) and (resetb lt vh))
+  let errs = errs + 1 - (held and pulse)
   let k = k + 1
 end
 
-* supply current over the eight cycles
+* supply current over the first eight cycles
 let te = t0 + 8*tp
 meas tran ivdd avg vvdd#branch from=t0 to=te > /dev/null
 meas tran iref avg vrefr#branch from=t0 to=te > /dev/null
