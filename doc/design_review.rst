@@ -500,6 +500,53 @@ The table below holds one row a finding.
        tt, ss, ff or any crossing. The comparator draws 67.2, 76.8 and
        90.7 uA in the 10-bit setting and 126.5, 144.5 and 167.4 uA in the
        quiet one (ss, tt, ff).
+   * - V2
+     - comparator_recovery_quiet took the last crossing of the 0.1 LSB12 band
+       between the plates' step and LCLK - 0.5 ns, so its figure could never
+       exceed its 167.5 ns limit. A slow preamp failed it only by giving no
+       figure, and an output that entered the band and drifted out before
+       LCLK gave the moment it left.
+     - medium
+     - comp_quiet prints the output's error 0.5 ns before LCLK in units of
+       the 0.1 LSB12 tolerance, the worse of the two full-scale recoveries,
+       held at 1 or less by a new row. The time search runs on to 0.5 ns
+       before LCLK falls, 229.5 ns from the step, and an output outside the
+       band there prints those 229.5 ns. It stops there because the latch's
+       reset kicks the output by up to 1.9 tolerances for about 1.2 ns (ss).
+     - comp_quiet, rows comparator_recovery_quiet and
+       comparator_error_at_lclk_quiet at tt, ss, ff and the crossings;
+       scratch copies with the quiet setting's 0.41 pF doubled and
+       quadrupled (two and six more MIM units of the same size), at ss.
+     - ``signoff sim`` of comp_quiet at commit ad8a87e: recovery 97.8, 112.1
+       and 84.9 ns at tt, ss and ff, as before, and error 0.013, 0.010 and
+       0.024. At the five crossings recovery 77.4 to 125.5 ns and error at
+       most 0.435 (ff, 1.7 V, 125 C, where TOPD - TOP itself settles at
+       31.45 uV against the 21.79 uV measured for the same input before the
+       overdrive). Twice the capacitance at ss:
+       189.3 ns, error 2.87 and 2 wrong decisions (the 0.1 LSB12 ones of the
+       other sign right after full scale), all three rows missed; the
+       bench before the change gave no figure there ("the measure r1, r4
+       found nothing"). Four times: 229.5 ns, error 94.0.
+   * - V3
+     - comparator.sp and comp_quiet.sp alternated the sign of every decision
+       (1 0 1 0 1 0 1 0), so a comparator that toggles, or whose memory
+       pushes each decision away from the last, made no error.
+     - medium
+     - Six decisions follow the eight in both benches, with the signs
+       0 1 1 1 0 0: the last 0.1 LSB input held for a second decision, full
+       scale, 0.1 LSB of the same sign, held again, full scale of the other
+       sign and 0.1 LSB of its sign, so that both kinds of same-sign pair
+       come in both signs. Q holds through a repeated decision, so each
+       decision is also judged on the StrongARM's set and reset pulses, and
+       the resolve time counts only the decisions that move Q (design note
+       "The decision benches timed Q, which holds through a repeated
+       decision").
+     - comparator, row comparator_decisions, and comp_quiet, row
+       comparator_decisions_quiet, at tt, ss, ff and the crossings.
+     - ``signoff sim`` of comparator and comp_quiet at commit ad8a87e: no
+       wrong decision in the 14 of either bench at tt, ss, ff or any of the
+       five crossings. One ngspice run at tt took 22.5 s (comparator, 16.6
+       to 17.9 s at a787f85) and 5.1 to 5.2 s (comp_quiet, 3.9 to 4.0 s).
 
 3 Offset split
 ==============
