@@ -10,7 +10,8 @@ review of the plan (R1 to R10), the second review after the first circuit
 (S1 to S4), the two cases of the second review of the plan (C1, C2), the
 cases found in the project's own work (P1 to P13), and the third review of
 the built specification (T1 to T9, T11 and U2; T10, a ground-bounce case,
-is owed with the drawn-core work, and U1, U3 and U4 with the 12-bit mode).
+is owed with the drawn-core work, and U1, U3 and U4 with the 12-bit mode),
+and the fourth review of the comparator work (V1 and V6).
 Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that answers it, and its result now. A result names
 its run. "CI" is the run of ``.ci/run`` on a clean clone of commit bb4fd74
@@ -106,17 +107,18 @@ The table below holds one row a finding.
      - medium
      - The testmode bench searches in 7 frames at code 1 and 5 at every
        other code, the convert bench judges one conversion, the ramps are
-       100 ns (P5, C1); the agree and transition benches take the convert and
-       testmode benches' runs of the same key (design note "The agree and
-       transition benches ran the converter's decks twice").
+       100 ns (P5, C1); one convert run makes both the transistor code and
+       the model's, and the transition bench runs its own testmode deck
+       (V1; design note "The agree bench repeated the converter's runs, then
+       read another bench's").
      - CI's run times, read from the run folders.
      - 122.7 core-minutes in CI over 221 runs (budget 150), the last run
        ending 16.7 min after the spec check began; the whole ``.ci/run``
        took 19.2 min on 8 cores (README, section Run times). 179.0
-       core-minutes before the cuts of design notes "The agree and transition
-       benches ran the converter's decks twice" and "The nine-frame input
-       search missed the testmode bench's time", in a ``signoff run`` of the
-       same design on the same machine.
+       core-minutes before the cuts of design notes "The agree bench
+       repeated the converter's runs, then read another bench's" and "The
+       nine-frame input search missed the testmode bench's time", in a
+       ``signoff run`` of the same design on the same machine.
    * - R9
      - 64 hits a code could not resolve the DNL stretch row.
      - low
@@ -500,6 +502,52 @@ The table below holds one row a finding.
        tt, ss, ff or any crossing. The comparator draws 67.2, 76.8 and
        90.7 uA in the 10-bit setting and 126.5, 144.5 and 167.4 uA in the
        quiet one (ss, tt, ff).
+   * - V1
+     - The agree and transition benches took the code and the flip from the
+       convert and testmode benches' run folders when a key of the run's
+       inputs matched (all 48 agree runs in the CI run of bb4fd74), so a
+       bench's figure was not made by its own run, and which figure
+       model_agreement read depended on which run signoff ended first.
+     - high
+     - The convert bench is one command bench: the convert deck through the
+       run's header and netlist, post.py convert, then the DC block runs and
+       the noiseless model at the same input. It prints code, code_model and
+       gap_lsb, and model_agreement reads convert.gap_lsb. The agree bench
+       and the run keys are gone, and the transition bench runs its own
+       testmode deck every time (design note "The agree bench repeated the
+       converter's runs, then read another bench's").
+     - Rows convert_typical, codes_16dc, model_agreement, top_plate_low and
+       top_plate_high from the convert bench; tests/test_blocks.py runs a
+       converter deck twice in one folder and checks that each call ran it.
+     - ``signoff sim signoff/bankcapsar.toml convert`` at tt, 0.55957 V:
+       code and code_model 477, gap_lsb 0, 27.4 s; at ss and ff, 0.000586
+       and 1.199414 V: codes 0 and 1023 from both, gap_lsb 0, top_min_v
+       0.18356 V and top_headroom_v 0.30435 V at ss as in CI, 32.0 to
+       36.1 s a run. ``make convert VIN=0.6 CORNER=ss TEMP=-40``: code 511,
+       code_model 512 (0.6 V is the ideal transition into code 512).
+   * - V6
+     - The model referred the comparator's offset and noise to VIN through
+       TOP's attenuation (0.815 tt, 0.833 ss), where the comparator decides
+       on TOP - TOPD (0.765, 0.786), so its code-density and sine figures
+       carried the comparator about 6 % low at VIN.
+     - medium
+     - The parameter file carries a_cmp, the offset run's attenuation from
+       the plates to TOP - TOPD, and the model decides in volts at VIN:
+       (V(TOPD) - V(TOP)) / a_top - vos / a_cmp + vn_rms / a_cmp N(0, 1) > 0,
+       with kT/C and charge sharing as before. A missing a_cmp, or one
+       outside 0 to 1, stops the model (design note "The comparator sees
+       less attenuation than the model's TOP").
+     - sndr_model and comparator_noise (model bench at ss, -40 and 125 C, 20
+       seeds each); dnl_model_typical; model_transition;
+       tests/test_transition_bench.py moves the built model's transition by
+       vos / a_cmp.
+     - ``signoff sim signoff/bankcapsar.toml model --corner ss --at
+       temp=-40,125 --samples 20``: sndr_model worst 58.716 dB (125 C,
+       sample 2; 58.716 to 60.146 dB) against 58.864 dB (125 C, sample 9;
+       58.864 to 60.329 dB) on the same seeds before; comparator_noise
+       0.140 to 0.230 LSB, unchanged. dnl_model_typical 0.087 LSB at tt.
+       model_transition at ss 0.081 LSB (code 1) and 0.079 LSB (code 512),
+       against 0.080 and 0.078 LSB before.
 
 3 Offset split
 ==============

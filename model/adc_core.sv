@@ -34,12 +34,16 @@ module adc_core (
     real vin_drop [0:N_DROP-1];    // its drop to the plates while sampling (V)
     real vos;                      // V(TOPD) - V(TOP) at which CMP changes (V)
     real vn_rms;                   // comparator input noise, .noise estimate (V rms)
+    real a_cmp;                    // comparator's attenuation, plates to TOP - TOPD
     real temp_c;                   // temperature (C)
     real seed;                     // noise seed
     real noise;                    // 1: noise drawn, 0: noiseless
 
     // derived once from them
     real c_sum;            // the 32 units (F)
+    real a_top;            // plates to TOP, the units' share of TOP
+    real vos_vin;          // comparator offset at VIN (V)
+    real vn_vin;           // comparator noise at VIN (V rms)
     real ktc_rms_top;      // kT/C on TOP (V rms)
     real ktc_rms_topd;     // kT/C on TOPD (V rms)
 
@@ -53,7 +57,7 @@ module adc_core (
         real         value;
         logic [31:0]       have_unit, have_tap;
         logic [N_DROP-1:0] have_grid, have_drop;
-        logic [8:0]        have;
+        logic [9:0]        have;
 
         have_unit = '0;
         have_tap  = 32'h1;
@@ -88,6 +92,7 @@ module adc_core (
             else if (name == "temp")       begin temp_c     = value; have[6] = 1'b1; end
             else if (name == "seed")       begin seed       = value; have[7] = 1'b1; end
             else if (name == "noise")      begin noise      = value; have[8] = 1'b1; end
+            else if (name == "a_cmp")      begin a_cmp      = value; have[9] = 1'b1; end
             else $fatal(1, "adc_core: unknown parameter %s in %s", name, file);
         end
         $fclose(fd);
@@ -97,11 +102,16 @@ module adc_core (
         for (int k = 1; k < N_DROP; k++)
             if (!(vin_grid[k] > vin_grid[k - 1]))
                 $fatal(1, "adc_core: vin_grid of %s does not rise at point %0d", file, k);
+        if (!(a_cmp > 0.0 && a_cmp <= 1.0))
+            $fatal(1, "adc_core: a_cmp of %s is not an attenuation: %g", file, a_cmp);
         rng = 64'h9E3779B97F4A7C15 * (longint'(seed) + 1);
 
         c_sum = 0.0;
         for (int i = 0; i < 32; i++)
             c_sum += c_unit[i];
+        a_top   = c_sum / (c_sum + c_top);
+        vos_vin = vos / a_cmp;
+        vn_vin  = vn_rms / a_cmp;
         ktc_rms_top  = $sqrt(K_BOLTZMANN * (temp_c + 273.15) / (c_sum + c_top));
         ktc_rms_topd = $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_topd);
     end
@@ -184,6 +194,10 @@ module adc_core (
     // ---- decision --------------------------------------------------------
     // V(TOP)  = VCM + ktc_top + sum c_unit[i] (Vb[i] - vin_held) / (c_sum + c_top)
     // V(TOPD) = VCM + ktc_topd (the dummy's bottom plates stay at VSS)
+    // CMP     = (V(TOPD) - V(TOP)) / a_top - vos / a_cmp + vn_rms / a_cmp * N(0, 1) > 0
+    // Both sides are at VIN. The comparator's offset and noise go through its
+    // own attenuation a_cmp, which is lower than a_top because the preamp's
+    // Miller capacitance pulls TOPD along with TOP (V6).
     // A unit driven two ways, a tap select that is not one-hot while a unit
     // takes the tap, or a sample out of order gives an unknown decision.
     real vrefp, vb, charge, v_top, v_topd;
@@ -221,8 +235,8 @@ module adc_core (
         if (fault || bottom_first)
             CMP <= 1'bx;
         else if (noise != 0.0)
-            CMP <= (v_topd - v_top - vos + vn_rms * gauss()) > 0.0;
+            CMP <= ((v_topd - v_top) / a_top - vos_vin + vn_vin * gauss()) > 0.0;
         else
-            CMP <= (v_topd - v_top - vos) > 0.0;
+            CMP <= ((v_topd - v_top) / a_top - vos_vin) > 0.0;
     end
 endmodule

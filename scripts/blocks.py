@@ -9,8 +9,6 @@ import re
 import subprocess
 import sys
 
-import runkey
-
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNITS    = 32
 TAPS     = 32
@@ -152,28 +150,19 @@ def run_deck(name, path, want, outdir, cond):
 
 
 def converter_deck(bench, deck, outdir):
-    """Figures of a converter deck (read by post.py BENCH) through this run's
-    header and netlist, and 1 when they were taken from the deck bench's run.
-
-    The deck bench's run of this run's name in the same sign-off folder is
-    that very run when its key is this run's (scripts/runkey.py): its
-    figures are taken. Else the deck runs here, and the second value is 0.
-    """
-    cond = conditions()
-    found = runkey.lookup(bench, deck, cond["header"], cond["netlist"], outdir, failure_lines)
-    if found:
-        words, twin = found
-        print(f"transistor figures from the {bench} run {twin}, of the same key")
-        try:
-            return {k: float(v) for k, v in words.items() if k != "key"}, 1
-        except ValueError:
-            raise BlockRunError(f"{twin}: a figure of {runkey.KEY_FILE} is not a number")
-    run_deck(bench, deck, [], outdir, cond)
+    """Figures of a converter deck through this run's header and netlist,
+    read by post.py BENCH in this run's folder. Its lines that are not
+    figures (the top plate's drift, a search with no flip) are printed."""
+    run_deck(bench, deck, [], outdir, conditions())
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "post.py"), bench],
-                            cwd=ROOT, capture_output=True, text=True)
+                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=outdir),
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BlockRunError(result.stderr.strip() or f"post.py {bench} failed")
-    return parse_figures(result.stdout), 0
+    for line in result.stdout.splitlines():
+        if not FIGURE.match(line):
+            print(line)
+    return parse_figures(result.stdout)
 
 
 # ---- parameters of the model -----------------------------------------------
@@ -195,7 +184,10 @@ def model_parameters(runs, cond, noise):
 
     c_top is what TOP carries beside the units: the core run gives TOP's
     whole capacitance and the share of it that the units hold (the
-    attenuation, VIN to TOP with the bottom plates on VIN).
+    attenuation, VIN to TOP with the bottom plates on VIN). a_cmp is the
+    comparator's own attenuation, plates to TOP - TOPD, from the offset run,
+    which every model run makes: the model refers the comparator's offset
+    and noise to VIN through it (V6).
     """
     units, string, core, offset = (runs[k] for k in ["units", "string", "core", "offset"])
     params = [("c_unit", i, 1e-15 * units[f"unit_ff_{i}"]) for i in range(UNITS)]
@@ -208,6 +200,7 @@ def model_parameters(runs, cond, noise):
                ("vref_drop", 0, 1e-6 * core["vref_drop_uv"]),
                ("vos", 0, 1e-3 * offset["vos_mv"]),
                ("vn_rms", 0, 1e-6 * noise_sum(runs["noise"]) if noise else 0.0),
+               ("a_cmp", 0, offset["attenuation"]),
                ("temp", 0, cond["temp"]),
                ("seed", 0, cond["seed"]),
                ("noise", 0, 1 if noise else 0)]
@@ -245,8 +238,9 @@ def block_figures(params, runs, vref):
 
     The comparator's offset and noise are referred to VIN through the
     attenuation that its own run measured, plates to TOP - TOPD (T4), which
-    is lower than the model's plates to TOP: the preamp's Miller capacitance
-    pulls TOPD along with TOP.
+    is lower than plates to TOP: the preamp's Miller capacitance pulls TOPD
+    along with TOP. The offset run's is the model's a_cmp (vos_attenuation),
+    and the noise run's is printed beside it (vn_attenuation).
     """
     value = {}
     for name, index, v in params:
@@ -268,8 +262,8 @@ def block_figures(params, runs, vref):
         "vin_drop_max_uv": 1e6 * max(abs(value["vin_drop"][k]) for k in range(DROPS)
                                      if -1e-9 <= value["vin_grid"][k] <= vref + 1e-9),
         "vos_mv": 1e3 * value["vos"][0],
-        "vos_attenuation": runs["offset"]["attenuation"],
-        "vos_lsb": value["vos"][0] / runs["offset"]["attenuation"] / lsb,
+        "vos_attenuation": value["a_cmp"][0],
+        "vos_lsb": value["vos"][0] / value["a_cmp"][0] / lsb,
     }
     if value["noise"][0]:
         noise = runs["noise"]

@@ -6,8 +6,6 @@ import math
 import os
 import sys
 
-import runkey
-
 NBITS           = 10
 FULL            = 1 << NBITS
 SEARCH_STEP_LSB = 0.125    # the testmode bench's input search: its last step
@@ -423,7 +421,6 @@ def post_power():
 BENCHES = {"convert": post_convert, "testmode": post_testmode,
            "ripple": post_ripple,
            "power": post_power}
-KEYED = {"convert": "benches/convert.sp", "testmode": "benches/testmode.sp"}
 
 
 # ---- command ---------------------------------------------------------------
@@ -436,10 +433,6 @@ def main(argv):
     except BenchDataError as e:
         print(f"post.py {argv[1]}: {e}", file=sys.stderr)
         return 1
-    if argv[1] in KEYED:
-        # the run's key beside its figures, for the benches that make the
-        # same run (scripts/runkey.py)
-        runkey.write(os.environ["SIGNOFF_DIR"], KEYED[argv[1]], figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -69,11 +69,8 @@ def read_flip(figures):
 
 
 def transistor_flip(outdir):
-    """The testmode deck's flip through the run's header and netlist, and 1
-    when it was the testmode bench's own run (blocks.converter_deck; the
-    testmode bench runs code 512 at each corner)."""
-    figures, reused = blocks.converter_deck("testmode", TESTMODE, outdir)
-    return read_flip(figures), reused
+    """The testmode deck's flip through this run's header and netlist."""
+    return read_flip(blocks.converter_deck("testmode", TESTMODE, outdir))
 
 
 # ---- figures ---------------------------------------------------------------
@@ -100,9 +97,8 @@ def measure(outdir, code_word, vref_word):
     lsb = float(vref_word) / (1 << blocks.NBITS)
     block_figures = blocks.run_blocks(outdir, noise=False)
     model_v = model_transition(outdir, code, lsb)
-    transistor_v, reused = transistor_flip(outdir)
-    return {**transition_figures(model_v, transistor_v, lsb), "testmode_run_reused": reused,
-            **block_figures}
+    transistor_v = transistor_flip(outdir)
+    return {**transition_figures(model_v, transistor_v, lsb), **block_figures}
 
 
 def main():

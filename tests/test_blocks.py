@@ -13,8 +13,8 @@ from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
-import agree_bench  # noqa: E402
 import blocks  # noqa: E402
+import convert_bench  # noqa: E402
 import model_bench  # noqa: E402
 
 LSB = 1.2 / 1024
@@ -151,12 +151,69 @@ class Decks(unittest.TestCase):
                 self.run_fake(script, ["vos_mv"])
 
 
+# ---- converter decks -------------------------------------------------------
+# A stand-in post.py: one line of prose, the code, and the decks run so far.
+FAKE_POST = """import os
+print("TOP drift +0.0100 LSB at VIN over the conversion")
+print("code = 477")
+with open(os.path.join(os.environ["SIGNOFF_DIR"], "runs.txt")) as f:
+    print(f"runs = {len(f.read().split())}")
+"""
+
+
+class ConverterDeck(unittest.TestCase):
+    def test_runs_its_own_deck(self):
+        """Each call runs the deck in its own folder and reads it there."""
+        with tempfile.TemporaryDirectory() as root:
+            tools = os.path.join(root, "tools")
+            os.makedirs(tools)
+            write_script(tools, "ngspice", "echo run >> runs.txt\n")
+            os.makedirs(os.path.join(root, "benches"))
+            os.makedirs(os.path.join(root, "scripts"))
+            with open(os.path.join(root, "benches", "convert.sp"), "w") as f:
+                f.write("title\nR1 a 0 1k\n")
+            with open(os.path.join(root, "scripts", "post.py"), "w") as f:
+                f.write(FAKE_POST)
+            header, netlist = os.path.join(root, "h.spice"), os.path.join(root, "n.spice")
+            for path in [header, netlist]:
+                open(path, "w").close()
+            env = {"PATH": tools + os.pathsep + os.environ["PATH"], "SIGNOFF_HEADER": header,
+                   "SIGNOFF_NETLIST": netlist, "SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "-40",
+                   "SIGNOFF_VREF": "1.2", "SIGNOFF_SEED": "", "SIGNOFF_DIR": "/nonexistent"}
+            out = os.path.join(root, "out")
+            os.makedirs(out)
+            with mock.patch.dict(os.environ, env), mock.patch.object(blocks, "ROOT", root), \
+                 contextlib.redirect_stdout(io.StringIO()) as printed:
+                first = blocks.converter_deck("convert", "benches/convert.sp", out)
+                second = blocks.converter_deck("convert", "benches/convert.sp", out)
+            self.assertEqual((first, second), ({"code": 477.0, "runs": 1.0},
+                                               {"code": 477.0, "runs": 2.0}))
+            self.assertEqual(printed.getvalue().splitlines(),
+                             ["TOP drift +0.0100 LSB at VIN over the conversion"] * 2)
+
+    def test_convert_figures(self):
+        transistors = {"code": 477.0, "abs_error_lsb": 0.0, "top_min_v": 0.5,
+                       "top_headroom_v": 0.4}
+        figures = convert_bench.convert_figures(transistors, 478, {"attenuation": 0.83})
+        self.assertEqual(list(figures)[:3], ["code", "code_model", "gap_lsb"])
+        self.assertEqual((figures["code"], figures["code_model"], figures["gap_lsb"]), (477, 478, 1))
+        self.assertEqual((figures["abs_error_lsb"], figures["top_min_v"], figures["top_headroom_v"],
+                          figures["attenuation"]), (0.0, 0.5, 0.4, 0.83))
+        figures = convert_bench.convert_figures(dict(transistors, code=480.0), 478, {})
+        self.assertEqual(figures["gap_lsb"], 2)
+
+    def test_convert_needs_a_code(self):
+        with mock.patch.object(blocks, "converter_deck", lambda *a: {"top_min_v": 0.5}), \
+             self.assertRaises(blocks.BlockRunError):
+            convert_bench.transistor_figures(".")
+
+
 # ---- parameters and figures ------------------------------------------------
 class Parameters(unittest.TestCase):
     def test_values(self):
         params = blocks.model_parameters(block_runs(), COND, noise=True)
         value = {(name, index): v for name, index, v in params}
-        self.assertEqual(len(params), 32 + 2 + 31 + 2 * 14 + 7)
+        self.assertEqual(len(params), 32 + 2 + 31 + 2 * 14 + 8)
         self.assertAlmostEqual(value[("vin_grid", 6)], 0.6)
         self.assertAlmostEqual(value[("vin_drop", 6)], -60e-6)
         self.assertAlmostEqual(value[("c_unit", 5)], 36e-15, delta=1e-21)
@@ -167,6 +224,8 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(value[("vref_drop", 0)], 2e-6)
         self.assertAlmostEqual(value[("vos", 0)], -2e-3)
         self.assertAlmostEqual(value[("vn_rms", 0)], 200e-6)
+        # the comparator's own attenuation, the offset run's, not the core's 0.8
+        self.assertEqual(value[("a_cmp", 0)], 0.75)
         self.assertEqual([value[(k, 0)] for k in ["temp", "seed", "noise"]], [27.0, 3, 1])
 
     def test_noise_sum(self):
@@ -237,13 +296,13 @@ class ModelRuns(unittest.TestCase):
         self.assertAlmostEqual(float(args["hi"]), 1030 * LSB, places=12)
 
     def dc_code(self, script):
-        """agree_bench.model_code with `script` as the model."""
+        """convert_bench.model_code with `script` as the model."""
         supplies = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.9"}
         with tempfile.TemporaryDirectory() as folder:
             model = write_script(folder, "model_tb", script)
             with mock.patch.object(model_bench, "MODEL", model), \
                  mock.patch.dict(os.environ, supplies):
-                return agree_bench.model_code(folder, 0.55957)
+                return convert_bench.model_code(folder, 0.55957)
 
     def test_dc_code(self):
         self.assertEqual(self.dc_code('for a; do case $a in +out=*) printf "477\\n477\\n" > '
@@ -265,7 +324,7 @@ class ModelRuns(unittest.TestCase):
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": "", "SIGNOFF_VIN": ""}), \
              contextlib.redirect_stderr(io.StringIO()) as err:
             self.assertEqual(model_bench.main(), 1)
-            self.assertEqual(agree_bench.main(), 1)
+            self.assertEqual(convert_bench.main(), 1)
         self.assertIn("must be set", err.getvalue())
 
 

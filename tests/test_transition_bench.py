@@ -100,8 +100,9 @@ class BuiltModel(unittest.TestCase):
         if not os.access(model_bench.MODEL, os.X_OK):
             self.fail(f"{model_bench.MODEL} is not built: run make model")
 
-    def transition(self, code, drop_of=None, leave_out=None):
-        """Bisected transition in LSB with vin_drop(v) = drop_of(v), in V."""
+    def transition(self, code, drop_of=None, leave_out=None, values=None):
+        """Bisected transition in LSB with vin_drop(v) = drop_of(v), in V,
+        and the single parameters in `values` set."""
         with open(IDEAL) as f:
             lines = f.read().splitlines()
         grid = {}
@@ -116,6 +117,8 @@ class BuiltModel(unittest.TestCase):
                 continue
             if name == "vin_drop" and drop_of:
                 line = f"vin_drop {index} {drop_of(grid[int(index)]):.10g}"
+            if values and name in values:
+                line = f"{name} {index} {values[name]:.10g}"
             out.append(line)
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "params.txt"), "w") as f:
@@ -142,6 +145,22 @@ class BuiltModel(unittest.TestCase):
     def test_missing_drop_fails(self):
         with self.assertRaises(blocks.BlockRunError):
             self.transition(512, leave_out="vin_drop")
+
+    def test_offset_through_comparator_attenuation(self):
+        # 0.3 LSB at the comparator's inputs through its own attenuation of
+        # 0.75 is 0.4 LSB at VIN; through TOP's 0.9167 it would be 0.327
+        vos = 0.3 * LSB
+        self.assertAlmostEqual(self.transition(512, values={"vos": vos, "a_cmp": 0.75}),
+                               512.4, delta=2e-4)
+        self.assertAlmostEqual(self.transition(1, values={"vos": -vos, "a_cmp": 0.75}),
+                               0.6, delta=2e-4)
+
+    def test_comparator_attenuation_checked(self):
+        for value in [0.0, -0.8, 1.5]:
+            with self.assertRaises(blocks.BlockRunError, msg=value):
+                self.transition(512, values={"a_cmp": value})
+        with self.assertRaises(blocks.BlockRunError):
+            self.transition(512, leave_out="a_cmp")
 
 
 # ---- transistors and figures -----------------------------------------------
