@@ -21,7 +21,7 @@ include layout/layout.mk
 include crossings/crossings.mk
 include model/model.mk
 include benches/logic/logic.mk
-include scripts/plots.mk
+include doc/plots/plots.mk
 
 .PHONY: all build convert testmode pytest signoff test clean
 all: build
@@ -30,10 +30,10 @@ build: logic model
 # ---- argument checks -------------------------------------------------------
 # A wrong VIN, CODE, CORNER or TEMP stops make at once with one line.
 ifneq ($(filter convert,$(MAKECMDGOALS)),)
-  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'VIN=$(VIN)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
+  ARGS_MSG := $(shell $(PYTHON) benches/args.py 'VIN=$(VIN)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
 endif
 ifneq ($(filter testmode,$(MAKECMDGOALS)),)
-  ARGS_MSG := $(shell $(PYTHON) scripts/args.py 'CODE=$(CODE)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
+  ARGS_MSG := $(shell $(PYTHON) benches/args.py 'CODE=$(CODE)' 'CORNER=$(CORNER)' 'TEMP=$(TEMP_C)')
 endif
 ifneq ($(ARGS_MSG),)
   $(error $(ARGS_MSG))

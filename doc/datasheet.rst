@@ -743,7 +743,7 @@ rising edge of LCLK every unit's bottom plate is at VREF, at the selected
 tap of the string or at ground, and the decision compares the top plates'
 difference with the comparator's offset and a seeded Gaussian noise draw.
 The parameters come from block runs at the same corner, temperature and
-seed (scripts/blocks.py). These are each unit's capacitance from its pin to
+seed (model/blocks.py). These are each unit's capacitance from its pin to
 TOP on the extracted array, the rest of TOP's and TOPD's capacitance from
 the whole core, every string tap with the bias on VREFR, VREFR's and VREF's
 DC drops, the input's drop at 14 points from 0 to 1.3 V, the comparator's

@@ -33,7 +33,7 @@ $(LOGIC_BUILD)/sar_logic_timed.vvp: $(COSIM_SRC) $(RTL_SRC)
 
 # Yosys: flatten, map flip-flops and logic to the tt Liberty, tie cells for
 # constants, buffers where two ports would share a net; the JSON netlist then
-# becomes SPICE in the kit's port order (scripts/hd_spice.py).
+# becomes SPICE in the kit's port order (rtl/hd_spice.py).
 $(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
 	@mkdir -p $(@D)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/sar_logic_hd.log -p "\
@@ -52,5 +52,5 @@ $(LOGIC_BUILD)/sar_logic_hd.json: $(RTL_SRC)
 # subcircuit's port order after VDD VSS, which Yosys's JSON does not keep.
 SAR_LOGIC_PORTS := CLK RST_N TEST_EN FCODE CMP DOUT DONE CMP_OUT SMP_TOP SMP UP DN TAP TSEL LCLK
 
-$(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json scripts/hd_spice.py rtl/rtl.mk
-	$(PYTHON) scripts/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@ "$(SAR_LOGIC_PORTS)"
+$(LOGIC_BUILD)/sar_logic_hd.spice: $(LOGIC_BUILD)/sar_logic_hd.json rtl/hd_spice.py rtl/rtl.mk
+	$(PYTHON) rtl/hd_spice.py $< $(HD_SPICE) sar_logic sar_logic_hd $@ "$(SAR_LOGIC_PORTS)"

@@ -12,7 +12,7 @@ import unittest
 from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import blocks  # noqa: E402
 import convert_bench  # noqa: E402
 import model_bench  # noqa: E402
@@ -169,10 +169,9 @@ class ConverterDeck(unittest.TestCase):
             os.makedirs(tools)
             write_script(tools, "ngspice", "echo run >> runs.txt\n")
             os.makedirs(os.path.join(root, "benches"))
-            os.makedirs(os.path.join(root, "scripts"))
             with open(os.path.join(root, "benches", "convert.sp"), "w") as f:
                 f.write("title\nR1 a 0 1k\n")
-            with open(os.path.join(root, "scripts", "post.py"), "w") as f:
+            with open(os.path.join(root, "benches", "post.py"), "w") as f:
                 f.write(FAKE_POST)
             header, netlist = os.path.join(root, "h.spice"), os.path.join(root, "n.spice")
             for path in [header, netlist]:

@@ -11,7 +11,8 @@ import unittest
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "doc", "plots"))
 import datasheet_plots as plots  # noqa: E402
 import linearity  # noqa: E402
 import model_bench  # noqa: E402

@@ -8,7 +8,7 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-SCRIPT = os.path.join(HERE, "..", "scripts", "hd_spice.py")
+SCRIPT = os.path.join(HERE, "..", "rtl", "hd_spice.py")
 JSON = os.path.join(HERE, "cases", "hd_two_ports.json")
 CELLS = os.path.join(HERE, "cases", "hd_cells.spice")
 

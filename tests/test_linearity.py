@@ -12,7 +12,7 @@ import unittest
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import linearity  # noqa: E402
 import linearity_plots  # noqa: E402
 

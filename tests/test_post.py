@@ -9,7 +9,7 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import post  # noqa: E402
 
 VDD = 1.8
@@ -451,7 +451,7 @@ class DeliveredCurrent(unittest.TestCase):
             subprocess.run(["ngspice", "-b", os.path.join(HERE, "cases", "resistor_load.sp")],
                            cwd=d, check=True, capture_output=True)
             env = dict(os.environ, SIGNOFF_DIR=d, SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2")
-            run = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post.py"),
+            run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"),
                                   "power"], env=env, capture_output=True, text=True)
         self.assertEqual(run.returncode, 0, run.stderr)
         figs = dict(ln.split(" = ") for ln in run.stdout.splitlines() if " = " in ln)
@@ -644,7 +644,7 @@ class BadInput(unittest.TestCase):
     def test_command_fails_without_data(self):
         env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
                    SIGNOFF_VREF="1.2", SIGNOFF_VIN="0.5")
-        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post.py"), "convert"],
+        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"), "convert"],
                              env=env, capture_output=True, text=True)
         self.assertNotEqual(run.returncode, 0)
         self.assertNotIn("=", run.stdout)

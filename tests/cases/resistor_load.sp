@@ -1,6 +1,6 @@
 Known loads for the power reader: 100, 10, 30 and 2 uA from its four pins
 * ============================================================================
-* resistor_load.sp   known pin currents for scripts/post.py power
+* resistor_load.sp   known pin currents for benches/post.py power
 * ============================================================================
 
 * ---- pins and their loads --------------------------------------------------

@@ -154,7 +154,7 @@ def converter_deck(bench, deck, outdir):
     read by post.py BENCH in this run's folder. Its lines that are not
     figures (the top plate's drift, a search with no flip) are printed."""
     run_deck(bench, deck, [], outdir, conditions())
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "post.py"), bench],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), bench],
                             cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=outdir),
                             capture_output=True, text=True)
     if result.returncode != 0:

@@ -97,7 +97,7 @@ def main(argv):
 
     with open(out, "w") as f:
         f.write(f"* {subckt}: {top} mapped by Yosys to sky130_fd_sc_hd, written by\n"
-                f"* scripts/hd_spice.py from {jpath}. Generated: do not edit.\n"
+                f"* rtl/hd_spice.py from {jpath}. Generated: do not edit.\n"
                 f"* {len(lines)} cells; needs the kit's sky130_fd_sc_hd.spice.\n")
         for ctype in sorted(count):
             f.write(f"*   {count[ctype]:4d} {ctype}\n")

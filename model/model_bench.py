@@ -10,7 +10,7 @@ import time
 import blocks
 
 MODEL        = os.path.join(blocks.ROOT, "build", "model", "model_tb")
-LINEARITY    = os.path.join(blocks.ROOT, "scripts", "linearity.py")
+LINEARITY    = os.path.join(blocks.ROOT, "model", "linearity.py")
 RAMP_CODES   = 262144      # about 256 hits a code (R9)
 RAMP_LO_LSB  = -6
 RAMP_HI_LSB  = 1030
@@ -66,7 +66,7 @@ def run_model(outdir, codes_file, args):
 
 
 def linearity(outdir, args, want):
-    """Figures of scripts/linearity.py on a code file of this run."""
+    """Figures of model/linearity.py on a code file of this run."""
     result = subprocess.run([sys.executable, LINEARITY] + args, cwd=outdir,
                             capture_output=True, text=True)
     if result.returncode != 0:

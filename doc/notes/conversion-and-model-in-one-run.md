@@ -27,7 +27,7 @@ were made by two benches.
 ## Fix
 
 One bench makes both codes. The convert bench is a command bench
-(scripts/convert_bench.py) that lists every cell and, in its own run
+(model/convert_bench.py) that lists every cell and, in its own run
 folder, runs benches/convert.sp through the run's header and netlist and
 reads it with post.py convert, then makes the DC block runs (noise off) and
 runs the noiseless model at the same input. It prints the transistor code,

@@ -15,7 +15,7 @@ second run (25 min) logged no warning, and DONE still stayed below 0.27 V.
 
 There were two causes.
 
-1. scripts/hd_spice.py wrote the subcircuit's ports in the order of Yosys's
+1. rtl/hd_spice.py wrote the subcircuit's ports in the order of Yosys's
    JSON netlist and said in its header that this was the declaration
    order. It is not: the JSON gave CLK, UP, RST_N, ..., so the deck's
    RST_N, TEST_EN, FCODE, CMP and every output after them landed on the

@@ -23,7 +23,7 @@ belongs to no real conversion.
 ## Fix
 
 The bench uses KLU, a 5 ns step ceiling and the default reltol.
-scripts/post.py power now fails when the frame has no DONE pulse or its
+benches/post.py power now fails when the frame has no DONE pulse or its
 code lies more than 2 LSB from the ideal code of the bench's input, so a
 setting like the two above gives no figure. The settings that were tried
 are listed in the table below (schematic, tt, 1.8 V, 27 C, code 512 in

@@ -18,7 +18,7 @@ plate's level, so the held figure says little of a conversion.
 
 ## Fix
 
-scripts/post.py convert now prints TOP's highest level over the frame
+benches/post.py convert now prints TOP's highest level over the frame
 (top_max_v) and its drift over the conversion (top_drift_lsb). The drift is
 TOP at the last decision less its charge-conservation value, divided by the
 attenuation a. That value is TOP_ref + a(Vdac - VIN_ref), where TOP_ref and
