@@ -181,7 +181,7 @@ edge of CLK after RST_N rises.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit bb4fd74 (``.ci/run`` on a
+The figures below come from the CI run of commit 1e2088e (``.ci/run`` on a
 clean clone, ``signoff run signoff/bankcapsar.toml``, SIGNOFF PASS), read
 from its sign-off table and the logs of its runs. The transistor figures
 come from the converter with the unit array extracted from its layout
@@ -260,9 +260,9 @@ The last column names the source and the bench.
      - tt, transition into code 1
      - transistors, array extracted; testmode, 20 runs
    * - Model's transition against the transistor flip
-     - 0.056
+     - 0.055
      -
-     - 0.080
+     - 0.081
      - LSB
      - codes 1 and 512 at tt, ss, ff; the noiseless model's transition lies below the flip in every run
      - model and transistors, array extracted; transition, 6 runs
@@ -273,7 +273,7 @@ The last column names the source and the bench.
      - mV
      - tt, referred to VIN through the attenuation that each run measures (0.763 to 0.766)
      - transistors, arrays extracted; comp_offset, 20 runs
-   * - Comparator wrong decisions, 0.1 LSB after full-scale overdrive
+   * - Comparator wrong decisions, 0.1 LSB after full-scale overdrive of either sign and after a 0.1 LSB decision of the same sign
      -
      - 0
      - 0
@@ -370,14 +370,14 @@ The last column names the source and the bench.
      - 41.76
      - fF
      - ff, tt, ss
-     - extracted array; agree block runs
+     - extracted array; convert block runs
    * - Attenuation of the top plate, plates to TOP
      - 0.794
      - 0.815
      - 0.833
      -
      - ff, tt, ss
-     - transistors, array extracted; agree block runs
+     - transistors, array extracted; convert block runs
    * - Attenuation seen by the comparator, plates to TOPD - TOP
      - 0.742
      - 0.765
@@ -391,7 +391,7 @@ The last column names the source and the bench.
      - 0.73
      - mV
      - ss, tt, ff
-     - transistors; agree block runs
+     - transistors; convert block runs
    * - Comparator noise, referred to VIN
      - 0.140
      - 0.192
@@ -411,9 +411,16 @@ The last column names the source and the bench.
      - 97.8
      - 112.1
      - ns
-     - ff, tt, ss, after a full-scale decision, from the plates' step
+     - ff, tt, ss, after a full-scale decision, from the plates' step until the output stays in the band, searched to the end of the latch's evaluation
      - transistors, arrays extracted; comp_quiet, 3 runs
-   * - Comparator wrong decisions, quiet setting, 0.1 LSB12 after full-scale overdrive
+   * - Preamplifier error 0.5 ns before LCLK, quiet setting, in units of 0.1 LSB12 at VIN
+     - 0.010
+     - 0.013
+     - 0.024
+     -
+     - ss, tt, ff, after a full-scale decision
+     - transistors, arrays extracted; comp_quiet, 3 runs
+   * - Comparator wrong decisions, quiet setting, 0.1 LSB12 after full-scale overdrive of either sign and after a 0.1 LSB12 decision of the same sign
      -
      - 0
      - 0
@@ -422,29 +429,29 @@ The last column names the source and the bench.
      - transistors, arrays extracted; comp_quiet, 3 runs
    * - DNL, code density
      -
-     - 0.091
+     - 0.087
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - DNL, code density
-     - 0.075
+     - 0.079
      -
-     - 0.142
+     - 0.138
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - INL, code density
      -
-     - 0.079
+     - 0.082
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - INL, code density
-     - 0.136
+     - 0.125
      -
-     - 0.316
+     - 0.320
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -457,27 +464,27 @@ The last column names the source and the bench.
      - model; model, 41 runs
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
      -
-     - 59.57
+     - 59.38
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
-     - 58.86
+     - 58.72
      -
-     - 60.33
+     - 60.15
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - SFDR, same sine
      -
-     - 84.0
+     - 83.9
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SFDR, same sine
-     - 71.1
+     - 71.2
      -
      - 84.3
      - dB
@@ -489,7 +496,7 @@ The last column names the source and the bench.
      - 0
      - LSB
      - tt, ss, ff
-     - model and transistors, array extracted; agree, 48 runs
+     - model and transistors, array extracted; convert, 48 runs
    * - Logic setup slack
      - 0.369
      -
@@ -549,29 +556,29 @@ names its run and its source.
 
    Code error of the 16 DC inputs at tt, ss and ff (transistors, array
    extracted and every other block from its schematic, which signoff names
-   "schematic"; convert bench in the CI run of commit bb4fd74, drawn by
+   "schematic"; convert bench in the CI run of commit 1e2088e, drawn by
    ``make datasheet-plots``).
 
 .. figure:: linearity_dnl_inl.png
 
    DNL and INL by code density, 262,144 conversions, of the model without
    mismatch at tt (left) and of the seed with the greatest DNL of the run at
-   ss, 125 C (seed 15, right), each named above its plots (model; model
-   bench in the CI run of commit bb4fd74, drawn by ``make
+   ss, 125 C (seed 3, right), each named above its plots (model; model
+   bench in the CI run of commit 1e2088e, drawn by ``make
    datasheet-plots``).
 
 .. figure:: linearity_spectrum.png
 
    Spectrum of the 4096-point coherent sine, 385 cycles, of the seed with
-   the least SNDR of the run, seed 9 at ss, 125 C (SNDR 58.9 dB, SFDR
-   77.3 dB; model; model bench in the CI run of commit bb4fd74, drawn by
+   the least SNDR of the run, seed 2 at ss, 125 C (SNDR 58.7 dB, SFDR
+   81.3 dB; model; model bench in the CI run of commit 1e2088e, drawn by
    ``make datasheet-plots``).
 
 .. figure:: datasheet_current.png
 
    Supply current by pin at tt, 109.3 uA in all (transistors, array
    extracted, logic as mapped sky130_fd_sc_hd cells; power bench in the CI
-   run of commit bb4fd74, drawn by ``make datasheet-plots``).
+   run of commit 1e2088e, drawn by ``make datasheet-plots``).
 
 The layout of the array is shown in section 9.
 
@@ -584,7 +591,7 @@ outside the drawn array. The table gives each block's content and the
 figures that set its sizes. They are from the schematic. The top switch's
 3.0 kOhm, the latch's 1.0 ns and integration times, and the preamplifier's
 gain and bands come from the switch_ron, comparator, model and comp_noise
-benches of the CI run of commit bb4fd74. The others come from
+benches of the CI run of commit 1e2088e. The others come from
 operating-point and ac runs of each cell made when it was sized, which CI
 does not repeat.
 
@@ -666,9 +673,12 @@ through `signoff`. The converter benches run the logic in d_cosim on Icarus,
 inside a bench wrapper that delays every control output by 20 ns and LCLK by
 0.5 ns, and start with a 100 ns supply ramp. The comparator benches load the
 comparator with both extracted arrays and their top switches, and each
-measures its own attenuation from the plates to TOPD - TOP. The model,
-agree, transition, logic and flow benches are commands that `signoff` runs
-once a corner and seed. The table lists each bench and the rows that it
+measures its own attenuation from the plates to TOPD - TOP. The convert,
+model, transition, logic and flow benches are commands that `signoff` runs
+once a corner and seed. The convert and transition benches run their
+converter deck through the same header and netlist as the block runs, in
+their own run folder, so that each run makes both the transistor figure and
+the model's. The table lists each bench and the rows that it
 feeds.
 
 .. list-table::
@@ -679,8 +689,8 @@ feeds.
      - What it does
      - Rows
    * - convert
-     - holds VIN at the far end of the range through start-up and reset, steps it to the input at the first frame's cycle 0 and judges that conversion; prints the code error and the range of the top plate
-     - convert_typical, codes_16dc, top_plate_low, top_plate_high
+     - the convert deck holds VIN at the far end of the range through start-up and reset, steps it to the input at the first frame's cycle 0 and judges that conversion; then DC block runs with no mismatch and no noise give the noiseless model's code of the same input; prints both codes, their gap, the code error and the range of the top plate
+     - convert_typical, codes_16dc, model_agreement, top_plate_low, top_plate_high
    * - testmode
      - forced code; a bench tester searches VIN by halving around the ideal transition down to 1/8 LSB, from +/-8 LSB in 7 test frames at code 1 and from +/-2 LSB in 5 at every other code
      - testmode_flip, offset_no_trim, smp_before_lclk
@@ -693,11 +703,8 @@ feeds.
    * - model
      - block runs at the run's corner and seed, then the model: a 262,144-conversion ramp and a 4096-point coherent sine; prints the comparator's noise at VIN from its noise block run
      - dnl_model, missing_codes_model, sndr_model, dnl_stretch, sfdr_stretch, dnl_model_typical, comparator_noise, comparator_noise_typical
-   * - agree
-     - block runs with no mismatch and no noise give the model's code of one input; the convert deck gives the transistors' code of the same input
-     - model_agreement
    * - transition
-     - DC block runs with no noise, then a bisection of the model's transition into the forced code to 1e-4 LSB, against the testmode deck's flip through the same header and netlist
+     - DC block runs with no noise, then a bisection of the model's transition into the forced code to 1e-4 LSB, against the flip of the testmode deck, which the same run makes through the same header and netlist
      - model_transition
    * - logic
      - Icarus: sar_logic around the core model with ideal parameters, every code of the normal frame and both sides of every transition in the test frame; every fall of SMP while SMP_TOP is high counts as an order error; reset at power-up and in mid-frame with every output watched for x and z
@@ -706,14 +713,14 @@ feeds.
      - the stock OpenROAD flow (sky130hd) on sar_logic, timed at its slow and fast Liberty corners with a 5 % derate
      - flow_setup_slack, flow_hold_slack, flow_violations
    * - comparator
-     - 0.1 LSB decisions at VIN right after full-scale ones, 10-bit setting
+     - 0.1 LSB decisions at VIN right after full-scale ones of either sign, and a 0.1 LSB decision held for a second one, 10-bit setting; each decision judged on the SR latch's outputs and on the StrongARM's set and reset pulses
      - comparator_decisions
    * - comp_offset
      - bisection of the bottom-plate step for each seed, referred to VIN
      - comparator_offset
    * - comp_quiet
-     - quiet setting: two-cycle decisions of 0.1 LSB12 at VIN right after full-scale ones, the preamplifier's recovery, and the current of each setting
-     - comparator_recovery_quiet, comparator_decisions_quiet
+     - quiet setting: two-cycle decisions of 0.1 LSB12 at VIN right after full-scale ones of either sign and after a 0.1 LSB12 decision of the same sign, the preamplifier's error 0.5 ns before LCLK and its recovery time, searched to the end of the latch's evaluation, and the current of each setting
+     - comparator_recovery_quiet, comparator_error_at_lclk_quiet, comparator_decisions_quiet
    * - comp_noise
      - the model's noise block run alone: .noise of the preamplifier and of the latch in its sensing phase, in both settings
      - comparator_noise_quiet
@@ -751,8 +758,8 @@ offset by a bisection, and its input noise. The noise is the
 preamplifier's and the latch's in quadrature, each an estimate from .noise,
 because ngspice's devices are silent in transient. VDD, VREF and VCM are
 the run's own. The model is built once with Verilator (`make model`) and
-converts 71,300 to 126,000 inputs a second on one core, with eight runs at
-once (the 41 model runs of the CI run of commit bb4fd74).
+converts 92,200 to 160,100 inputs a second on one core, with eight runs at
+once (the 41 model runs of the CI run of commit 1e2088e).
 
 8.2 Planted faults
 ------------------
@@ -761,7 +768,7 @@ Six planted faults are applied to copies of the project by `signoff`, each
 as a patch that says it is a deliberate test bug. The first four belong to
 signoff/bankcapsar.toml and the last two to signoff/cdac_array.toml. The
 table gives each fault, the item that must fail and the figure that caught
-it in the CI run of commit bb4fd74.
+it in the CI run of commit 1e2088e.
 
 .. list-table::
    :header-rows: 1
@@ -778,7 +785,7 @@ it in the CI run of commit bb4fd74.
    * - fault_circuit_model
      - one string segment drawn 18.1 um long instead of 12.1 um
      - dnl_model_typical (a figure of the model)
-     - 0.494 LSB at tt (limit 0.3)
+     - 0.486 LSB at tt (limit 0.3)
    * - fault_logic
      - the trial bit is kept on a 0 decision
      - logic_bench
@@ -806,7 +813,7 @@ units with both plates at VSS. Each thermometer pair (units 2k and 2k+1) is
 point-symmetric about the array's centre, so a linear gradient cancels in
 every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
 this placement, against 0.17 LSB for the same tiles filled row by row
-(`make layout` in the CI run of commit bb4fd74). TOP runs on metal5, one
+(`make layout` in the CI run of commit 1e2088e). TOP runs on metal5, one
 line a column joined at the north edge, with metal5 VSS lines between the
 TOP lines and a metal4 VSS sheet below them. Each bottom plate leaves on its
 own metal2 lead at the south edge.
@@ -840,18 +847,18 @@ bootstrapped nmos mends the leak but needs its capacitor charged before the
 first hold, which the reset does not do, so the miss stands on
 signoff/pending with its figures.
 
-The model holds TOPD fixed, so it refers the comparator's offset and noise
-to VIN through the top plate's attenuation (0.815 at tt and 0.833 at ss in
-the CI run of commit bb4fd74), where the comparator sees 0.765 and 0.786.
-The offset and noise at VIN in the model's code-density and sine figures
-are therefore about 6 % low (design note "The comparator sees less
-attenuation than the model's TOP", whose scratch .ac run gave 0.832 and
-0.794 at tt, 5 %). The comparator rows are not affected, because each
-bench refers its figures through its own attenuation.
+The model holds TOPD at its sampled value and refers the comparator's
+offset and noise to VIN through the comparator's own attenuation, from the
+plates to TOPD - TOP, which the offset block run measures at the run's
+corner and seed (0.765 at tt and 0.786 at ss in the CI run of commit
+1e2088e). The noise row refers the same noise through the noise block run's
+own attenuation, which differs from the offset run's by 0.14 % at ss and
+-40 C (seed 1), so the model's noise at VIN differs from the judged figure
+by as little.
 
 The power figure leaves out the logic's junction and wire capacitance,
 because the cell library's netlists carry no junction areas. The 109.3 uA
-(power bench, CI run of commit bb4fd74) holds the logic's current without
+(power bench, CI run of commit 1e2088e) holds the logic's current without
 that capacitance. The logic's share was not measured separately.
 
 The model's comparator noise is an estimate from .noise of the

@@ -16,7 +16,7 @@ with the 12-bit mode, V5 with a low-power mode, and T10 with the quiet
 ground).
 Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that answers it, and its result now. A result names
-its run. "CI" is the run of ``.ci/run`` on a clean clone of commit bb4fd74
+its run. "CI" is the run of ``.ci/run`` on a clean clone of commit 1e2088e
 with an empty HOME (``signoff run`` of signoff/bankcapsar.toml and
 signoff/cdac_array.toml, both SIGNOFF PASS, and the four user commands).
 Every transistor figure below comes from the converter's schematic with the
@@ -114,9 +114,11 @@ The table below holds one row a finding.
        (V1; design note "The agree bench repeated the converter's runs, then
        read another bench's").
      - CI's run times, read from the run folders.
-     - 122.7 core-minutes in CI over 221 runs (budget 150), the last run
-       ending 16.7 min after the spec check began; the whole ``.ci/run``
-       took 19.2 min on 8 cores (README, section Run times). 179.0
+     - 106.8 core-minutes in CI over 173 runs (budget 150), the last run
+       ending 14.1 min after the spec check began; the whole ``.ci/run``
+       took 15.9 min on 8 cores (README, section Run times). 122.7
+       core-minutes over 221 runs in the CI run of bb4fd74, when an agree
+       bench took the convert bench's conversions, and 179.0
        core-minutes before the cuts of design notes "The agree bench
        repeated the converter's runs, then read another bench's" and "The
        nine-frame input search missed the testmode bench's time", in a
@@ -129,15 +131,17 @@ The table below holds one row a finding.
        the code density on a known ramp, a missing code, a double-width code
        and a truncated file.
      - Met in CI. 253.0 hits a code in all 41 model runs; DNL worst
-       0.142 LSB over 20 seeds at ss and both temperatures (stretch limit
+       0.138 LSB over 20 seeds at ss and both temperatures (stretch limit
        0.3).
    * - R10
      - The SNDR estimate was optimistic.
      - low
      - Estimate corrected to 58.5 dB.
      - sndr_model at ss, both temperatures, 20 seeds.
-     - Met in CI. SNDR 58.86 to 60.33 dB (limit 56); 57.98 dB in the CI run of
-       e779318, before T6.
+     - Met in CI. SNDR 58.72 to 60.15 dB (limit 56), with the comparator
+       referred through its own attenuation (V6); 58.86 to 60.33 dB in the
+       CI run of bb4fd74, before V6, and 57.98 dB in the CI run of e779318,
+       before T6.
        The comparator's noise, preamp and latch (.noise estimate), is at
        most 0.230 LSB rms at ss, 125 C, within the 0.25 LSB that the
        estimate assumed.
@@ -295,8 +299,9 @@ The table below holds one row a finding.
      - low
      - TSEL0 has its own source (design note "The core block run found no
        operating point with TSEL0 on the vdd node").
-     - model and agree benches.
-     - Met in CI. Every block run of the 89 model and agree runs ended.
+     - model, convert and transition benches.
+     - Met in CI. Every block run of the 95 model, convert and transition
+       runs ended.
    * - P11
      - Half a period of input delay on FCODE, TEST_EN and RST_N broke the
        falling-edge flip-flop of SMP.
@@ -403,9 +408,9 @@ The table below holds one row a finding.
        transition into code 512 sat 0.3 LSB low at the fast corner").
      - Row model_transition at codes 1 and 512, every corner, at most
        0.25 LSB.
-     - Met in CI. model_transition worst 0.080 LSB (ss, code 1), least
-       0.056 LSB (ff, code 1); at every corner and code the model's
-       transition lies 0.056 to 0.080 LSB below the transistor flip.
+     - Met in CI. model_transition worst 0.081 LSB (ss, code 1), least
+       0.055 LSB (ff, code 1); at every corner and code the model's
+       transition lies 0.055 to 0.081 LSB below the transistor flip.
    * - T6
      - The noise run held the StrongARM in reset, so the latch's own noise
        was left out, and the preamp alone gave 0.27 to 0.28 LSB at ss,
@@ -424,7 +429,7 @@ The table below holds one row a finding.
        (0.140 at best); comparator_noise_typical 0.192 LSB. At ss, 125 C,
        no mismatch, the comp_noise bench gives 196.5 uV from the preamp and
        74.7 uV from the latch, 210.2 uV at the comparator, 0.225 LSB at VIN.
-       sndr_model at least 58.86 dB (see R10).
+       sndr_model at least 58.72 dB (see R10).
    * - T7
      - The settle bench stepped from settled states into tap 31, where the
        string's source resistance is least.
@@ -521,8 +526,12 @@ The table below holds one row a finding.
      - Rows convert_typical, codes_16dc, model_agreement, top_plate_low and
        top_plate_high from the convert bench; tests/test_blocks.py runs a
        converter deck twice in one folder and checks that each call ran it.
-     - ``signoff sim signoff/bankcapsar.toml convert`` at tt, 0.55957 V:
-       code and code_model 477, gap_lsb 0, 27.4 s; at ss and ff, 0.000586
+     - Met in CI. model_agreement 0 LSB at all 48 inputs and corners,
+       codes_16dc and convert_typical 0 LSB, from 48 convert runs each of
+       which holds its own convert deck, block runs and model codes; the
+       6 transition runs each ran their own testmode deck (60.7 to 90.8 s).
+       Before CI, ``signoff sim signoff/bankcapsar.toml convert`` at tt,
+       0.55957 V: code and code_model 477, gap_lsb 0, 27.4 s; at ss and ff, 0.000586
        and 1.199414 V: codes 0 and 1023 from both, gap_lsb 0, top_min_v
        0.18356 V and top_headroom_v 0.30435 V at ss as in CI, 32.0 to
        36.1 s a run. ``make convert VIN=0.6 CORNER=ss TEMP=-40``: code 511,
@@ -544,7 +553,9 @@ The table below holds one row a finding.
        comparator_error_at_lclk_quiet at tt, ss, ff and the crossings;
        scratch copies with the quiet setting's 0.41 pF doubled and
        quadrupled (two and six more MIM units of the same size), at ss.
-     - ``signoff sim`` of comp_quiet at commit ad8a87e: recovery 97.8, 112.1
+     - Met in CI. comparator_recovery_quiet 84.9 to 112.1 ns (limit
+       167.5), comparator_error_at_lclk_quiet 0.010 to 0.024 (limit 1).
+       Before CI, ``signoff sim`` of comp_quiet at commit ad8a87e: recovery 97.8, 112.1
        and 84.9 ns at tt, ss and ff, as before, and error 0.013, 0.010 and
        0.024. At the five crossings recovery 77.4 to 125.5 ns and error at
        most 0.435 (ff, 1.7 V, 125 C, where TOPD - TOP itself settles at
@@ -570,8 +581,9 @@ The table below holds one row a finding.
        decision").
      - comparator, row comparator_decisions, and comp_quiet, row
        comparator_decisions_quiet, at tt, ss, ff and the crossings.
-     - ``signoff sim`` of comparator and comp_quiet at commit ad8a87e: no
-       wrong decision in the 14 of either bench at tt, ss, ff or any of the
+     - Met in CI. comparator_decisions and comparator_decisions_quiet: no
+       wrong decision at tt, ss or ff. Before CI, ``signoff sim`` of
+       comparator and comp_quiet at commit ad8a87e: no wrong decision in the 14 of either bench at tt, ss, ff or any of the
        five crossings. One ngspice run at tt took 22.5 s (comparator, 16.6
        to 17.9 s at a787f85) and 5.1 to 5.2 s (comp_quiet, 3.9 to 4.0 s).
    * - V6
@@ -590,8 +602,11 @@ The table below holds one row a finding.
        seeds each); dnl_model_typical; model_transition;
        tests/test_transition_bench.py moves the built model's transition by
        vos / a_cmp.
-     - ``signoff sim signoff/bankcapsar.toml model --corner ss --at
-       temp=-40,125 --samples 20``: sndr_model worst 58.716 dB (125 C,
+     - Met in CI, with the same figures as the run before it:
+       sndr_model 58.716 to 60.146 dB (limit 56), comparator_noise 0.140
+       to 0.230 LSB, dnl_model_typical 0.087 LSB, model_transition worst
+       0.081 LSB. Before CI, ``signoff sim signoff/bankcapsar.toml model
+       --corner ss --at temp=-40,125 --samples 20``: sndr_model worst 58.716 dB (125 C,
        sample 2; 58.716 to 60.146 dB) against 58.864 dB (125 C, sample 9;
        58.864 to 60.329 dB) on the same seeds before; comparator_noise
        0.140 to 0.230 LSB, unchanged. dnl_model_typical 0.087 LSB at tt.
@@ -603,7 +618,7 @@ The table below holds one row a finding.
 
 A seed draws devices in netlist order, so seed N of the comparator bench is
 not the comparator of offset_no_trim's seed N. The two are compared by
-variance. In the CI run of bb4fd74 the 20 seeds of offset_no_trim gave signed
+variance. In the CI run of 1e2088e the 20 seeds of offset_no_trim gave signed
 offsets (flip point less one LSB) with a mean of -0.44 LSB and a sigma of
 1.39 LSB, 1.63 mV at VIN. The comparator bench gave a sigma of 1.90 mV at
 VIN, referred through the attenuation that it measures in each run (T4).

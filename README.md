@@ -48,7 +48,7 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit bb4fd74 (`.ci/run` on
+The table below is spec/table.md of the CI run of commit 1e2088e (`.ci/run` on
 a clean clone with the shared folder beside it and an empty HOME,
 2026-12-25: `signoff run signoff/bankcapsar.toml`, verdict SIGNOFF PASS).
 Every transistor figure comes from the converter with the unit array
@@ -75,11 +75,11 @@ best figure.
 | Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 4.5625 | LSB | tt code=1 sample 11 | 0.0625 | 4.5625 | met on the schematic |
 | 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
 | Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.3 | uA | tt | 109.3 | 109.3 | met on the schematic |
-| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.14247 | LSB | ss temp=125 sample 15 | 0.074991 | 0.14247 | met on the schematic |
+| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.13846 | LSB | ss temp=125 sample 3 | 0.079147 | 0.13846 | met on the schematic |
 | No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 | 0 |  | ss temp=-40 sample 1 | 0 | 0 | met on the schematic |
-| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 58.864 | dB | ss temp=125 sample 9 | 58.864 | 60.329 | met on the schematic |
-| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.14247 | LSB | ss temp=125 sample 15 | 0.074991 | 0.14247 | met on the schematic (stretch) |
-| Stretch: SFDR of 68 dB (model) | at least 68 | 71.057 | dB | ss temp=-40 sample 14 | 71.057 | 84.271 | met on the schematic (stretch) |
+| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 58.716 | dB | ss temp=125 sample 2 | 58.716 | 60.146 | met on the schematic |
+| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.13846 | LSB | ss temp=125 sample 3 | 0.079147 | 0.13846 | met on the schematic (stretch) |
+| Stretch: SFDR of 68 dB (model) | at least 68 | 71.201 | dB | ss temp=-40 sample 14 | 71.201 | 84.344 | met on the schematic (stretch) |
 | Model and transistors agree within 1 LSB on each of the 16 DC codes | at most 1 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
 | Self-checking bench of the SAR sequencer and decoder around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: conversions checked (every code in normal and test mode) | at least 2048 | 3071 |  | tt | 3071 | 3071 | met |
@@ -87,7 +87,7 @@ best figure.
 | Stock OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.36948 | ns | tt | 0.36948 | 0.36948 | met |
 | Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.14816 | ns | tt | 0.14816 | 0.14816 | met |
 | Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.080111 | LSB | ss code=1 | 0.056246 | 0.080111 | met on the schematic |
+| Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.081027 | LSB | ss code=1 | 0.055148 | 0.081027 | met on the schematic |
 | DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 7.51 | ns | ss | 7.51 | 7.51 | met on the schematic |
 | DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 11.905 | ns | ss | 11.905 | 11.905 | met on the schematic |
 | DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 5.2771 | ns | ss | 5.2771 | 5.2771 | met on the schematic |
@@ -103,28 +103,39 @@ best figure.
 | Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
 | Top switch resistance at and around VCM (R5; transistors) | at most 6.6 | 3.0278 | kOhm | ss | 3.0278 | 3.0278 | met on the schematic |
 | Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.10554 | LSB | ff vtop=1.5 | 0.053138 | 0.10554 | met on the schematic |
-| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.090761 | LSB | tt | 0.090761 | 0.090761 | met on the schematic |
-| Comparator chain: wrong decisions at 0.1 LSB at VIN after full-scale overdrive (T4; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.086801 | LSB | tt | 0.086801 | 0.086801 | met on the schematic |
+| Comparator chain: wrong decisions at 0.1 LSB at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB decision of either sign (T4, V3; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator alone with its top-plate loads: offset referred to VIN, sigma over 20 mismatch seeds (R7, T4; transistors, extracted arrays) | at most 2.5 | 1.902 | mV | tt, sigma of 20 samples | 1.902 | 1.902 | met on the schematic |
 | Comparator input noise, preamp and latch in quadrature, referred to VIN, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.22979 | LSB | ss temp=125 sample 8 | 0.14029 | 0.22979 | met on the schematic |
 | Comparator input noise at the typical corner, no mismatch, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.19163 | LSB | tt | 0.19163 | 0.19163 | met on the schematic |
 | Quiet setting: comparator input noise, latch included, referred to VIN in LSB12 = VREF/4096, .noise estimate (U2; transistors, extracted arrays) | at most 0.35 | 0.28839 | LSB12 | ss temp=125 | 0.18817 | 0.28839 | met on the schematic |
-| Quiet setting: preamp output within 0.1 LSB12 at VIN of its settled value after a full-scale decision (U2; transistors, extracted arrays) | at most 167.5 | 112.14 | ns | ss | 84.856 | 112.14 | met on the schematic |
-| Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive (U2; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Quiet setting: time from the plates' step after a full-scale decision until the preamp output stays within 0.1 LSB12 at VIN of its settled value, searched to the end of the latch's evaluation (U2, V2; transistors, extracted arrays) | at most 167.5 | 112.14 | ns | ss | 84.856 | 112.14 | met on the schematic |
+| Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (U2, V2; transistors, extracted arrays) | at most 1 | 0.024224 |  | ff | 0.010375 | 0.024224 | met on the schematic |
+| Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB12 decision of either sign (U2, V3; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The comparator work of this release (the latch's noise counted, the preamp
-brought within 0.25 LSB of noise, and the quiet setting) cost supply
-current: supply_current at tt is 109.3 uA, against 78.6 uA in the CI run of
-commit e779318, all of the 30.7 uA on VDD (76.2 uA from 45.5 uA; VREFR
+The comparator work (the latch's noise counted, the preamp brought within
+0.25 LSB of noise, and the quiet setting) cost supply current:
+supply_current at tt is 109.3 uA, against 78.6 uA in the CI run of commit
+e779318, all of the 30.7 uA on VDD (76.2 uA from 45.5 uA; VREFR
 32.6 uA and VREF 0.49 uA as before). The preamp's tail went from five legs
 of 8 uA to five of 14 uA. In the quiet setting, not used by the 10-bit mode,
 the comparator alone draws 144.5 uA at tt against 76.8 uA (comp_quiet bench,
 same run).
 
+In this release the model refers the comparator's offset and noise to VIN
+through the comparator's own attenuation, from the plates to TOPD - TOP
+(0.765 at tt, 0.786 at ss), where it used the top plate's (0.815, 0.833),
+so the comparator's share of its figures is about 6 % greater at VIN than
+before. On the same seeds sndr_model's worst fell from 58.86 dB (CI run of
+commit bb4fd74) to 58.72 dB, and dnl_model_typical moved from 0.091 to
+0.087 LSB; the transistor figures are unchanged. The convert bench now
+makes the transistor conversion and the noiseless model's code of the same
+input in one run, and model_agreement reads its gap.
+
 ## Make targets
 
     make                                       build the logic (Icarus for d_cosim, its sky130_fd_sc_hd netlist) and the model (Verilator)
-    make convert VIN=0.6 CORNER=ss TEMP=-40    one transistor-level conversion; prints the code
+    make convert VIN=0.6 CORNER=ss TEMP=-40    one transistor-level conversion and the noiseless model's code of the same input; prints both codes
     make testmode CODE=512 CORNER=ff           forces the code, searches the input, prints the flip point
     make linearity CORNER=ss TEMP=-40          code-density DNL and INL and the sine's SNDR and SFDR on the model; writes build/linearity/*.png
     make layout                                draws the array, runs DRC, LVS and extraction, prints the unit map and gradient INL, writes build/layout/cdac_array.png
@@ -132,7 +143,7 @@ same run).
     make flow                                  the stock OpenROAD flow on sar_logic; prints slack, violations and power
     make crossings                             the block benches at the crossings of the ranges, into doc/crossings.md
     make datasheet-plots                       the datasheet's plots and the layout picture into doc/, from the last signoff run's spec folder
-    make pytest                                the Python tests (bench readers, run keys, code density, spectrum, tables, placement, argument checks)
+    make pytest                                the Python tests (bench readers, block runs, code density, spectrum, tables, placement, argument checks)
     make test                                  everything CI runs: build, Python tests, `signoff run` on each configuration
 
 Every target that simulates builds what it needs first: the logic, the
@@ -164,66 +175,56 @@ packages and checks the rest.
 
 ## Run times
 
-The CI run of bb4fd74 ran on 8 cores (`signoff run` keeps 8 runs going, each
+The CI run of 1e2088e ran on 8 cores (`signoff run` keeps 8 runs going, each
 ngspice run on one thread) of this machine's kind (an 8-core AMD EPYC
-virtual machine). The whole `.ci/run` took 19.2 min (1150 s): `make test`
-17 min, then the four user commands. A run's time is from its deck's or
-command's start to its last file, read from the run folders under
-build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the
-run times of every `signoff run` in CI is 122.7 core-minutes over 221 runs,
-against a budget of 150. The last run ended 16.7 min after the first one
+virtual machine). The whole `.ci/run` took 15.9 min (955 s): `make test`
+14 min, then the four user commands. A run's time is from the first file
+written in its run folder to its last, read from the run folders under
+build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the run
+times of every `signoff run` in CI is 106.8 core-minutes over 173 runs,
+against the budget of 150 core-minutes that the architecture sets for the
+sign-off runs of the 10-bit rows (section "Budgets"; 200 for the whole CI
+with the 12-bit mode). The last run ended 14.1 min after the first one
 started. The flow run uses up to two cores (NUM_CORES = 2) for parts of its
-135 s, so it counts at most 2.3 core-minutes more than the table gives.
+139 s, so it counts at most 2.3 core-minutes more than the table gives.
 signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
 two layout faults, took about 5 s of wall time.
 
 | bench | runs | least run | longest run | sum of runs | first start | last end |
 |---|---|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners) | 31.6 s | 65.3 s | 39.9 min | 0.0 min | 5.2 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 53.4 s | 90.3 s | 46.1 min | 4.6 min | 11.2 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 277.7 s | 277.7 s | 4.6 min | 10.2 min | 14.8 min |
-| power | 1 (tt) | 148.6 s | 148.6 s | 2.5 min | 10.3 min | 12.7 min |
-| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 13.2 s | 28.1 s | 12.0 min | 10.6 min | 14.2 min |
-| agree | 48 (16 inputs x 3 corners; each took the convert run of its key) | 4.3 s | 13.5 s | 6.7 min | 12.7 min | 13.9 min |
-| transition | 6 (codes 1 and 512 x 3 corners; code 512 took the testmode run) | 5.0 s | 85.0 s | 3.9 min | 13.8 min | 15.3 min |
-| logic | 1 | 3.9 s | 3.9 s | 0.07 min | 13.8 min | 13.9 min |
-| flow | 1 | 134.9 s | 134.9 s | 2.3 min | 13.8 min | 16.1 min |
-| comparator | 3 (tt, ss, ff) | 20.3 s | 22.1 s | 1.1 min | 14.0 min | 14.7 min |
-| settle | 1 (ss) | 74.0 s | 74.0 s | 1.2 min | 14.0 min | 15.2 min |
-| switch_ron | 1 (ss) | 1.8 s | 1.8 s | 0.03 min | 14.0 min | 14.0 min |
-| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.4 s | 0.4 s | 0.01 min | 14.0 min | 14.0 min |
-| comp_offset | 20 (seeds at tt) | 2.7 s | 3.8 s | 1.0 min | 14.6 min | 15.0 min |
-| comp_quiet | 3 (tt, ss, ff) | 4.3 s | 4.6 s | 0.2 min | 15.0 min | 15.1 min |
-| comp_noise | 2 (ss, -40 and 125 C) | 3.2 s | 3.3 s | 0.1 min | 15.0 min | 15.1 min |
-| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.2 s | 1.2 s | 0.02 min | 16.1 min | 16.1 min |
-| fault_circuit_model | 1 (model at tt, in a copy) | 14.3 s | 14.3 s | 0.24 min | 16.1 min | 16.3 min |
-| fault_logic | 1 (logic, in a copy) | 3.8 s | 3.8 s | 0.06 min | 16.1 min | 16.1 min |
-| fault_logic_order | 1 (logic, in a copy) | 38.5 s | 38.5 s | 0.64 min | 16.1 min | 16.7 min |
-| all | 221 | | | 122.7 min | | 16.7 min |
-
-A second `.ci/run`, on a clean clone of commit 25a19df (the documents of
-this release, the agree and transition benches' shared function and `make
-layout` writing its design run under build/layout), was green in 18.2 min
-with both configurations SIGNOFF PASS, the same figures in every row, and
-115.8 core-minutes over 221 runs, the last ending 15.8 min after the first
-began.
+| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 27.6 s | 51.3 s | 32.8 min | 0.0 min | 4.4 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 52.1 s | 91.0 s | 42.9 min | 3.9 min | 10.0 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 251.2 s | 251.2 s | 4.2 min | 8.9 min | 13.1 min |
+| power | 1 (tt) | 133.9 s | 133.9 s | 2.2 min | 8.9 min | 11.1 min |
+| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 11.0 s | 19.0 s | 10.2 min | 9.2 min | 12.7 min |
+| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 60.7 s | 90.8 s | 7.4 min | 11.2 min | 12.9 min |
+| logic | 1 | 4.6 s | 4.6 s | 0.08 min | 11.1 min | 11.2 min |
+| flow | 1 | 138.6 s | 138.6 s | 2.3 min | 11.2 min | 13.5 min |
+| comparator | 3 (tt, ss, ff) | 22.9 s | 28.8 s | 1.3 min | 12.5 min | 13.2 min |
+| settle | 1 (ss) | 76.0 s | 76.0 s | 1.3 min | 12.3 min | 13.6 min |
+| switch_ron | 1 (ss) | 1.7 s | 1.7 s | 0.03 min | 12.4 min | 12.5 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.6 s | 0.02 min | 12.5 min | 12.5 min |
+| comp_offset | 20 (seeds at tt) | 2.4 s | 3.2 s | 0.9 min | 12.8 min | 13.1 min |
+| comp_quiet | 3 (tt, ss, ff) | 5.6 s | 6.1 s | 0.3 min | 13.1 min | 13.2 min |
+| comp_noise | 2 (ss, -40 and 125 C) | 2.7 s | 2.7 s | 0.09 min | 13.1 min | 13.1 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.3 s | 1.3 s | 0.02 min | 13.6 min | 13.6 min |
+| fault_circuit_model | 1 (model at tt, in a copy) | 12.3 s | 12.3 s | 0.2 min | 13.6 min | 13.8 min |
+| fault_logic | 1 (logic, in a copy) | 3.8 s | 3.8 s | 0.06 min | 13.6 min | 13.6 min |
+| fault_logic_order | 1 (logic, in a copy) | 31.8 s | 31.8 s | 0.5 min | 13.6 min | 14.1 min |
+| all | 173 | | | 106.8 min | | 14.1 min |
 
 Times of first start and last end count from the first run's start in
-signoff/bankcapsar.toml's spec check. The agree and transition benches make
-the same transistor runs as the convert and testmode benches, through the
-same header and netlist: each takes the deck bench's run of its own name
-when the key of everything that the run reads is equal, and runs the deck
-itself otherwise (design note "The agree and transition benches ran the
-converter's decks twice"). Before that and the test-mode search by the
-row's limit, a `signoff run signoff/bankcapsar.toml` of the same design on
-this machine took 179.0 core-minutes. On a 2-core machine the same
-122.7 core-minutes would take about 61 minutes, less the slowdown that eight
-runs at once give each run here: one convert run alone takes 27 s on this
-machine, and eight copies of it at once took 29 to 39 s each. The model
-converts 71,000 to 126,000 inputs a second on one core over the 41 model
-runs of the CI run, so each run's 266,240 conversions take 2 to 4 s of its
-13 to 28 s;
-the block runs take the rest.
+signoff/bankcapsar.toml's spec check. Every bench makes its own figures in
+its own run folder: the convert bench runs the convert deck, the DC block
+runs and the model in each run, and the transition bench its own testmode
+deck (design note "The agree bench repeated the converter's runs, then read
+another bench's"). The CI run of bb4fd74, in which a separate agree bench
+took the convert bench's conversions, gave 122.7 core-minutes over 221 runs
+on the same kind of machine. On a 2-core machine the 106.8 core-minutes
+would take about 53 minutes, less the slowdown that eight runs at once give
+each run here. The model converts 92,000 to 160,000 inputs a second on one
+core over the 41 model runs of the CI run, so each run's 266,240
+conversions take 1.7 to 2.9 s of its 11 to 19 s; the block runs take the rest.
 
 ## Review and design notes
 
@@ -236,13 +237,12 @@ doc/crossings.md.
 
     cells/       leaf cells, hand-written SPICE subcircuits (sizes beside each device)
     netlists/    adc_core (the analog core, wire loads outside the array estimated) and the d_cosim logic fixture
-    rtl/         sar_logic, sar_seq, therm_dec (SystemVerilog) and rtl.mk
-    benches/     ngspice decks; benches/blocks/ the model's block runs; benches/logic/ the d_cosim timing wrapper, the test-mode input search and the logic bench
+    rtl/         sar_logic, sar_seq, therm_dec (SystemVerilog), rtl.mk and the mapped-logic SPICE writer
+    benches/     ngspice decks, their readers (post.py) and the design runs' argument checks; benches/blocks/ the model's block runs; benches/logic/ the d_cosim timing wrapper, the test-mode input search and the logic bench
     layout/      the array's Magic script, its make fragment, the gradient INL and the picture
     crossings/   the crossings configuration, its make fragment and table writer
-    model/       the real-number model of the analog core, the converter around it, its Verilator bench and model.mk
+    model/       the real-number model of the analog core, the converter around it, its Verilator bench, the block runs, the command benches (convert, model, transition), code density and spectrum with their plots, and model.mk
     flow/        the stock OpenROAD flow's configuration, constraints, run script and figure reader
-    scripts/     bench readers (post.py), block runs and the model and agree benches, code density and spectrum, plots, argument checks, the mapped-logic SPICE writer
     tests/       Python tests; tests/cases/ holds their inputs, tests/faults/ the planted faults
     signoff/     the sign-off configurations, the locked limits (an equal copy) and pending
-    doc/         datasheet, design review, crossings table, design notes
+    doc/         datasheet, design review, crossings table, design notes; doc/plots/ the datasheet's plot writer
