@@ -24,7 +24,7 @@ below.
 Every figure below is from transistors, cdac_array extracted from its layout
 and every other block from its schematic with estimated wire loads (signoff
 names the netlist schematic). The run was `signoff run
-crossings/bankcapsar-crossings.toml` at commit 5a8533065018, and its verdict
+crossings/bankcapsar-crossings.toml` at commit af48ded20574, and its verdict
 was `SIGNOFF OPEN bankcapsar-crossings (not signed off): 1 passed; open:
 spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
 faults`. A run that gave no figure shows "no value", and a row kept to some
@@ -35,6 +35,7 @@ every crossing.
 |---|---|---|---|---|---|---|---|---|
 | comparator_decisions | comparator.decision_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
 | comparator_recovery_quiet | comp_quiet.t_recover_ns | at most 167.5 | ns | 125.48 | 84.05 | 77.44 | 118.04 | 79.84 |
+| comparator_error_at_lclk_quiet | comp_quiet.error_at_lclk_tol | at most 1 |  | 0.038188 | 0.43532 | 0.014744 | 0.030535 | 0.0058126 |
 | comparator_decisions_quiet | comp_quiet.decision_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
 | settle_msb | settle.t_settle_msb_ns | at most 35 | ns | 4.4331 | 2.65 | 3.7204 | 4.5316 | 3.7316 |
 | settle_tap31 | settle.t_settle_tap31_ns | at most 30 | ns | 13.127 | 8.3054 | 6.5767 | 10.805 | 8.4054 |
@@ -64,9 +65,10 @@ The table below is signoff's own, spec/table.md of the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive (transistors) | at most 0 | 0 |  | ss_1v7_hot | 0 | 0 | met on the schematic |
-| Quiet setting: preamp output within 0.1 LSB12 at VIN of its settled value after a full-scale decision (transistors, extracted arrays) | at most 167.5 | 125.48 | ns | ss_1v7_hot | 77.44 | 125.48 | met on the schematic |
-| Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive (transistors, extracted arrays) | at most 0 | 0 |  | ss_1v7_hot | 0 | 0 | met on the schematic |
+| Comparator chain: wrong decisions at 0.1 LSB after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB decision of either sign (transistors) | at most 0 | 0 |  | ss_1v7_hot | 0 | 0 | met on the schematic |
+| Quiet setting: time from the plates' step after a full-scale decision until the preamp output stays within 0.1 LSB12 at VIN of its settled value, searched to the end of the latch's evaluation (transistors, extracted arrays) | at most 167.5 | 125.48 | ns | ss_1v7_hot | 77.44 | 125.48 | met on the schematic |
+| Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (transistors, extracted arrays) | at most 1 | 0.43532 |  | ff_1v7_hot | 0.0058126 | 0.43532 | met on the schematic |
+| Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB12 decision of either sign (transistors, extracted arrays) | at most 0 | 0 |  | ss_1v7_hot | 0 | 0 | met on the schematic |
 | DAC: MSB step settles to 0.1 LSB after its control edge (transistors) | at most 35 | 4.5316 | ns | tt_rc_high | 2.65 | 4.5316 | met on the schematic |
 | DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (transistors) | at most 30 | 13.127 | ns | ss_1v7_hot | 6.5767 | 13.127 | met on the schematic |
 | DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (transistors) | at most 35 | 3.2548 | ns | ss_1v7_hot | 1.929 | 3.2548 | met on the schematic |
