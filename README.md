@@ -126,9 +126,10 @@ In this release the model refers the comparator's offset and noise to VIN
 through the comparator's own attenuation, from the plates to TOPD - TOP
 (0.765 at tt, 0.786 at ss), where it used the top plate's (0.815, 0.833),
 so the comparator's share of its figures is about 6 % greater at VIN than
-before. On the same seeds sndr_model's worst fell from 58.86 dB (CI run of
-commit bb4fd74) to 58.72 dB, and dnl_model_typical moved from 0.091 to
-0.087 LSB; the transistor figures are unchanged. The convert bench now
+before. On the same seeds the model's sndr_model worst fell from 58.86 dB
+(CI run of commit bb4fd74) to 58.72 dB (CI run of commit 1e2088e), and its
+dnl_model_typical moved from 0.091 to 0.087 LSB. Every transistor figure of
+the two runs is the same. The convert bench now
 makes the transistor conversion and the noiseless model's code of the same
 input in one run, and model_agreement reads its gap.
 
