@@ -129,8 +129,9 @@ so the comparator's share of its figures is about 6 % greater at VIN than
 before. On the same seeds the model's sndr_model worst fell from 58.86 dB
 (CI run of commit bb4fd74) to 58.72 dB (CI run of commit 1e2088e), and its
 dnl_model_typical moved from 0.091 to 0.087 LSB. Every transistor figure that
-both runs print is the same. The convert bench now makes the transistor conversion and the noiseless model's code of the same
-input in one run, and model_agreement reads its gap.
+both runs print is the same. The convert bench now makes the transistor
+conversion and the noiseless model's code of the same input in one run, and
+model_agreement reads its gap.
 
 ## Make targets
 
