@@ -13,6 +13,8 @@ Vref   vrefs   0       pwl(0 0 0.3u {vref})
 Rref   vrefs   vref    20
 Vrefr  vrefrs  0       pwl(0 0 0.3u {vref})
 Rrefr  vrefrs  vrefr   20
+Rrefn  vrefn   0       20    ; VREFN, the quiet reference ground, returns to the references' ground
+Rrefrn vrefrn  0       20    ; VREFRN, the string's own return
 Vcm    vcms    0       pwl(0 0 0.3u {vcm})
 Rcm    vcms    vcm     1k
 
@@ -28,7 +30,7 @@ Vrst   rsts    0       pwl(0 0 0.375u 0 0.376u {vdd})
 Rrst   rsts    rst_n   50
 
 * ---- converter -------------------------------------------------------------
-Xcore vdd 0 vref vrefr vcm vin clk clki smp_top smp
+Xcore vdd 0 vref vrefr vrefn vrefrn vcm vin clk clki smp_top smp
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + up16 up17 up18 up19 up20 up21 up22 up23 up24 up25 up26 up27 up28 up29 up30 up31
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15

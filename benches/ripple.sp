@@ -19,6 +19,8 @@ Vrip   vdd_rip  0        sin(0 25m 1.37meg {trip})
 Vref   vrefs    0        pwl(0 0 {tramp} {vref})
 Rref   vrefs    vref     20
 Rrefr  vrefs    vrefr    20
+Rrefn  vrefn    0        20    ; VREFN, the quiet reference ground, returns to the references' ground
+Rrefrn vrefrn   0        20    ; VREFRN, the string's own return
 Vcm    vcms     0        pwl(0 0 {tramp} {vcm})
 Rcm    vcms     vcm      1k
 
@@ -33,7 +35,7 @@ Rclk   clks     clk      50
 Vrst   rst_n    0        pwl(0 0 {t0 - 50e-9} 0 {t0 - 49e-9} {vdd})
 
 * ---- converter -------------------------------------------------------------
-Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
+Xadc vdd 0 vref vrefr vrefn vrefrn vcm vin clk rst_n 0
 + 0 0 0 0 0 0 0 0 0 0
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done cmp_out
 + converter_cosim

@@ -24,6 +24,8 @@ Vdd    vdd    0      pwl(0 0 {tramp} {vdd})
 Vref   vrefs  0      pwl(0 0 {tramp} {vref})
 Rref   vrefs  vref   20
 Rrefr  vrefs  vrefr  20
+Rrefn  vrefn  0      20    ; VREFN, the quiet reference ground, returns to the references' ground
+Rrefrn vrefrn 0      20    ; VREFRN, the string's own return
 Vcm    vcms   0      pwl(0 0 {tramp} {vcm})
 Rcm    vcms   vcm    1k
 
@@ -56,7 +58,7 @@ Vfc8   fcode8   0    {vdd*(floor(code/256) - 2*floor(code/512))}
 Vfc9   fcode9   0    {vdd*(floor(code/512) - 2*floor(code/1024))}
 
 * ---- converter -------------------------------------------------------------
-Xadc vdd 0 vref vrefr vcm vin clk rst_n test_en
+Xadc vdd 0 vref vrefr vrefn vrefrn vcm vin clk rst_n test_en
 + fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7 fcode8 fcode9
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done cmp_out
 + converter_cosim

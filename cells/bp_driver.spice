@@ -1,13 +1,13 @@
 * ============================================================================
 * bp_driver.spice   bottom-plate switch of one DAC unit
 * ============================================================================
-.subckt bp_driver VDD VSS VREF VIN VREFP SMP UP DN TAP B
+.subckt bp_driver VDD VSS VREF VREFN VIN VREFP SMP UP DN TAP B
 
 * ---- switches on B ---------------------------------------------------------
 XNS  VIN    SMP   B     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   ; VIN 0 to 0.7 V
 XPS  VIN    SMPB  B     VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; VIN 0.8 to 1.2 V; under 1 ns of the sampling tau
 XPU  B      PG    VREF  VREF  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   ; UP: Vsg 1.2 V, 16 kOhm at ss, 0.7 ns on 45 fF
-XND  B      DN    VSS   VSS   sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; DN: Vgs = VDD, 2 kOhm at ss
+XND  B      DN    VREFN VSS   sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; DN: to the quiet reference ground, Vgs = VDD, 2 kOhm at ss
 XNT  VREFP  TAP   B     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   ; taps 0 to 0.7 V
 XPT  VREFP  TAPB  B     VDD   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; taps 0.8 to 1.16 V, as a tap-mux gate
 

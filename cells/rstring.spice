@@ -1,10 +1,13 @@
 * ============================================================================
 * rstring.spice   32-segment reference string of the five LSBs
 * ============================================================================
-.subckt rstring VREFR VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
+.subckt rstring VREFR VREFRN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 
 * ---- segments, tap k = k/32 VREFR ------------------------------------------
-XR0   T1     VSS  VSS  sky130_fd_pr__res_high_po  w=2.85  l=12.1   ; 1.52 kOhm, 24.6 uA for the string; 2.85 um, the narrowest legal width over 1.5 um
+* The foot is VREFRN, the string's own return to the references' ground, so
+* that the 24.6 uA of DC stays off VREFN, the DN units' and the dummy's low
+* level (R2). The third terminal, the resistors' body, is the substrate.
+XR0   T1     VREFRN  VSS  sky130_fd_pr__res_high_po  w=2.85  l=12.1   ; 1.52 kOhm, 24.6 uA for the string; 2.85 um, the narrowest legal width over 1.5 um
 XR1   T2     T1   VSS  sky130_fd_pr__res_high_po  w=2.85  l=12.1
 XR2   T3     T2   VSS  sky130_fd_pr__res_high_po  w=2.85  l=12.1
 XR3   T4     T3   VSS  sky130_fd_pr__res_high_po  w=2.85  l=12.1

@@ -1,12 +1,12 @@
 * ============================================================================
 * tap_mux.spice   one-hot selector of the string tap onto VREFP
 * ============================================================================
-.subckt tap_mux T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VREFP VDD
+.subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VREFP VDD
 
 * ---- transmission gates, one a tap -----------------------------------------
-* tap 0
-XN0   VSS  S0   VREFP  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; low taps, 0 to 0.7 V
-XP0   VSS  SB0  VREFP  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16    as=1.16    pd=8.58  ps=8.58   ; taps from 0.8 V up; LVT at the minimum l
+* tap 0, the string's foot (VREFRN)
+XN0   T0   S0   VREFP  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; low taps, 0 to 0.7 V
+XP0   T0   SB0  VREFP  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16    as=1.16    pd=8.58  ps=8.58   ; taps from 0.8 V up; LVT at the minimum l
 XIN0  SB0  S0   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42   ; local pmos gate
 XIP0  SB0  S0   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; wider pull-up for the 4 um gate
 

@@ -7,6 +7,8 @@ module adc_core (
     input  real         VSS,
     input  real         VREF,
     input  real         VREFR,
+    input  real         VREFN,
+    input  real         VREFRN,
     input  real         VCM,
     input  real         VIN,
     input  logic        CLK,
@@ -27,8 +29,9 @@ module adc_core (
     real c_unit   [0:31];          // unit i, bottom-plate pin to TOP (F)
     real c_top;                    // all else on TOP to ground (F)
     real c_topd;                   // all of TOPD to ground (F)
-    real tap      [0:31];          // tap k over the string's top node; tap 0 is ground
+    real tap      [0:31];          // tap k over the string, foot to top; tap 0 is the foot
     real vrefr_drop;               // VREFR source to the string's top (V)
+    real vrefrn_rise;              // VREFRN source to the string's foot (V)
     real vref_drop;                // VREF source to the drivers (V)
     real vin_grid [0:N_DROP-1];    // VIN source, rising (V)
     real vin_drop [0:N_DROP-1];    // its drop to the plates while sampling (V)
@@ -57,7 +60,7 @@ module adc_core (
         real         value;
         logic [31:0]       have_unit, have_tap;
         logic [N_DROP-1:0] have_grid, have_drop;
-        logic [9:0]        have;
+        logic [10:0]       have;
 
         have_unit = '0;
         have_tap  = 32'h1;
@@ -93,6 +96,7 @@ module adc_core (
             else if (name == "seed")       begin seed       = value; have[7] = 1'b1; end
             else if (name == "noise")      begin noise      = value; have[8] = 1'b1; end
             else if (name == "a_cmp")      begin a_cmp      = value; have[9] = 1'b1; end
+            else if (name == "vrefrn_rise") begin vrefrn_rise = value; have[10] = 1'b1; end
             else $fatal(1, "adc_core: unknown parameter %s in %s", name, file);
         end
         $fclose(fd);
@@ -193,23 +197,24 @@ module adc_core (
 
     // ---- decision --------------------------------------------------------
     // V(TOP)  = VCM + ktc_top + sum c_unit[i] (Vb[i] - vin_held) / (c_sum + c_top)
-    // V(TOPD) = VCM + ktc_topd (the dummy's bottom plates stay at VSS)
+    // V(TOPD) = VCM + ktc_topd (the dummy's bottom plates stay at VREFN)
     // CMP     = (V(TOPD) - V(TOP)) / a_top - vos / a_cmp + vn_rms / a_cmp * N(0, 1) > 0
     // Both sides are at VIN. The comparator's offset and noise go through its
     // own attenuation a_cmp, which is lower than a_top because the preamp's
     // Miller capacitance pulls TOPD along with TOP (V6).
     // A unit driven two ways, a tap select that is not one-hot while a unit
     // takes the tap, or a sample out of order gives an unknown decision.
-    real vrefp, vb, charge, v_top, v_topd;
+    real vrefp, vb, charge, v_top, v_topd, foot;
     logic fault;
 
     always @(posedge LCLK) begin
         fault = 1'b0;
         vrefp = 0.0;
+        foot  = VREFRN + vrefrn_rise;
         if ($countones(TSEL) == 1) begin
             for (int k = 0; k < 32; k++)
                 if (TSEL[k])
-                    vrefp = VSS + tap[k] * (VREFR - vrefr_drop - VSS);
+                    vrefp = foot + tap[k] * (VREFR - vrefr_drop - foot);
         end else if (|TAP)
             fault = 1'b1;
 
@@ -222,7 +227,7 @@ module adc_core (
             else if (TAP[i])
                 vb = vrefp;
             else if (DN[i])
-                vb = VSS;
+                vb = VREFN;
             else
                 vb = vin_held;    // floating since SMP opened
             if (32'(UP[i]) + 32'(DN[i]) + 32'(TAP[i]) > 1)

@@ -7,6 +7,8 @@ module bankcapsar_model (
     input  real        VSS,
     input  real        VREF,
     input  real        VREFR,
+    input  real        VREFN,
+    input  real        VREFRN,
     input  real        VCM,
     input  real        VIN,
     input  logic       CLK,
@@ -21,7 +23,7 @@ module bankcapsar_model (
     logic [31:0] up, dn, tap, tsel;
 
     adc_core u_core (
-        .VDD, .VSS, .VREF, .VREFR, .VCM, .VIN,
+        .VDD, .VSS, .VREF, .VREFR, .VREFN, .VREFRN, .VCM, .VIN,
         .CLK, .CLKI(clki),
         .SMP_TOP(smp_top), .SMP(smp),
         .UP(up), .DN(dn), .TAP(tap), .TSEL(tsel),

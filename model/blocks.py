@@ -19,7 +19,7 @@ ROOT_RUN = "root"      # link to the project in each run folder
 # name, deck, figures the deck must print
 DECKS = {
     "units":  ("benches/blocks/units.sp",  [f"unit_ff_{i}" for i in range(UNITS)]),
-    "string": ("benches/blocks/string.sp", [f"tap_{k}" for k in range(1, TAPS)] + ["vrefr_drop_mv"]),
+    "string": ("benches/blocks/string.sp", [f"tap_{k}" for k in range(1, TAPS)] + ["vrefr_drop_mv", "vrefrn_rise_mv"]),
     "core":   ("benches/blocks/core.sp",   ["attenuation", "vref_drop_uv", "top_total_ff",
                                             "topd_total_ff"]
                                            + [f"vin_grid_{k}" for k in range(DROPS)]
@@ -197,6 +197,7 @@ def model_parameters(runs, cond, noise):
     params += [("vin_grid", k, core[f"vin_grid_{k}"]) for k in range(DROPS)]
     params += [("vin_drop", k, 1e-6 * core[f"vin_drop_uv_{k}"]) for k in range(DROPS)]
     params += [("vrefr_drop", 0, 1e-3 * string["vrefr_drop_mv"]),
+               ("vrefrn_rise", 0, 1e-3 * string["vrefrn_rise_mv"]),
                ("vref_drop", 0, 1e-6 * core["vref_drop_uv"]),
                ("vos", 0, 1e-3 * offset["vos_mv"]),
                ("vn_rms", 0, 1e-6 * noise_sum(runs["noise"]) if noise else 0.0),
@@ -258,6 +259,7 @@ def block_figures(params, runs, vref):
         "attenuation": attenuation,
         "tap_error_lsb": tap_error_lsb([value["tap"][k] for k in range(1, TAPS)]),
         "vrefr_drop_mv": 1e3 * value["vrefr_drop"][0],
+        "vrefrn_rise_mv": 1e3 * value["vrefrn_rise"][0],
         "vref_drop_uv": 1e6 * value["vref_drop"][0],
         "vin_drop_max_uv": 1e6 * max(abs(value["vin_drop"][k]) for k in range(DROPS)
                                      if -1e-9 <= value["vin_grid"][k] <= vref + 1e-9),

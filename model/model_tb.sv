@@ -14,11 +14,12 @@ module model_tb;
     logic       done, cmp_out;
     real        vin;
 
-    // the run's supplies; VREF and VREFR come from one source
+    // the run's supplies; VREF and VREFR come from one source, and VREFN and
+    // VREFRN return to its ground
     real vdd, vref, vcm;
 
     bankcapsar_model u_adc (
-        .VDD(vdd), .VSS(0.0), .VREF(vref), .VREFR(vref), .VCM(vcm), .VIN(vin),
+        .VDD(vdd), .VSS(0.0), .VREF(vref), .VREFR(vref), .VREFN(0.0), .VREFRN(0.0), .VCM(vcm), .VIN(vin),
         .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en), .FCODE(fcode),
         .DOUT(dout), .DONE(done), .CMP_OUT(cmp_out)
     );

@@ -1,7 +1,14 @@
 * ============================================================================
 * adc_core.spice   analog core of bankcapsar, leaves wired
 * ============================================================================
-.subckt adc_core VDD VSS VREF VREFR VCM VIN CLK CLKI SMP_TOP SMP
+* Grounds. VSS is the IP's supply return and the substrate, shared with the
+* logic and the cores beside it, and it moves against the references' ground
+* when they switch. VREFN is the quiet reference ground, taken to the
+* references' ground by a pin of its own: the DN units' low level, the
+* dummy's plates and the top plates' shields sit on it, so that a move of
+* VSS reaches TOP and TOPD alike. It carries only switching charge: the
+* string's DC returns by VREFRN (R2).
+.subckt adc_core VDD VSS VREF VREFR VREFN VREFRN VCM VIN CLK CLKI SMP_TOP SMP
 + UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31
 + DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 DN19 DN20 DN21 DN22 DN23 DN24 DN25 DN26 DN27 DN28 DN29 DN30 DN31
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
@@ -15,44 +22,45 @@ XMCP2  CLKI  clkb  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=0.15  ad=2.32  as=2
 XMCN2  CLKI  clkb  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ---- reference string and tap selector -------------------------------------
-Xstring VREFR VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 rstring
-Xtapmux T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
+* tap 0 is the string's foot, VREFRN
+Xstring VREFR VREFRN VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 rstring
+Xtapmux VREFRN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 + TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 TSEL16 TSEL17 TSEL18 TSEL19 TSEL20 TSEL21 TSEL22 TSEL23 TSEL24 TSEL25 TSEL26 TSEL27 TSEL28 TSEL29 TSEL30 TSEL31 VREFP VDD tap_mux
 CwVREFP  VREFP  VSS  30f   ; estimated: the VREFP bus along the 32 drivers
 
 * ---- bottom-plate drivers, one a unit --------------------------------------
-Xbp0   VDD  VSS  VREF  VIN  VREFP  SMP  UP0   DN0   TAP0   B0   bp_driver
-Xbp1   VDD  VSS  VREF  VIN  VREFP  SMP  UP1   DN1   TAP1   B1   bp_driver
-Xbp2   VDD  VSS  VREF  VIN  VREFP  SMP  UP2   DN2   TAP2   B2   bp_driver
-Xbp3   VDD  VSS  VREF  VIN  VREFP  SMP  UP3   DN3   TAP3   B3   bp_driver
-Xbp4   VDD  VSS  VREF  VIN  VREFP  SMP  UP4   DN4   TAP4   B4   bp_driver
-Xbp5   VDD  VSS  VREF  VIN  VREFP  SMP  UP5   DN5   TAP5   B5   bp_driver
-Xbp6   VDD  VSS  VREF  VIN  VREFP  SMP  UP6   DN6   TAP6   B6   bp_driver
-Xbp7   VDD  VSS  VREF  VIN  VREFP  SMP  UP7   DN7   TAP7   B7   bp_driver
-Xbp8   VDD  VSS  VREF  VIN  VREFP  SMP  UP8   DN8   TAP8   B8   bp_driver
-Xbp9   VDD  VSS  VREF  VIN  VREFP  SMP  UP9   DN9   TAP9   B9   bp_driver
-Xbp10  VDD  VSS  VREF  VIN  VREFP  SMP  UP10  DN10  TAP10  B10  bp_driver
-Xbp11  VDD  VSS  VREF  VIN  VREFP  SMP  UP11  DN11  TAP11  B11  bp_driver
-Xbp12  VDD  VSS  VREF  VIN  VREFP  SMP  UP12  DN12  TAP12  B12  bp_driver
-Xbp13  VDD  VSS  VREF  VIN  VREFP  SMP  UP13  DN13  TAP13  B13  bp_driver
-Xbp14  VDD  VSS  VREF  VIN  VREFP  SMP  UP14  DN14  TAP14  B14  bp_driver
-Xbp15  VDD  VSS  VREF  VIN  VREFP  SMP  UP15  DN15  TAP15  B15  bp_driver
-Xbp16  VDD  VSS  VREF  VIN  VREFP  SMP  UP16  DN16  TAP16  B16  bp_driver
-Xbp17  VDD  VSS  VREF  VIN  VREFP  SMP  UP17  DN17  TAP17  B17  bp_driver
-Xbp18  VDD  VSS  VREF  VIN  VREFP  SMP  UP18  DN18  TAP18  B18  bp_driver
-Xbp19  VDD  VSS  VREF  VIN  VREFP  SMP  UP19  DN19  TAP19  B19  bp_driver
-Xbp20  VDD  VSS  VREF  VIN  VREFP  SMP  UP20  DN20  TAP20  B20  bp_driver
-Xbp21  VDD  VSS  VREF  VIN  VREFP  SMP  UP21  DN21  TAP21  B21  bp_driver
-Xbp22  VDD  VSS  VREF  VIN  VREFP  SMP  UP22  DN22  TAP22  B22  bp_driver
-Xbp23  VDD  VSS  VREF  VIN  VREFP  SMP  UP23  DN23  TAP23  B23  bp_driver
-Xbp24  VDD  VSS  VREF  VIN  VREFP  SMP  UP24  DN24  TAP24  B24  bp_driver
-Xbp25  VDD  VSS  VREF  VIN  VREFP  SMP  UP25  DN25  TAP25  B25  bp_driver
-Xbp26  VDD  VSS  VREF  VIN  VREFP  SMP  UP26  DN26  TAP26  B26  bp_driver
-Xbp27  VDD  VSS  VREF  VIN  VREFP  SMP  UP27  DN27  TAP27  B27  bp_driver
-Xbp28  VDD  VSS  VREF  VIN  VREFP  SMP  UP28  DN28  TAP28  B28  bp_driver
-Xbp29  VDD  VSS  VREF  VIN  VREFP  SMP  UP29  DN29  TAP29  B29  bp_driver
-Xbp30  VDD  VSS  VREF  VIN  VREFP  SMP  UP30  DN30  TAP30  B30  bp_driver
-Xbp31  VDD  VSS  VREF  VIN  VREFP  SMP  UP31  DN31  TAP31  B31  bp_driver
+Xbp0   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP0   DN0   TAP0   B0   bp_driver
+Xbp1   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP1   DN1   TAP1   B1   bp_driver
+Xbp2   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP2   DN2   TAP2   B2   bp_driver
+Xbp3   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP3   DN3   TAP3   B3   bp_driver
+Xbp4   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP4   DN4   TAP4   B4   bp_driver
+Xbp5   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP5   DN5   TAP5   B5   bp_driver
+Xbp6   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP6   DN6   TAP6   B6   bp_driver
+Xbp7   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP7   DN7   TAP7   B7   bp_driver
+Xbp8   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP8   DN8   TAP8   B8   bp_driver
+Xbp9   VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP9   DN9   TAP9   B9   bp_driver
+Xbp10  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP10  DN10  TAP10  B10  bp_driver
+Xbp11  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP11  DN11  TAP11  B11  bp_driver
+Xbp12  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP12  DN12  TAP12  B12  bp_driver
+Xbp13  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP13  DN13  TAP13  B13  bp_driver
+Xbp14  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP14  DN14  TAP14  B14  bp_driver
+Xbp15  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP15  DN15  TAP15  B15  bp_driver
+Xbp16  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP16  DN16  TAP16  B16  bp_driver
+Xbp17  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP17  DN17  TAP17  B17  bp_driver
+Xbp18  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP18  DN18  TAP18  B18  bp_driver
+Xbp19  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP19  DN19  TAP19  B19  bp_driver
+Xbp20  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP20  DN20  TAP20  B20  bp_driver
+Xbp21  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP21  DN21  TAP21  B21  bp_driver
+Xbp22  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP22  DN22  TAP22  B22  bp_driver
+Xbp23  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP23  DN23  TAP23  B23  bp_driver
+Xbp24  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP24  DN24  TAP24  B24  bp_driver
+Xbp25  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP25  DN25  TAP25  B25  bp_driver
+Xbp26  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP26  DN26  TAP26  B26  bp_driver
+Xbp27  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP27  DN27  TAP27  B27  bp_driver
+Xbp28  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP28  DN28  TAP28  B28  bp_driver
+Xbp29  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP29  DN29  TAP29  B29  bp_driver
+Xbp30  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP30  DN30  TAP30  B30  bp_driver
+Xbp31  VDD  VSS  VREF  VREFN  VIN  VREFP  SMP  UP31  DN31  TAP31  B31  bp_driver
 
 * estimated leads from the array's edge to each driver
 CwB0   B0   VSS  2f   ; 10 um of metal2 outside the drawn array
@@ -89,8 +97,8 @@ CwB30  B30  VSS  2f
 CwB31  B31  VSS  2f
 
 * ---- sampling and dummy arrays ---------------------------------------------
-Xarray B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VSS cdac_array
-Xdummy VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS TOPD VSS cdac_array
+Xarray B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VREFN cdac_array
+Xdummy VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN TOPD VREFN cdac_array
 CwTOP    TOP   VSS  15f                             ; estimated: from the array to the preamp and top switch
 CwTOPD   TOPD  VSS  15f                             ; estimated: the matching dummy route
 Xtopsw   TOP   VCM  SMP_TOP  VDD  VSS  top_switch

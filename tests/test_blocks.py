@@ -46,6 +46,7 @@ def block_runs(attenuation=0.8, top_total_ff=1000.0, vos_mv=-2.0, pre_uv=120.0, 
                   "vn_rms_uv": math.hypot(pre_uv, latch_uv), "attenuation": 0.7},
     }
     runs["string"]["vrefr_drop_mv"] = 0.65
+    runs["string"]["vrefrn_rise_mv"] = 0.49
     runs["core"].update({f"vin_grid_{k}": 0.1 * k for k in range(blocks.DROPS)})
     runs["core"].update({f"vin_drop_uv_{k}": -100.0 * 0.1 * k for k in range(blocks.DROPS)})
     runs["core"][f"vin_drop_uv_{blocks.DROPS - 1}"] = 300.0
@@ -212,7 +213,7 @@ class Parameters(unittest.TestCase):
     def test_values(self):
         params = blocks.model_parameters(block_runs(), COND, noise=True)
         value = {(name, index): v for name, index, v in params}
-        self.assertEqual(len(params), 32 + 2 + 31 + 2 * 14 + 8)
+        self.assertEqual(len(params), 32 + 2 + 31 + 2 * 14 + 9)
         self.assertAlmostEqual(value[("vin_grid", 6)], 0.6)
         self.assertAlmostEqual(value[("vin_drop", 6)], -60e-6)
         self.assertAlmostEqual(value[("c_unit", 5)], 36e-15, delta=1e-21)
@@ -220,6 +221,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(value[("c_topd", 0)], 1400e-15, delta=1e-21)
         self.assertAlmostEqual(value[("tap", 31)], 31 / 32)
         self.assertAlmostEqual(value[("vrefr_drop", 0)], 0.65e-3)
+        self.assertAlmostEqual(value[("vrefrn_rise", 0)], 0.49e-3)
         self.assertAlmostEqual(value[("vref_drop", 0)], 2e-6)
         self.assertAlmostEqual(value[("vos", 0)], -2e-3)
         self.assertAlmostEqual(value[("vn_rms", 0)], 200e-6)

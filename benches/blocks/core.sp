@@ -13,6 +13,8 @@ Vdd    vdd     0       dc {vdd}
 Vref   vref_s  0       dc {vref}
 Rref   vref_s  vref    20
 Rrefr  vref_s  vrefr   20
+Rrefn  vrefn   0       20    ; VREFN, the quiet reference ground, returns to the references' ground
+Rrefrn vrefrn  0       20    ; VREFRN, the string's own return
 Vcm    vcm_s   0       dc {vcm}
 Rcm    vcm_s   vcm     1k
 
@@ -31,7 +33,7 @@ Vtap   tp      0       dc 0
 Vsel   sel     0       dc {vdd}
 
 * ---- converter core ----------------------------------------------------------
-Xcore vdd 0 vref vrefr vcm vin 0 clki smpt smp
+Xcore vdd 0 vref vrefr vrefn vrefrn vcm vin 0 clki smpt smp
 + up up up up up up up up up up up up up up up up 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dn dn dn dn dn dn dn dn dn dn dn dn dn dn dn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

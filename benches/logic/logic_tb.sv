@@ -18,7 +18,7 @@ module logic_tb;
     logic        done, cmp_out;
 
     bankcapsar_model u_adc (
-        .VDD(1.8), .VSS(0.0), .VREF(VREF), .VREFR(VREF), .VCM(0.9), .VIN(vin),
+        .VDD(1.8), .VSS(0.0), .VREF(VREF), .VREFR(VREF), .VREFN(0.0), .VREFRN(0.0), .VCM(0.9), .VIN(vin),
         .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en), .FCODE(fcode),
         .DOUT(dout), .DONE(done), .CMP_OUT(cmp_out)
     );
