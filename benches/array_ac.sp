@@ -1,18 +1,18 @@
 bankcapsar array_ac: each unit's capacitance from its bottom plate to TOP
 * ============================================================================
-* array_ac.sp   unit capacitances to TOP and TOP's to VSS
+* array_ac.sp   unit capacitances to TOP and TOP's to VREFN
 * ============================================================================
 
 * ---- array -----------------------------------------------------------------
 Xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
-+    b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top vss cdac_array
++    b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top vrefn cdac_array
 
 * ---- TOP driven through the 1 kOhm of the VCM source -----------------------
 Vtop  drive 0    dc 0 ac 1
 Rtop  drive top  1k
 
 * ---- bottom plates held low through 2 kOhm, each with its ammeter ----------
-* 2 kOhm is about the on-resistance of a bottom-plate driver's VSS switch.
+* 2 kOhm is about the on-resistance of a bottom-plate driver's low switch.
 Rb0   b0   m0   2k
 Rb1   b1   m1   2k
 Rb2   b2   m2   2k
@@ -77,7 +77,7 @@ Vb28  m28  0    0
 Vb29  m29  0    0
 Vb30  m30  0    0
 Vb31  m31  0    0
-Vvss  vss  0    0
+Vvrefn  vrefn  0    0
 
 * ---- capacitances, from each branch current over the TOP voltage -----------
 * At 1 kHz the 2 kOhm resistors move each bottom plate by 5e-7 of TOP's swing.
@@ -96,13 +96,13 @@ let unit_mean_ff = mean(c_unit)
 let unit_min_ff = vecmin(c_unit)
 let unit_max_ff = vecmax(c_unit)
 let unit_spread_pct = 100 * vecmax(abs(c_unit - unit_mean_ff)) / unit_mean_ff
-let top_vss_ff = imag(i(vvss) / v(top)) / w * 1e15
+let top_vrefn_ff = imag(i(vvrefn) / v(top)) / w * 1e15
 let top_total_ff = -imag(i(vtop) / v(top)) / w * 1e15
 print unit_mean_ff
 print unit_min_ff
 print unit_max_ff
 print unit_spread_pct
-print top_vss_ff
+print top_vrefn_ff
 print top_total_ff
 .endc
 .end

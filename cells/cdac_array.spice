@@ -1,11 +1,11 @@
 * ============================================================================
 * cdac_array.spice   the DAC's 32 MIM units, one line each
 * ============================================================================
-* VSS joins nothing here: the kit's MIM model has no third terminal. In the
-* layout VSS carries the shield and the dummy ring, whose shorted units LVS
-* drops.
+* VREFN joins nothing here: the kit's MIM model has no third terminal. In
+* the layout VREFN carries the shield and the dummy ring, whose shorted units
+* LVS drops.
 .subckt cdac_array B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15
-+ B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VSS
++ B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 TOP VREFN
 
 * ---- units, top plate first ------------------------------------------------
 * 34.4 fF each at tt, 40.2 at ss, 29.3 at ff (signoff sim

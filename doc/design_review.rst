@@ -268,8 +268,9 @@ The table below holds one row a finding.
      - Convert and testmode at 1 and 2 ns, compared.
      - Kept at 1 ns; no void in CI.
    * - P7
-     - The drawn top plate carries 123 fF to VSS against the 40 fF estimated,
-       so the attenuation fell from about 0.89 to 0.82.
+     - The drawn top plate carries 123 fF to its shield (VREFN, formerly VSS)
+       against the 40 fF estimated, so the attenuation fell from about 0.89
+       to 0.82.
      - low
      - None needed: the attenuation scales the input and the DAC alike; only
        the input-referred offset and noise grow by 1/a.

@@ -28,7 +28,7 @@ set top_via    {-0.53 -1.39 0.65 1.39}      ;# two via4 cuts, clear of the capm 
 set top_hole   {-3.335 -2.205 1.475 2.205}  ;# shield 0.4 um off the top plate, 0.8 um west, where no lead runs
 set lead_hole  {2.03 -2.54 3.31 2.54}       ;# shield 0.4 um off the contact strip
 set top_line   {-0.74 0.86}                 ;# metal5 TOP, one a column
-set vss_line   {2.46 4.06}                  ;# metal5 VSS over the contact strips
+set vrefn_line {2.46 4.06}                  ;# metal5 VREFN over the contact strips
 set lead_via   {1.75 -0.2 2.15 0.2}         ;# via2, bottom plate down to its lead
 set lead_x0    1.95                         ;# the lead of row r runs at lead_x0 - r * lead_step
 set lead_step  0.6
@@ -88,10 +88,14 @@ box values [um $x0] [um $y0] [um $x1] [um $y1]
 paint m4
 load cdac_array -silent
 
-# ---- VSS shield, metal4 ----------------------------------------------------
+# ---- VREFN shield, metal4 --------------------------------------------------
 # One sheet over the whole cell, opened around each unit's top plate and
-# contact strip: TOP has VSS beside it, and the leads have VSS above them
-# wherever no bottom plate covers them.
+# contact strip: TOP has VREFN beside it, and the leads have VREFN above them
+# wherever no bottom plate covers them. The shield is on VREFN, the quiet
+# reference ground, so that TOP's capacitance to it carries no VSS bounce.
+#
+# The cell has no substrate tap, so VREFN is not joined to the substrate:
+# the extraction names it untied_substrate, which signoff ties to node 0.
 rect m4 $x_lo $y_lo $x_hi $y_hi
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
@@ -101,7 +105,7 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # ---- units and the dummy ring ----------------------------------------------
-# A dummy's plates join the sheet, so both are on VSS.
+# A dummy's plates join the sheet, so both are on VREFN.
 set place [open $out_dir/cdac_array.place w]
 puts $place "# cdac_array.place   written by layout/cdac_array.tcl"
 puts $place "# kind  unit  column  row  x_um  y_um (capm centre)"
@@ -136,11 +140,11 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 rect m5 [expr {[tile_x 0] + $t0}] $trunk_lo [expr {[tile_x [expr {$columns - 1}]] + $t1}] $trunk_hi
 
-# ---- VSS, metal5 -----------------------------------------------------------
+# ---- VREFN, metal5 ---------------------------------------------------------
 # Lines between the TOP lines, blocks over the dummy columns and a line north
 # of the trunk, joined to the sheet in the dummy rows.
-lassign $vss_line v0 v1
-proc vss_via {x y} { rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}] }
+lassign $vrefn_line v0 v1
+proc vrefn_via {x y} { rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}] }
 for {set c -1} {$c < $columns} {incr c} {
     set edge [expr {$c < 0 || $c == $columns - 1}]
     set x0 [expr {$c < 0 ? $x_lo : [tile_x $c] + $v0}]
@@ -148,12 +152,12 @@ for {set c -1} {$c < $columns} {incr c} {
     set y1 [expr {$edge ? $y_hi : $trunk_lo - 1.6}]
     rect m5 $x0 $ring_lo $x1 $y1
     foreach r [list -1 $rows] {
-        vss_via [expr {[tile_x $c] + ($v0 + $v1) / 2.0}] [tile_y $r]
+        vrefn_via [expr {[tile_x $c] + ($v0 + $v1) / 2.0}] [tile_y $r]
     }
 }
 rect m5 $x_lo $north_lo $x_hi $y_hi
 for {set c -1} {$c <= $columns} {incr c} {
-    vss_via [tile_x $c] [expr {($north_lo + $y_hi) / 2.0}]
+    vrefn_via [tile_x $c] [expr {($north_lo + $y_hi) / 2.0}]
 }
 
 # ---- bottom-plate leads, metal2, to the south edge -------------------------
@@ -181,7 +185,7 @@ for {set unit 0} {$unit < 32} {incr unit} {
     pin B$unit m2 [expr {$unit + 1}] {*}$lead_end($unit)
 }
 pin TOP m5 33 [expr {[tile_x 0] + $t0}] $trunk_lo [expr {[tile_x 0] + $t1}] $trunk_hi
-pin VSS m5 34 $x_lo $north_lo [expr {$x_lo + 1.8}] $y_hi
+pin VREFN m5 34 $x_lo $north_lo [expr {$x_lo + 1.8}] $y_hi
 
 # ---- output ----------------------------------------------------------------
 select top cell

@@ -18,7 +18,7 @@ LAYERS = [
     (70, 20, 0x60c060, 0, "met3 bottom plates"),
     (89, 44, 0xf0d000, 0, "capm"),
     (71, 20, 0x808080, 1, "met4 shield and top plates"),
-    (72, 20, 0xe02020, 3, "met5 TOP and VSS lines"),
+    (72, 20, 0xe02020, 3, "met5 TOP and VREFN lines"),
 ]
 WIDTH, HEIGHT = 640, 400
 

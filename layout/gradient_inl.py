@@ -143,7 +143,7 @@ def main(argv):
     except PlacementError as e:
         print(f"gradient_inl: {e}", file=sys.stderr)
         return 1
-    print("cdac_array unit map, top row first (D: dummy, both plates on VSS)")
+    print("cdac_array unit map, top row first (D: dummy, both plates on VREFN)")
     print(unit_map(units, dummies))
     print(f"thermometer pairs point-symmetric about the centre: "
           f"{symmetric_pairs(units)} of {UNITS // 2}")

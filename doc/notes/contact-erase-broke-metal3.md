@@ -18,5 +18,7 @@ plates had reached VSS only through that strip.
 
 ## Fix
 
-The generator's contact is kept as drawn, and the metal5 VSS line
-above each column of contact strips shields it from TOP (design note "TOP lines without metal5 VSS beside them coupled to the bottom plates").
+The generator's contact is kept as drawn, and the shield's metal5 line
+above each column of contact strips (on VREFN now, on VSS then) shields it
+from TOP (design note "TOP lines without metal5 VSS beside them coupled to
+the bottom plates").

@@ -27,3 +27,8 @@ The metal5 VSS lines stay, one over each column of contact strips,
 7.0 x 5.6 um pitch, 1.6 um TOP lines and no TOP line over the south dummy
 row: 122.6 fF in the committed layout (`signoff sim signoff/cdac_array.toml
 array_ac --corner tt`, extracted array).
+
+The shield and these lines have since moved from VSS to VREFN, the quiet
+reference ground, with their geometry unchanged. TOP's capacitance to them
+is still 122.6 fF at tt (array_ac's top_vrefn_ff), and the worst
+unit_spread is 0.0005 % (`signoff run signoff/cdac_array.toml`).
