@@ -41,46 +41,46 @@ voff    off    0  0
 Xtop    top    vcm  rst  vdd  0  top_switch
 ctop    top    0    15f
 Xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top 0 cdac_array
-Xstr vrefr 0 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rstring
-Xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 s0 off off off off off off off off off off off off off off off s16 off off off off off off off off off off off off off off s31 vrefp vdd tap_mux
+Xstr vrefr 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rstring
+Xmux 0 vrefr 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 s0 off off off off off off off off off off off off off off off s16 off off off off off off off off off off off off off off s31 vrefp vdd tap_mux
 cvrefp  vrefp  0    30f
 
 * drivers, first frame: units 0..15 UP, 16 TAP then UP, 17..23 DN then UP,
 * 24 DN then TAP, 25..31 DN
 * drivers, second frame: units 0..14 UP, 15 UP then TAP, 16 TAP then DN,
 * 17..31 DN
-Xd0   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b0   bp_driver
-Xd1   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b1   bp_driver
-Xd2   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b2   bp_driver
-Xd3   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b3   bp_driver
-Xd4   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b4   bp_driver
-Xd5   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b5   bp_driver
-Xd6   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b6   bp_driver
-Xd7   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b7   bp_driver
-Xd8   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b8   bp_driver
-Xd9   vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b9   bp_driver
-Xd10  vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b10  bp_driver
-Xd11  vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b11  bp_driver
-Xd12  vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b12  bp_driver
-Xd13  vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b13  bp_driver
-Xd14  vdd  0  vref  0  vin  vrefp  smp  upa   off   off    b14  bp_driver
-Xd15  vdd  0  vref  0  vin  vrefp  smp  up15  off   tap15  b15  bp_driver
-Xd16  vdd  0  vref  0  vin  vrefp  smp  up16  dn16  tap16  b16  bp_driver
-Xd17  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b17  bp_driver
-Xd18  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b18  bp_driver
-Xd19  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b19  bp_driver
-Xd20  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b20  bp_driver
-Xd21  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b21  bp_driver
-Xd22  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b22  bp_driver
-Xd23  vdd  0  vref  0  vin  vrefp  smp  up16  dnb   off    b23  bp_driver
-Xd24  vdd  0  vref  0  vin  vrefp  smp  off   dnb   tap24  b24  bp_driver
-Xd25  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b25  bp_driver
-Xd26  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b26  bp_driver
-Xd27  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b27  bp_driver
-Xd28  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b28  bp_driver
-Xd29  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b29  bp_driver
-Xd30  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b30  bp_driver
-Xd31  vdd  0  vref  0  vin  vrefp  smp  off   dnc   off    b31  bp_driver
+Xd0   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b0   bp_driver
+Xd1   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b1   bp_driver
+Xd2   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b2   bp_driver
+Xd3   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b3   bp_driver
+Xd4   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b4   bp_driver
+Xd5   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b5   bp_driver
+Xd6   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b6   bp_driver
+Xd7   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b7   bp_driver
+Xd8   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b8   bp_driver
+Xd9   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b9   bp_driver
+Xd10  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b10  bp_driver
+Xd11  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b11  bp_driver
+Xd12  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b12  bp_driver
+Xd13  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b13  bp_driver
+Xd14  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b14  bp_driver
+Xd15  vdd  0  vref  0  vdd  vin  vrefp  smp  up15  off   tap15  b15  bp_driver
+Xd16  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dn16  tap16  b16  bp_driver
+Xd17  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b17  bp_driver
+Xd18  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b18  bp_driver
+Xd19  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b19  bp_driver
+Xd20  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b20  bp_driver
+Xd21  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b21  bp_driver
+Xd22  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b22  bp_driver
+Xd23  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b23  bp_driver
+Xd24  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnb   tap24  b24  bp_driver
+Xd25  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b25  bp_driver
+Xd26  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b26  bp_driver
+Xd27  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b27  bp_driver
+Xd28  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b28  bp_driver
+Xd29  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b29  bp_driver
+Xd30  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b30  bp_driver
+Xd31  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b31  bp_driver
 
 * estimated leads from the array's edge to each driver
 cb0   b0   0  2f

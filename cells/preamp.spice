@@ -19,6 +19,16 @@ XRL1B  rl1  OUTP  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 XRL2A  VDD  rl2   VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 XRL2B  rl2  OUTN  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 
+* ---- output clamp ----------------------------------------------------------
+* Without it a large trial drives the conducting input device into triode:
+* its gate-drain capacitance then ties its input plate to an output that
+* follows VDD, and a VSS move shifts that plate (ground-bounce design note:
+* 1.67 LSB at the first decision for 1.12 V in at 1.37 MHz, 0.25 LSB with
+* the clamp). It conducts only at large differences, far from a close
+* decision.
+XCL1  OUTP  OUTP  OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; LVT, body at VSS: a Vt with body effect, estimated 0.65 V
+XCL2  OUTN  OUTN  OUTP  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
 * ---- tail, five bias units -------------------------------------------------
 XMT1  TAIL  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7  l=1  ad=2.03  as=2.03  pd=14.58  ps=14.58   ; 5 x 14 uA: the noise needs gm at the 10-bit speed
 XMT2  TAIL  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7  l=1  ad=2.03  as=2.03  pd=14.58  ps=14.58

@@ -9,7 +9,7 @@ Rrefr   vrefr_s  vrefr   20
 Rrefrn  vrefrn   0       20
 
 * ---- string and the bias cell that shares VREFR ----------------------------
-Xstring vrefr vrefrn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
+Xstring vrefr vrefrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 +       t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rstring
 Xbias   vrefr 0 vbn bias
 

@@ -5,10 +5,10 @@ bankcapsar blocks units: each unit's capacitance from its bottom plate to TOP
 
 * ---- array, TOP driven through the 1 kOhm of the VCM source ----------------
 Xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
-+    b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top vss cdac_array
++    b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 top vrefn cdac_array
 Vtop  drive  0    dc 0 ac 1
 Rtop  drive  top  1k
-Vvss  vss    0    0
+Vrefn  vrefn  0    0
 
 * ---- each bottom plate held at ground by its own ammeter --------------------
 Vb0   b0   0  0
