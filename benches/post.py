@@ -332,7 +332,7 @@ def smp_lead(t, smp, lclk, vdd):
     return min(leads)
 
 
-# ---- ripple and power ------------------------------------------------------
+# ---- ripple ----------------------------------------------------------------
 def code_shift(quiet, rippled):
     """Largest distance of a rippled code from any quiet code."""
     if not quiet or not rippled:
@@ -356,6 +356,91 @@ def post_ripple():
             "ideal_distance_lsb": max(abs(d) for d in distances)}
 
 
+# ---- bounce ----------------------------------------------------------------
+BOUNCE_FRAMES = 4         # one quiet frame, then three disturbed frames
+MSB_TRIAL_LSB = 256       # the DAC's step from the first decision to the second
+
+
+def frame_decisions(t, smp, lclk, vdd):
+    """The LCLK rises of each frame, ten a frame, grouped by SMP's falls.
+
+    Frame n's decisions are the rises after SMP's n-th fall and before the
+    next one (or the record's end). Every rise must fall in a frame.
+    """
+    starts = falls(t, smp, vdd / 2)
+    rises = rising_edges(t, lclk, vdd / 2)
+    if len(starts) != BOUNCE_FRAMES:
+        raise BenchDataError(f"expected SMP to fall {BOUNCE_FRAMES} times, found {len(starts)}")
+    frames = []
+    for start, end in zip(starts, starts[1:] + [t[-1]]):
+        inside = [r for r in rises if start < r <= end]
+        if len(inside) != NBITS:
+            raise BenchDataError(f"expected {NBITS} LCLK rises after SMP fell at "
+                                 f"{start:.4g} s, found {len(inside)}")
+        frames.append(inside)
+    if sum(map(len, frames)) != len(rises):
+        raise BenchDataError("LCLK rose before SMP first fell")
+    return frames
+
+
+def shared_decisions(quiet_code, code):
+    """How many leading decisions of a conversion ending in `code` had the
+    quiet conversion's trials: decision k counts while the bits decided
+    before it equal the quiet code's."""
+    for k in range(1, NBITS):
+        if code >> (NBITS - k) != quiet_code >> (NBITS - k):
+            return k
+    return NBITS
+
+
+def bounce_differences(quiet, disturbed, quiet_code, codes):
+    """Each disturbed frame's TOPD - TOP at each decision less the quiet
+    frame's, in volts, or None where its trial differs from the quiet one."""
+    out = []
+    for values, code in zip(disturbed, codes):
+        shared = shared_decisions(quiet_code, code)
+        out.append([v - q if k < shared else None
+                    for k, (v, q) in enumerate(zip(values, quiet))])
+    return out
+
+
+def msb_attenuation(quiet, vref):
+    """The plates-to-(TOPD - TOP) attenuation from the quiet frame's MSB trial."""
+    a = abs(quiet[1] - quiet[0]) / (MSB_TRIAL_LSB * vref / FULL)
+    if not ATTENUATION[0] < a < ATTENUATION[1]:
+        raise BenchDataError(f"attenuation {a:.4g} from the MSB trial is not "
+                             f"within {ATTENUATION[0]}..{ATTENUATION[1]}")
+    return a
+
+
+def post_bounce():
+    vdd, vref, vin = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VIN")
+    table = read_table(data_path("bounce.dat"),
+                       DOUT_COLS + ["v(xadc.smp)", "v(xadc.lclk)",
+                                    "v(xadc.xcore.top)", "v(xadc.xcore.topd)"])
+    t, top, topd = table["time"], table["v(xadc.xcore.top)"], table["v(xadc.xcore.topd)"]
+    codes = codes_at_done(table, vdd)
+    if len(codes) != BOUNCE_FRAMES:
+        raise BenchDataError(f"expected {BOUNCE_FRAMES} conversions, found {len(codes)}")
+    frames = frame_decisions(t, table["v(xadc.smp)"], table["v(xadc.lclk)"], vdd)
+
+    # TOPD - TOP at each decision; the first frame is the quiet one
+    values = [[value_at(t, topd, r) - value_at(t, top, r) for r in rises] for rises in frames]
+    a = msb_attenuation(values[0], vref)
+    lsb = vref / FULL
+    diffs = bounce_differences(values[0], values[1:], codes[0], codes[1:])
+    ideal = ideal_code(vin, vref)
+    print(f"codes quiet {codes[0]}, disturbed " + " ".join(map(str, codes[1:]))
+          + f" (ideal {ideal})")
+    for n, frame in enumerate(diffs, start=2):
+        print(f"frame {n} change of TOPD - TOP at decisions 1 to {NBITS} (LSB at VIN): "
+              + " ".join("--" if d is None else f"{d / a / lsb:+.3f}" for d in frame))
+    worst = max(abs(d) for frame in diffs for d in frame if d is not None)
+    return {"code_error_lsb": max(abs(c - ideal) for c in codes[1:]),
+            "disturbance_lsb": worst / a / lsb, "attenuation": a}
+
+
+# ---- power -----------------------------------------------------------------
 POWER_PINS = [("i_vdd_ua", "i(vdd)"), ("i_vref_ua", "i(vref)"),
               ("i_vrefr_ua", "i(vrefr)"), ("i_vcm_ua", "i(vcm)")]
 FRAME_CYCLES = 16        # clock cycles of a normal frame
@@ -419,7 +504,7 @@ def post_power():
 
 
 BENCHES = {"convert": post_convert, "testmode": post_testmode,
-           "ripple": post_ripple,
+           "ripple": post_ripple, "bounce": post_bounce,
            "power": post_power}
 
 

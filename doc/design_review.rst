@@ -473,6 +473,29 @@ The table below holds one row a finding.
        ideal_distance_lsb.
      - Met in CI. All eight codes 512, the ideal code: code_shift_lsb 0 and
        ideal_distance_lsb 0.
+   * - T10
+     - No ground-bounce case: every DN unit, the string's foot, the dummy's
+       plates and the top plates' shields sit on VSS, so a VSS move that VIN
+       and the references do not share reaches TOPD fully and TOP by the
+       share of units on VSS.
+     - high
+     - None in the circuit yet. The bounce bench moves VSS, with the
+       substrate, VDD and the logic, 50 mVpp against the ground of VIN and
+       the references at 1.37 MHz and at 97.1667 MHz, which walks a third of
+       a cycle a frame (W2), over one quiet and three disturbed frames, and
+       prints the change of TOPD - TOP at each decision from the quiet frame,
+       referred to VIN (W3), in five runs (W5). The design note "VSS reaches
+       the top plates by many paths: the ground-bounce budget" gives every
+       path at both tones and what each candidate fix removes (W1).
+     - bounce bench, rows bounce_disturbance and bounce_code_error (ss,
+       1.8 V, 125 C, 0.600586 and 1.119727 V, both tones),
+       bounce_disturbance_ff and bounce_code_error_ff (ff, 125 C,
+       0.600586 V, 97.17 MHz).
+     - Not met, on signoff/pending. ``signoff sim signoff/bankcapsar.toml
+       bounce``, one run at a time: disturbance 32.6 and 36.4 LSB at
+       1.37 MHz, 19.2 and 21.2 LSB at 97.17 MHz, 22.8 LSB at ff (limit
+       0.5); disturbed codes up to 20 LSB from ideal (limit 2). The five
+       runs took 8.4 core-minutes.
    * - T11
      - The datasheet's DNL and INL plot showed the model without mismatch
        only; the string fault's first lines claimed codes about half an LSB

@@ -1,6 +1,8 @@
 # ============================================================================
 # test_post.py   tests of the bench readers
 # ============================================================================
+import contextlib
+import io
 import os
 import shutil
 import subprocess
@@ -127,6 +129,49 @@ def ripple_record(codes, vin=0.600586):
     table = dout_record(codes)
     table["v(vins)"] = [vin] * len(table["time"])
     return table
+
+
+def bounce_record(codes, vin=0.600586, atten=0.8, offsets=None, after=1e-3):
+    """Four frames of the bounce bench, back to back, on the logic's timing.
+
+    Frame n's cycle k starts at 375 + 2000 n + 125 k ns; SMP falls at cycle
+    3.5 and rises at the next frame's cycle 0, LCLK rises at cycles 4.5 to
+    13.5, DONE and DOUT come at cycle 14. TOP follows each frame's own
+    trials by charge conservation from 0.898 V. TOPD is 0.898 V plus
+    offsets[n][k] (volts) from decision k's control edge until 5 ns after
+    its LCLK rise, then plus `after` until the next control edge, so that a
+    reading at any other edge than LCLK's rise is off.
+    """
+    ns = 1e-9
+    top_ref = 0.898
+    offsets = offsets or [[0.0] * 10 for _ in codes]
+    top, topd = [(0.0, 0.9)], [(0.0, 0.9)]
+    smp, lclk, done = [(0.0, VDD)], [(0.0, 0.0)], [(0.0, 0.0)]
+    dout = {k: [(0.0, 0.0)] for k in range(10)}
+    for n, code in enumerate(codes):
+        cycle = lambda k: (375 + 2000 * n + 125 * k) * ns
+        if n:
+            smp.append((cycle(0) + 20 * ns, VDD))
+        smp.append((cycle(3.5) + 20 * ns, 0.0))
+        top.append((cycle(3) + 20 * ns, top_ref))
+        topd.append((cycle(3) + 20 * ns, top_ref))
+        for j, trial in enumerate(post.trial_codes(code)):
+            top.append((cycle(4 + j) + 20 * ns, top_ref + atten * (trial * LSB - vin)))
+            topd += [(cycle(4 + j) + 20 * ns, top_ref + offsets[n][j]),
+                     (cycle(4.5 + j) + 5 * ns, top_ref + after)]
+            lclk += [(cycle(4.5 + j), VDD), (cycle(5 + j), 0.0)]
+        top += [(cycle(14) + 20 * ns, top_ref + atten * (code * LSB - vin)),
+                (cycle(15) + 20 * ns, 0.9)]
+        topd.append((cycle(15) + 20 * ns, 0.9))
+        done += [(cycle(14) + 20 * ns, VDD), (cycle(14) + 100 * ns, 0.0)]
+        for k in range(10):
+            dout[k].append((cycle(14) + 20 * ns, VDD * ((code >> k) & 1)))
+    waves = {"v(done)": edge_wave(done), "v(xadc.smp)": edge_wave(smp),
+             "v(xadc.lclk)": edge_wave(lclk), "v(xadc.xcore.top)": edge_wave(top),
+             "v(xadc.xcore.topd)": edge_wave(topd)}
+    for k in range(10):
+        waves[f"v(dout{k})"] = edge_wave(dout[k])
+    return merge(waves, (375 + 2000 * len(codes)) * ns)
 
 
 def search_steps(code, flip_lsb, frames=None):
@@ -385,6 +430,23 @@ class SmpLead(unittest.TestCase):
             self.lead([(50e-9, 1), (100e-9, 0)], [])
 
 
+class SharedDecisions(unittest.TestCase):
+    def test_known_parting(self):
+        self.assertEqual(post.shared_decisions(512, 512), 10)
+        self.assertEqual(post.shared_decisions(512, 520), 7)     # bit 3 differs
+        self.assertEqual(post.shared_decisions(512, 511), 1)     # the MSB differs
+        self.assertEqual(post.shared_decisions(512, 513), 10)    # only the last bit
+        self.assertEqual(post.shared_decisions(955, 954), 10)
+
+    def test_differences_signed_and_cut(self):
+        quiet = [0.1 * k for k in range(10)]
+        disturbed = [[q + 0.002 for q in quiet], [q - 0.003 for q in quiet]]
+        diffs = post.bounce_differences(quiet, disturbed, 512, [512, 520])
+        self.assertEqual([round(d, 9) for d in diffs[0]], [0.002] * 10)
+        self.assertEqual([round(d, 9) for d in diffs[1][:7]], [-0.003] * 7)
+        self.assertEqual(diffs[1][7:], [None] * 3)
+
+
 class CodeShift(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(post.code_shift([512, 512], [510, 515]), 3)
@@ -612,6 +674,86 @@ class BadInput(unittest.TestCase):
             write_table(self.dir, "ripple.dat", table)
             with self.assertRaises(post.BenchDataError):
                 post.post_ripple()
+
+    def test_bounce_known_disturbance(self):
+        # Attenuation 0.8. The quiet frame carries kicks of its own, which
+        # the disturbed frames share, so only the offsets added count: the
+        # worst is -3 mV at frame 2's decision 4. Frame 4's +2 mV at decision
+        # 9 does not count, since 511 parts from 512 at the MSB. A reading at
+        # LCLK's fall sees `after` (7 mV) instead.
+        kicks = [0.0, 0.0, 0.4e-3, -0.2e-3, 0.1e-3, 0.3e-3, 0.0, -0.1e-3, 0.2e-3, 0.5e-3]
+        frame2 = [q + (-3e-3 if k == 3 else 1e-3) for k, q in enumerate(kicks)]
+        frame3 = [q + 0.5e-3 for q in kicks]
+        frame4 = [q + (2e-3 if k == 8 else 0.0) for k, q in enumerate(kicks)]
+        table = bounce_record([512, 512, 513, 511], offsets=[kicks, frame2, frame3, frame4],
+                              after=7e-3)
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.600586):
+            write_table(self.dir, "bounce.dat", table)
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                figures = post.post_bounce()
+        self.assertAlmostEqual(figures["attenuation"], 0.8, places=6)
+        self.assertAlmostEqual(figures["disturbance_lsb"], 3e-3 / 0.8 / LSB, places=4)
+        self.assertEqual(figures["code_error_lsb"], 1)
+        lines = out.getvalue().splitlines()
+        self.assertIn("codes quiet 512, disturbed 512 513 511 (ideal 512)", lines)
+        frame2_line = [ln for ln in lines if ln.startswith("frame 2 ")][0]
+        self.assertEqual(frame2_line.split(": ")[1].split()[3], f"{-3e-3 / 0.8 / LSB:+.3f}")
+        # 511 parts from 512 at the MSB: only its first decision counts
+        frame4_line = [ln for ln in lines if ln.startswith("frame 4 ")][0]
+        self.assertEqual(frame4_line.split(": ")[1].split()[1:], ["--"] * 9)
+
+    def test_bounce_worst_both_orders(self):
+        small, large = [0.0] * 10, [0.0] * 10
+        small[5], large[2] = 1.5e-3, -2.5e-3
+        for order in ([small, large], [large, small]):
+            with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.600586):
+                write_table(self.dir, "bounce.dat",
+                            bounce_record([512] * 4, offsets=[[0.0] * 10] + order + [[0.0] * 10]))
+                with contextlib.redirect_stdout(io.StringIO()):
+                    figures = post.post_bounce()
+                self.assertAlmostEqual(figures["disturbance_lsb"], 2.5e-3 / 0.8 / LSB, places=4)
+                self.assertEqual(figures["code_error_lsb"], 0)
+
+    def test_bounce_counts_decisions_until_bits_part(self):
+        # Frame 2 ends in 520: bit 3 (decision 7) parts from the quiet 512,
+        # so decision 7 counts and decision 8 does not, whatever it holds.
+        offsets = [[0.0] * 10 for _ in range(4)]
+        offsets[1][6] = 1e-3
+        offsets[1][7] = 50e-3
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.600586):
+            write_table(self.dir, "bounce.dat", bounce_record([512, 520, 512, 512], offsets=offsets))
+            with contextlib.redirect_stdout(io.StringIO()):
+                figures = post.post_bounce()
+        self.assertAlmostEqual(figures["disturbance_lsb"], 1e-3 / 0.8 / LSB, places=4)
+        self.assertEqual(figures["code_error_lsb"], 8)
+
+    def test_bounce_bad_records_fail(self):
+        good = bounce_record([512] * 4)
+        no_topd = dict(good)
+        del no_topd["v(xadc.xcore.topd)"]
+        flat = dict(good, **{"v(xadc.xcore.top)": [0.898] * len(good["time"])})
+        three = bounce_record([512] * 3)
+        for name, table in (("no TOPD", no_topd), ("flat TOP", flat), ("three frames", three)):
+            with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.600586):
+                write_table(self.dir, "bounce.dat", table)
+                with self.assertRaises(post.BenchDataError, msg=name):
+                    with contextlib.redirect_stdout(io.StringIO()):
+                        post.post_bounce()
+
+    def test_bounce_command_fails_on_garbled_record(self):
+        path = write_table(self.dir, "bounce.dat", bounce_record([512] * 4))
+        with open(path) as f:
+            lines = f.read().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
+                   SIGNOFF_VREF="1.2", SIGNOFF_VIN="0.600586")
+        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"), "bounce"],
+                             env=env, capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("=", run.stdout)
 
     def test_testmode_known_flip(self):
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
