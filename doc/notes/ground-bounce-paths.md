@@ -9,7 +9,8 @@ referred to VIN. On the circuit as it stands every run misses both rows
 (disturbance at most 0.5 LSB, codes within 2 LSB) by far. The five runs
 were `signoff sim signoff/bankcapsar.toml bounce` at the rows' conditions,
 one at a time, on the schematic with the array extracted. The table below
-gives them, with the budget of the next section for the same decisions.
+gives them, with the budget of the next section for the first two
+decisions.
 
 | Corner, input, tone | Codes, quiet and disturbed | code_error_lsb | disturbance_lsb, worst at | attenuation | Budget | Run time |
 |---|---|---|---|---|---|---|
