@@ -14,8 +14,9 @@ bankcapsar bounce: conversions of {vin} with VSS moving 50 mVpp at {fbounce} aga
 .param tbounce = {t0 + 15*tcyc}         ; last cycle of the quiet frame
 
 * ---- ground bounce ---------------------------------------------------------
-* Node 0 is the IP's VSS and substrate. The references, the input and their
-* loads hang from gref, which stands still while VSS moves.
+* Node 0 is the IP's VSS and substrate. The references, their returns VREFN
+* and VREFRN, the input and their loads hang from gref, which stands still
+* while VSS moves.
 Vbounce  gref   0      sin(0 25m {fbounce} {tbounce})
 
 * ---- supplies --------------------------------------------------------------
@@ -25,6 +26,8 @@ Vdd      vdd    0      pwl(0 0 {tramp} {vdd})
 Vref     vrefs  gref   pwl(0 0 {tramp} {vref})
 Rref     vrefs  vref   20
 Rrefr    vrefs  vrefr  20
+Rrefn    vrefn  gref   20    ; VREFN, the quiet reference ground, returns to the references' ground
+Rrefrn   vrefrn gref   20    ; VREFRN, the string's own return
 Vcm      vcms   gref   pwl(0 0 {tramp} {vcm})
 Rcm      vcms   vcm    1k
 
@@ -49,7 +52,7 @@ Rclk     clks   clk    50
 Vrst     rst_n  0      pwl(0 0 {t0 - 50e-9} 0 {t0 - 49e-9} {vdd})
 
 * ---- converter -------------------------------------------------------------
-Xadc vdd 0 vref vrefr vcm vin clk rst_n 0
+Xadc vdd 0 vref vrefr vrefn vrefrn vcm vin clk rst_n 0
 + 0 0 0 0 0 0 0 0 0 0
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done cmp_out
 + converter_cosim

@@ -36,7 +36,7 @@ Cwd   topd  0    15f
 
 * ---- comparator ------------------------------------------------------------
 Xbias  vrefr  0    vbn   bias
-Xpre   topd   top  vbn   0   po    pon  vdd  0  preamp
+Xpre   topd   top  vbn   0   po    pon  vdd  0  0  preamp
 Xlat   po     pon  lclk  0     q     qb   vdd  0  latch
 Cq     q      0    10f
 Cqb    qb     0    10f

@@ -57,7 +57,7 @@ Cwd   topd  0    15f
 
 * ---- comparator, quiet setting ---------------------------------------------
 Xbias  vrefr  0     vbn   bias
-Xpre   topd   top   vbn   nr    outp  outn  vdd  0  preamp
+Xpre   topd   top   vbn   nr    outp  outn  vdd  0  0  preamp
 Xlat   outp   outn  lclk  nr    q     qb    vdd   0   latch
 Cq     q      0     10f
 Cqb    qb     0     10f

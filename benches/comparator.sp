@@ -52,7 +52,7 @@ Cwd   topd  0    15f
 
 * ---- comparator, 10-bit setting --------------------------------------------
 Xbias  vrefr  0     vbn   bias
-Xpre   topd   top   vbn   0     outp  outn  vdd  0  preamp
+Xpre   topd   top   vbn   0     outp  outn  vdd  0  0  preamp
 Xlat   outp   outn  lclk  0     q     qb    vdd   0   latch
 Cq     q      0     10f
 Cqb    qb     0     10f

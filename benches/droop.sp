@@ -32,7 +32,7 @@ Cwd   topd  0    15f
 
 * ---- comparator, the plates' other load ------------------------------------
 Xbias  vrefr  0    vbn  bias
-Xpre   topd   top  vbn  0    po   pon  vdd  0  preamp   ; NR at VSS: the 10-bit setting
+Xpre   topd   top  vbn  0    po   pon  vdd  0  0  preamp   ; NR at VSS: the 10-bit setting
 Xlat   po     pon  0    0    q    qb   vdd  0  latch
 
 .control

@@ -358,7 +358,6 @@ def post_ripple():
 
 # ---- bounce ----------------------------------------------------------------
 BOUNCE_FRAMES = 4         # one quiet frame, then three disturbed frames
-MSB_TRIAL_LSB = 256       # the DAC's step from the first decision to the second
 
 
 def frame_decisions(t, smp, lclk, vdd):
@@ -404,11 +403,19 @@ def bounce_differences(quiet, disturbed, quiet_code, codes):
     return out
 
 
-def msb_attenuation(quiet, vref):
-    """The plates-to-(TOPD - TOP) attenuation from the quiet frame's MSB trial."""
-    a = abs(quiet[1] - quiet[0]) / (MSB_TRIAL_LSB * vref / FULL)
+def string_attenuation(quiet, code, vref):
+    """The plates-to-(TOPD - TOP) attenuation from the quiet frame's string decisions.
+
+    The slope of TOPD - TOP against the DAC level over the last five
+    decisions, which move only the tap unit by 16 LSB or less: the preamp is
+    near balance there, as it is at a close decision. The MSB trial's step
+    reads high, since a fully steered preamp pulls TOPD less through its
+    Miller capacitance.
+    """
+    levels = [c * vref / FULL for c in trial_codes(code)]
+    a = -slope(levels[-STRING_DECISIONS:], quiet[-STRING_DECISIONS:])
     if not ATTENUATION[0] < a < ATTENUATION[1]:
-        raise BenchDataError(f"attenuation {a:.4g} from the MSB trial is not "
+        raise BenchDataError(f"attenuation {a:.4g} from the string decisions is not "
                              f"within {ATTENUATION[0]}..{ATTENUATION[1]}")
     return a
 
@@ -426,7 +433,7 @@ def post_bounce():
 
     # TOPD - TOP at each decision; the first frame is the quiet one
     values = [[value_at(t, topd, r) - value_at(t, top, r) for r in rises] for rises in frames]
-    a = msb_attenuation(values[0], vref)
+    a = string_attenuation(values[0], codes[0], vref)
     lsb = vref / FULL
     diffs = bounce_differences(values[0], values[1:], codes[0], codes[1:])
     ideal = ideal_code(vin, vref)

@@ -1,17 +1,21 @@
 * ============================================================================
 * preamp.spice   resistively loaded preamplifier with a quiet setting
 * ============================================================================
-.subckt preamp INP INN VBN NR OUTP OUTN VDD VSS
+.subckt preamp INP INN VBN NR OUTP OUTN VDD VSS PW
+* PW is the input pair's isolated p-well. The converter ties it to VREFN:
+* on the substrate, the pair's gate-to-body capacitance and source junctions
+* carried a VSS bounce onto TOP and TOPD while they sample (ground-bounce
+* design note).
 
 * ---- input pair, four fingers a side ---------------------------------------
-XM1A  OUTN  INP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58   ; 24 um2 a side: pair sigma 1.6 mV
-XM1B  OUTN  INP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
-XM1C  OUTN  INP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
-XM1D  OUTN  INP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
-XM2A  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58   ; l, not w: w sets the Miller load on TOP
-XM2B  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
-XM2C  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
-XM2D  OUTP  INN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM1A  OUTN  INP  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58   ; 24 um2 a side: pair sigma 1.6 mV
+XM1B  OUTN  INP  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM1C  OUTN  INP  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM1D  OUTN  INP  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM2A  OUTP  INN  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58   ; l, not w: w sets the Miller load on TOP
+XM2B  OUTP  INN  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM2C  OUTP  INN  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
+XM2D  OUTP  INN  TAIL  PW   sky130_fd_pr__nfet_01v8_lvt  w=7.5  l=0.8  ad=2.175  as=2.175  pd=15.58  ps=15.58
 
 * ---- loads -----------------------------------------------------------------
 XRL1A  VDD  rl1   VSS  sky130_fd_pr__res_high_po  w=0.69  l=20   ; 20 kOhm a side: gain 9.5 to 12 (ff to ss), outputs near VDD - 0.6 V
@@ -22,12 +26,12 @@ XRL2B  rl2  OUTN  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 * ---- output clamp ----------------------------------------------------------
 * Without it a large trial drives the conducting input device into triode:
 * its gate-drain capacitance then ties its input plate to an output that
-* follows VDD, and a VSS move shifts that plate (ground-bounce design note:
-* 1.67 LSB at the first decision for 1.12 V in at 1.37 MHz, 0.25 LSB with
-* the clamp). It conducts only at large differences, far from a close
-* decision.
-XCL1  OUTP  OUTP  OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; LVT, body at VSS: a Vt with body effect, estimated 0.65 V
-XCL2  OUTN  OUTN  OUTP  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* follows VDD, and a VSS bounce moved the first decision by 1.67 LSB for
+* 1.12 V in at 1.37 MHz (ground-bounce design note). Each pmos sits in its
+* own n-well on its source, so it conducts past its own Vt, with no body
+* effect; near balance, where decisions are close, both are off.
+XCL1  OUTN  OUTN  OUTP  OUTP  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; OUTP above OUTN by |Vt|
+XCL2  OUTP  OUTP  OUTN  OUTN  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; OUTN above OUTP
 
 * ---- tail, five bias units -------------------------------------------------
 XMT1  TAIL  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7  l=1  ad=2.03  as=2.03  pd=14.58  ps=14.58   ; 5 x 14 uA: the noise needs gm at the 10-bit speed

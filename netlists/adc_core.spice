@@ -37,7 +37,7 @@ CwVREFP  VREFP  VREFN  30f   ; estimated: the VREFP bus along the 32 drivers, ov
 * on 5 pF, back within 0.2 us. At 97 MHz the filter passes 1/30 of a VDD
 * move.
 XRQ    VDD    VDDQ   VSS    sky130_fd_pr__res_high_po  w=0.69  l=20   ; 10 kOhm: 50 ns, settled before the first frame
-XCQ    VDDQ   VREFN  VREFN  VSS  sky130_fd_pr__nfet_01v8  w=10  l=10  m=6   ; 5 pF of gate to VREFN, 600 um2
+XCQ    VDDQ   VREFN  VDDQ   VDDQ  sky130_fd_pr__pfet_01v8  w=10  l=10  m=6   ; 5 pF of gate to VREFN, 600 um2; pmos, so that its channel faces its n-well on VDDQ, not the substrate
 * SMP and SMP_TOP from the logic, redrawn between VREFN and VDDQ
 XQ1N   smpn   SMP    VREFN  VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XQ1P   smpn   SMP    VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -126,6 +126,6 @@ Xtopswd  TOPD  VCM  SMPTQ  VDDQ  VREFN  top_switch
 
 * ---- comparator ------------------------------------------------------------
 Xbias   VREFR  VSS  VBN   bias
-Xpre    TOPD   TOP  VBN   VSS   PO    PON   VDD  VSS  preamp   ; NR at VSS: the 10-bit setting
+Xpre    TOPD   TOP  VBN   VSS   PO    PON   VDD  VSS  VREFN  preamp   ; NR at VSS: the 10-bit setting; the pair's p-well on VREFN
 Xlatch  PO     PON  LCLK  VSS   CMP   CMPB  VDD  VSS  latch
 .ends adc_core

@@ -680,8 +680,9 @@ class BadInput(unittest.TestCase):
         # the disturbed frames share, so only the offsets added count: the
         # worst is -3 mV at frame 2's decision 4. Frame 4's +2 mV at decision
         # 9 does not count, since 511 parts from 512 at the MSB. A reading at
-        # LCLK's fall sees `after` (7 mV) instead.
-        kicks = [0.0, 0.0, 0.4e-3, -0.2e-3, 0.1e-3, 0.3e-3, 0.0, -0.1e-3, 0.2e-3, 0.5e-3]
+        # LCLK's fall sees `after` (7 mV) instead. The kicks are alike over
+        # the five string decisions, which give the attenuation.
+        kicks = [0.0, 0.0, 0.4e-3, -0.2e-3, 0.1e-3, 0.3e-3, 0.3e-3, 0.3e-3, 0.3e-3, 0.3e-3]
         frame2 = [q + (-3e-3 if k == 3 else 1e-3) for k, q in enumerate(kicks)]
         frame3 = [q + 0.5e-3 for q in kicks]
         frame4 = [q + (2e-3 if k == 8 else 0.0) for k, q in enumerate(kicks)]
@@ -702,6 +703,21 @@ class BadInput(unittest.TestCase):
         # 511 parts from 512 at the MSB: only its first decision counts
         frame4_line = [ln for ln in lines if ln.startswith("frame 4 ")][0]
         self.assertEqual(frame4_line.split(": ")[1].split()[1:], ["--"] * 9)
+
+    def test_bounce_attenuation_from_the_string_decisions(self):
+        # Every frame's first decision carries 20 mV on TOPD, as a fully
+        # steered preamp's Miller pull would: the MSB step from it reads
+        # 0.633, the string decisions give the record's attenuation, 0.7.
+        offsets = [[0.0] * 10 for _ in range(4)]
+        for n in range(4):
+            offsets[n][0] = 20e-3
+        offsets[2][6] = 1e-3
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2, vin=0.600586):
+            write_table(self.dir, "bounce.dat", bounce_record([512] * 4, atten=0.7, offsets=offsets))
+            with contextlib.redirect_stdout(io.StringIO()):
+                figures = post.post_bounce()
+        self.assertAlmostEqual(figures["attenuation"], 0.7, places=6)
+        self.assertAlmostEqual(figures["disturbance_lsb"], 1e-3 / 0.7 / LSB, places=4)
 
     def test_bounce_worst_both_orders(self):
         small, large = [0.0] * 10, [0.0] * 10

@@ -21,7 +21,7 @@ Xbias  vrefr    0      vbn  bias
 * resistance is put here: its noise is the sampled kT/C, which the model
 * draws on its own.
 Vtop   top   vcm  dc 0 ac 1
-Xpre   vcm   top  vbn  nr  po  pon  vdd  0  preamp
+Xpre   vcm   top  vbn  nr  po  pon  vdd  0  0  preamp
 Xlat   po    pon  0    nr   q    qb   vdd  0  latch
 
 * ---- latch in its sensing phase --------------------------------------------
@@ -40,7 +40,7 @@ Ro2    xlsn.o2  vdd  100  noisy=0
 
 * the same latch fired from a copy of the preamp, for its integration time
 Vck    ck   0     pwl(0 0 1n 0 1.2n {vdd})
-Xpck   vcm  vcm   vbn  nr   kpo  kpon  vdd  0  preamp
+Xpck   vcm  vcm   vbn  nr   kpo  kpon  vdd  0  0  preamp
 Xlck   kpo  kpon  ck   nr   qk   qbk  vdd  0  latch
 
 * ---- attenuation: plates to TOP - TOPD, with the real loads ----------------
@@ -53,7 +53,7 @@ Cw     atop   0     15f
 Cwd    atopd  0     15f
 Rh     atop   vcm   1g                 ; holds the plates' DC, as their charge does
 Rhd    atopd  vcm   1g
-Xapre  atopd  atop  vbn  nr  apo  apon  vdd  0  preamp
+Xapre  atopd  atop  vbn  nr  apo  apon  vdd  0  0  preamp
 Xalat  apo    apon  0    nr  aq  aqb  vdd  0  latch
 
 * ---- output noise over the band, over the gain at low frequency ------------
