@@ -88,6 +88,13 @@ box values [um $x0] [um $y0] [um $x1] [um $y1]
 paint m4
 load cdac_array -silent
 
+# ---- VREFN bottom shield, metal1 -------------------------------------------
+# One unbroken sheet under the whole cell, so that the bottom plates, their
+# leads and TOP face VREFN, not the substrate, which moves with VSS. Being
+# whole, it is the same under every unit. Via stacks in the dummy ring join
+# it to VREFN.
+rect m1 $x_lo $y_lo $x_hi $y_hi
+
 # ---- VREFN shield, metal4 --------------------------------------------------
 # One sheet over the whole cell, opened around each unit's top plate and
 # contact strip: TOP has VREFN beside it, and the leads have VREFN above them
@@ -105,7 +112,9 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # ---- units and the dummy ring ----------------------------------------------
-# A dummy's plates join the sheet, so both are on VREFN.
+# A dummy's plates join the metal4 sheet, so both are on VREFN. The dummies
+# that no lead runs under (all but the south row's inner eight) join the
+# metal1 sheet too, through via1 and via2 where a unit's lead via would be.
 set place [open $out_dir/cdac_array.place w]
 puts $place "# cdac_array.place   written by layout/cdac_array.tcl"
 puts $place "# kind  unit  column  row  x_um  y_um (capm centre)"
@@ -118,6 +127,10 @@ for {set r -1} {$r <= $rows} {incr r} {
         set where [format "%3d %3d %8.3f %8.3f" $c $r [expr {$x + $capm_x}] $y]
         if {![core $c $r]} {
             puts $place "dummy     - $where"
+            if {$c < 0 || $c >= $columns || $r == $rows} {
+                at via1 $x $y $lead_via
+                at via2 $x $y $lead_via
+            }
             continue
         }
         set unit [lindex $unit_map [expr {$rows - 1 - $r}] $c]
