@@ -30,8 +30,8 @@ XRL2B  rl2  OUTN  VSS  sky130_fd_pr__res_high_po  w=0.69  l=20
 * 1.12 V in at 1.37 MHz (ground-bounce design note). Each pmos sits in its
 * own n-well on its source, so it conducts past its own Vt, with no body
 * effect; near balance, where decisions are close, both are off.
-XCL1  OUTN  OUTN  OUTP  OUTP  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; OUTP above OUTN by |Vt|
-XCL2  OUTP  OUTP  OUTN  OUTN  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; OUTN above OUTP
+XCL1  OUTN  OUTN  OUTP  OUTP  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58   ; OUTP above OUTN by |Vt|
+XCL2  OUTP  OUTP  OUTN  OUTN  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58   ; OUTN above OUTP
 
 * ---- tail, five bias units -------------------------------------------------
 XMT1  TAIL  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=7  l=1  ad=2.03  as=2.03  pd=14.58  ps=14.58   ; 5 x 14 uA: the noise needs gm at the 10-bit speed
