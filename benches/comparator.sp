@@ -39,8 +39,8 @@ Vb   b_src  0  pwl(0 0 1u {b0} {tcal} {b0} {tcal+1n} {b0+dcal} {tcal2} {b0+dcal}
 + {t0+10*tper+20n} {b0-dl} {t0+10*tper+21n} {b0-ds}
 + {t0+12*tper+20n} {b0-ds} {t0+12*tper+21n} {b0+dl}
 + {t0+13*tper+20n} {b0+dl} {t0+13*tper+21n} {b0+ds})
-Rb   b_src  b   10k                    ; about 0.4 pF of plates: 4 ns, 0.1 LSB in 35 ns
-Rbd  0      bd  10k                    ; the dummy's plates alike, so that reset injects alike
+Rb   b_src  b   8.2k                   ; 3.9 ns on the plates and their bottom shield at ss: 0.1 LSB in 33 ns
+Rbd  0      bd  8.2k                   ; the dummy's plates alike, so that reset injects alike
 
 * ---- top plates with their arrays and switches -----------------------------
 Xarr b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b b top 0 cdac_array
