@@ -37,12 +37,12 @@ the bench's source impedances on the inputs, and the logic beside it.
             VIN --[10k]--+--------------------------------+
                         0.5p    SMP           32 x bp_driver (one a unit)
                                  |   +----------------------------------+
-   VREF --[20]---------------------->| B_i -> VIN | VREF | VREFP | VSS  |
+   VREF --[20]---------------------->| B_i -> VIN | VREF | VREFP | VREFN|
    VREFR --[20]--+-> rstring (32 x res_high_po) -> tap_mux (TSEL) -> VREFP
                  |                   +----------------------------------+
                  +-> bias -> VBN          B0..B31 |
                              |        cdac_array (32 MIM units)     dummy cdac_array
-                             |                TOP |                 TOPD |  (plates at VSS)
+                             |                TOP |                 TOPD |  (plates at VREFN)
           VCM --[1k]--+-- top_switch (SMP_TOP) ---+---- top_switch ------+
                              |                    |                      |
                              +------------- preamp (INN = TOP, INP = TOPD)
@@ -50,6 +50,9 @@ the bench's source impedances on the inputs, and the logic beside it.
                                            latch (StrongARM + SR) <- LCLK
                                                   |
                                                  CMP
+   VREFRN --[20]-- the string's foot (tap 0), its DC return
+   VREFN --[20]-- the DN level, the dummy's plates, the array's shields; VDD --10k-- VDDQ (5 pF to VREFN)
+                  drives the sampling and top switches; the switches' wells on VREFN, VREF, VREFR, VDDQ
    CLK --[50]-> clock receiver -> sar_logic (sar_seq, therm_dec) -> SMP_TOP SMP
         RST_N TEST_EN FCODE[9:0] ->             UP DN TAP [31:0] TSEL[31:0] LCLK
                                                 -> DOUT[9:0] DONE CMP_OUT
@@ -71,13 +74,23 @@ The converter has the following pins.
      - 1.7 to 1.9 V
    * - VSS
      - supply
-     - ground
+     - ground of the supply, the logic and the substrate; it may move
+       against the references' ground (section 3.5)
    * - VREF
      - reference
      - 1.2 V for the bottom-plate drivers, switching charge only
    * - VREFR
      - reference
      - 1.2 V for the string and the comparator bias, DC load
+   * - VREFN
+     - reference
+     - the quiet reference ground: the DAC's low level, the dummy's plates,
+       the array's shields and the quiet supply's capacitor; switching
+       charge only. Take it to the ground of VIN, VREF and VCM
+   * - VREFRN
+     - reference
+     - the string's foot, its 24.6 uA of DC return (tt); take it to the
+       same ground by a route of its own
    * - VCM
      - reference
      - 0.9 V, the top plates' reset level
@@ -109,7 +122,13 @@ The converter has the following pins.
 VREF and VREFR are both 1.2 V and should come from one source through
 separate routes. The string and the bias draw their DC current from VREFR
 only, so its drop does not reach the drivers and gives no gain error (design
-review R2).
+review R2). In the same way VREFN and VREFRN are both the references'
+ground, by separate routes: the string's DC returns by VREFRN only, so that
+it does not move the DN units against the dummy (design review W4). VIN and
+VCM are referred to that ground, not to VSS. Inside, VDDQ is VDD through
+10 kOhm onto 5 pF to VREFN; it drives the sampling and top switches and
+every switch's pmos gate, so that a move of VSS against the references'
+ground does not reach the sampled charge (design review T10, W1).
 
 3 Operation
 ===========
@@ -177,6 +196,25 @@ While RST_N is low, SMP_TOP and SMP are held high, so the bottom plates track
 VIN and the top plates sit at VCM, every driver is open, and DOUT, DONE and
 CMP_OUT are 0 (design review R6). The first frame starts at the first rising
 edge of CLK after RST_N rises.
+
+3.5 Grounds
+-----------
+
+VSS is the supply's and the logic's return and the substrate, and beside
+switching cores it moves against the ground that VIN, VREF and VCM are
+referred to. Every node that holds the sampled charge faces that ground
+instead: the DN units switch to VREFN, the dummy's plates, the array's
+shields and a metal1 sheet under the array are on VREFN, the switches'
+wells are on VREFN, VREF, VREFR or VDDQ, and the sampling switches, the top
+switches and every pmos gate are driven between VREFN and VDDQ, a supply
+filtered from VDD onto VREFN inside the IP. The preamplifier's input pair
+sits in a p-well on VREFN, and a clamp across its outputs keeps its
+conducting device out of triode at a large trial, where its gate-drain
+capacitance would tie a top plate to VDD. The logic, the comparator's loads
+and tail, and the latch stay on VDD and VSS. The bounce rows of section 4
+hold the change of TOPD - TOP at the decisions under 50 mVpp of VSS at
+1.37 and 97.17 MHz (design note "VSS reached the top plates by many paths:
+the ground-bounce budget and its fix").
 
 4 Electrical characteristics
 ============================
@@ -334,7 +372,7 @@ The last column names the source and the bench.
      -
      - 19.06
      - ns
-     - ss, cycle 9, one unit from VREF to the tap and one from the tap to VSS as TSEL steps from tap 0 to tap 16
+     - ss, cycle 9, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps from tap 0 to tap 16
      - transistors, array extracted; settle
    * - Tap 0 to tap 16, tap unit settling to 3.75 mV
      -
@@ -612,16 +650,16 @@ does not repeat.
      - 32 LVT transmission gates with local inverters
      - nmos 1/0.15 for the low taps, pmos 4/0.35 from 0.8 V up
    * - bp_driver
-     - sampling and tap LVT gates, pmos to VREF, nmos to VSS
+     - sampling and tap LVT gates, pmos to VREF, nmos to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; pmos gates driven between VREFN and VDDQ
      - break-before-make from skewed pmos gate inverters
    * - top_switch
-     - LVT nmos 4/0.3 and pmos 10/0.5
+     - LVT nmos 4/0.3 and pmos 10/0.5; in the core on VDDQ and VREFN, driven by SMP_TOP redrawn between them
      - 3.0 kOhm at ss, 1.7 V, -40 C; pmos at l 0.5 for 2 pA off at ff, 125 C
    * - bias
      - 77 kOhm res_high_po from VREFR into an LVT diode, 4/1
      - 8.0 uA at tt, no VDD in the cell
    * - preamp
-     - LVT pair of 4 x 7.5/0.8 a side; loads of 20 kOhm a side, two 10 kOhm res_high_po segments (w 0.69, l 20); tail of five LVT legs of 7/1 on the bias
+     - LVT pair of 4 x 7.5/0.8 a side in a p-well on PW; loads of 20 kOhm a side, two 10 kOhm res_high_po segments (w 0.69, l 20); tail of five LVT legs of 7/1 on the bias; a clamp of two LVT pmos 4/0.35 across the outputs, each in an n-well on its source
      - tail 5 x 14 uA; gain 10.9 and band 182 MHz at tt; pair sigma 1.6 mV; l sets the area, because w sets the Miller load on TOP
    * - preamp, quiet setting
      - five more tail legs of 7/1; a pmos of 8/0.15 across the upper segment of each load; 0.41 pF between the outputs (two crossed 10 x 10 um cap_mim_m3_1), each side through an LVT pmos of 48/0.35 and an nmos of 6/0.15, its plates held at VSS when off
@@ -632,6 +670,11 @@ does not repeat.
    * - latch, quiet setting
      - an nmos capacitor of 32/1 (0.27 pF) switched onto each integrating node by a transmission gate, held at VSS when off
      - integrates 1.93 ns against 0.16 ns at ss, 125 C
+
+netlists/adc_core.spice also holds the quiet supply and its buffers: VDDQ
+is VDD through one 10 kOhm res_high_po segment onto 5 pF of pmos gate
+(6 x 10/10) to VREFN, and two inverter pairs between VREFN and VDDQ redraw
+SMP and SMP_TOP for the sampling and top switches (section 3.5).
 
 Every switch that passes a mid-rail or upper voltage uses LVT devices sized
 at ss, 1.7 V, -40 C at its worst node voltage (design review R5). Standard-Vt
@@ -650,8 +693,8 @@ converter.
      - Pins, in order
      - Connection in the core
    * - preamp
-     - INP INN VBN NR OUTP OUTN VDD VSS
-     - INP = TOPD, INN = TOP, VBN from the bias, NR = VSS
+     - INP INN VBN NR OUTP OUTN VDD VSS PW
+     - INP = TOPD, INN = TOP, VBN from the bias, NR = VSS, PW (the pair's p-well) = VREFN
    * - latch
      - INP INN CLK NR Q QB VDD VSS
      - INP and INN from the preamplifier's outputs, CLK = LCLK, NR = VSS, Q = CMP
@@ -809,14 +852,19 @@ it in the CI run of commit 1e2088e.
 The array is drawn by layout/cdac_array.tcl in Magic from the kit's
 cap_mim_m3_1 generator, one 4 x 4 um unit at a time, and measures
 70 x 43.4 um. The 32 units sit in an 8 x 4 grid inside a ring of 28 dummy
-units with both plates at VSS. Each thermometer pair (units 2k and 2k+1) is
+units with both plates at VREFN. Each thermometer pair (units 2k and 2k+1) is
 point-symmetric about the array's centre, so a linear gradient cancels in
 every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
 this placement, against 0.17 LSB for the same tiles filled row by row
 (`make layout` in the CI run of commit 1e2088e). TOP runs on metal5, one
-line a column joined at the north edge, with metal5 VSS lines between the
-TOP lines and a metal4 VSS sheet below them. Each bottom plate leaves on its
-own metal2 lead at the south edge.
+line a column joined at the north edge, with metal5 VREFN lines between the
+TOP lines and a metal4 VREFN sheet below them. Each bottom plate leaves on
+its own metal2 lead at the south edge. A metal1 sheet on VREFN lies under
+the whole array, so that the bottom plates and their leads face VREFN, not
+the substrate: 0.96 fF of substrate on the 32 plates together, against
+34.4 fF without it (``signoff run signoff/cdac_array.toml`` at commit
+e7224b6).
+The array has no substrate tap.
 
 .. figure:: cdac_array.png
 

@@ -9,11 +9,10 @@ This table answers every finding of the design reviews of bankcapsar: the
 review of the plan (R1 to R10), the second review after the first circuit
 (S1 to S4), the two cases of the second review of the plan (C1, C2), the
 cases found in the project's own work (P1 to P13), and the third review of
-the built specification (T1 to T9, T11 and U2; T10, a ground-bounce case,
-is owed with the drawn-core work, and U1, U3 and U4 with the 12-bit mode),
-and the fourth review of the comparator work (V1 to V3 and V6; V4 is owed
-with the 12-bit mode, V5 with a low-power mode, and T10 with the quiet
-ground).
+the built specification (T1 to T11 and U2, T10 with the quiet ground; U1,
+U3 and U4 are owed with the 12-bit mode), the fourth review of the comparator work (V1 to V3 and V6; V4 is
+owed with the 12-bit mode and V5 with a low-power mode), and its review of
+the plan of the ground (W1 to W5).
 Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that answers it, and its result now. A result names
 its run. "CI" is the run of ``.ci/run`` on a clean clone of commit 1e2088e
@@ -476,27 +475,28 @@ The table below holds one row a finding.
        ideal_distance_lsb 0.
    * - T10
      - No ground-bounce case: every DN unit, the string's foot, the dummy's
-       plates and the top plates' shields sit on VSS, so a VSS move that VIN
-       and the references do not share reaches TOPD fully and TOP by the
+       plates and the top plates' shields sat on VSS, so a VSS move that VIN
+       and the references do not share reached TOPD fully and TOP by the
        share of units on VSS.
      - high
-     - None in the circuit yet. The bounce bench moves VSS, with the
-       substrate, VDD and the logic, 50 mVpp against the ground of VIN and
-       the references at 1.37 MHz and at 97.1667 MHz, which walks a third of
-       a cycle a frame (W2), over one quiet and three disturbed frames, and
-       prints the change of TOPD - TOP at each decision from the quiet frame,
-       referred to VIN (W3), in five runs (W5). The design note "VSS reaches
-       the top plates by many paths: the ground-bounce budget" gives every
-       path at both tones and what each candidate fix removes (W1).
+     - A quiet reference ground VREFN for the DN units, the dummy's plates,
+       the array's shields and a metal1 sheet under it; VREFRN for the
+       string's DC; a quiet supply VDDQ (VDD through 10 kOhm onto 5 pF to
+       VREFN) for the sampling and top switches and every pmos gate's
+       drive; the switches' wells on VREFN, VREF, VREFR and VDDQ; the
+       preamp's pair in a p-well on VREFN and an output clamp (W1; design
+       note "VSS reached the top plates by many paths: the ground-bounce
+       budget and its fix", with every attempt and its figures).
      - bounce bench, rows bounce_disturbance and bounce_code_error (ss,
        1.8 V, 125 C, 0.600586 and 1.119727 V, both tones),
        bounce_disturbance_ff and bounce_code_error_ff (ff, 125 C,
        0.600586 V, 97.17 MHz).
-     - Not met, on signoff/pending. ``signoff sim signoff/bankcapsar.toml
-       bounce``, one run at a time: disturbance 32.6 and 36.4 LSB at
-       1.37 MHz, 19.2 and 21.2 LSB at 97.17 MHz, 22.8 LSB at ff (limit
-       0.5); disturbed codes up to 20 LSB from ideal (limit 2). The five
-       runs took 8.4 core-minutes.
+     - Met. ``signoff sim signoff/bankcapsar.toml bounce`` at the rows'
+       conditions at commit 8ea378c: disturbance 0.246 and 0.273 LSB at
+       1.37 MHz, 0.332 and 0.241 LSB at 97.17 MHz, 0.365 LSB at ff (limit
+       0.5); every disturbed code at the ideal code (limit 2 LSB). On the
+       circuit before the fix: 32.6 and 36.4, 19.2 and 21.2, 22.8 LSB, codes
+       up to 20 LSB from ideal.
    * - T11
      - The datasheet's DNL and INL plot showed the model without mismatch
        only; the string fault's first lines claimed codes about half an LSB
@@ -636,6 +636,70 @@ The table below holds one row a finding.
        0.140 to 0.230 LSB, unchanged. dnl_model_typical 0.087 LSB at tt.
        model_transition at ss 0.081 LSB (code 1) and 0.079 LSB (code 512),
        against 0.080 and 0.078 LSB before.
+
+   * - W1
+     - VREFN alone does not make VSS reach both top plates alike: while
+       sampling, the switches' gate drive and junctions put VSS on the VIN
+       net, and while deciding the UP plates' junctions hang from the UP
+       pmos; the dummy sees neither.
+     - high
+     - A hand budget of every path at both tones (design note "VSS reached
+       the top plates by many paths"), then the fixes of T10 in turn: the
+       pmos gates pulled to VREFN, the switches' wells on quiet nets, the
+       leads and the array over VREFN, VDDQ for the sampling and top
+       switches. The bench found two more paths: the preamp's conducting
+       input device in triode at a large trial (the clamp), and the pair
+       and the VDDQ decap's channel carrying VSS while sampling (the pair's
+       p-well on VREFN, a pmos decap).
+     - bounce bench, five runs (T10); a .ac run of the sampling state at
+       97.17 MHz, in the note.
+     - Met (T10). VREFN and VREFRN alone left 4.53 LSB at ss, 97.17 MHz
+       (scratch run of the bench's deck, in the note); the budget after its
+       four candidates, 3.23 LSB.
+   * - W2
+     - 97 MHz repeats one phase a frame.
+     - medium
+     - The bench's fast tone is 97.1667 MHz, a third of a cycle more a
+       frame, over three disturbed frames; one run at ff, 1.9 V, 125 C.
+     - bounce bench, rows bounce_disturbance_ff and bounce_code_error_ff.
+     - Met (T10): 0.365 LSB at ff, where the three disturbed frames give
+       0.110, 0.345 and 0.365 LSB at worst, three phases.
+   * - W3
+     - A code-shift row cannot see a disturbance under 0.5 LSB at a code
+       centre.
+     - medium
+     - The bench prints the disturbance itself: the change of TOPD - TOP at
+       each LCLK rise from the quiet frame, over the decisions whose trials
+       are still the quiet frame's, referred to VIN through the attenuation
+       of the quiet frame's string decisions; and each disturbed code's
+       distance from ideal.
+     - rows bounce_disturbance (0.5 LSB) and bounce_code_error (2 LSB);
+       tests/test_post.py (a record with known offsets, both orders, a frame
+       that parts at a known decision, an attenuation that the MSB step
+       would read wrong, missing and garbled records).
+     - Met (T10).
+   * - W4
+     - VREFN carrying the string's DC repeats R2: 24.6 uA in 20 Ohm moves
+       the DN units 0.49 mV against the dummy.
+     - medium
+     - VREFRN, the string's own return pin; tap 0 is the string's foot. The
+       model takes the foot's rise (vrefrn_rise) from the string's block
+       run.
+     - model bench (dnl_model_typical), transition bench (model_transition
+       at codes 1 and 512), convert bench (model_agreement).
+     - ``signoff sim signoff/bankcapsar.toml model --corner tt --samples 0``
+       at commit 4e6d70c: vrefrn_rise 0.49 mV, dnl_model_typical 0.087 LSB
+       as before. The CI run of this change gives the transition rows.
+   * - W5
+     - The bench's cost was not counted.
+     - medium
+     - One quiet and three disturbed frames a run (8.3 us at 1 ns), five
+       runs; one fast-tone run timed first (84 to 111 s by its time step,
+       in the design note "The ground-bounce bench's fast tone voided its
+       runs").
+     - The README's run-time table.
+     - Five runs, 8.4 core-minutes on the circuit before the fix; the CI
+       run of this change gives the total.
 
 3 Offset split
 ==============

@@ -28,12 +28,12 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
             VIN --[10k]--+--------------------------------+
                         0.5p    SMP           32 x bp_driver (one a unit)
                                  |   +----------------------------------+
-   VREF --[20]---------------------->| B_i -> VIN | VREF | VREFP | VSS  |
+   VREF --[20]---------------------->| B_i -> VIN | VREF | VREFP | VREFN|
    VREFR --[20]--+-> rstring (32 x res_high_po) -> tap_mux (TSEL) -> VREFP
                  |                   +----------------------------------+
                  +-> bias -> VBN          B0..B31 |
                              |        cdac_array (32 MIM units)     dummy cdac_array
-                             |                TOP |                 TOPD |  (plates at VSS)
+                             |                TOP |                 TOPD |  (plates at VREFN)
           VCM --[1k]--+-- top_switch (SMP_TOP) ---+---- top_switch ------+
                              |                    |                      |
                              +------------- preamp (INN = TOP, INP = TOPD)
@@ -41,6 +41,9 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
                                            latch (StrongARM + SR) <- LCLK
                                                   |
                                                  CMP
+   VREFRN --[20]-- the string's foot (tap 0), its DC return
+   VREFN --[20]-- the DN level, the dummy's plates, the array's shields; VDD --10k-- VDDQ (5 pF to VREFN)
+                  drives the sampling and top switches; the switches' wells on VREFN, VREF, VREFR, VDDQ
    CLK --[50]-> clock receiver -> sar_logic (sar_seq, therm_dec) -> SMP_TOP SMP
         RST_N TEST_EN FCODE[9:0] ->             UP DN TAP [31:0] TSEL[31:0] LCLK
                                                 -> DOUT[9:0] DONE CMP_OUT

@@ -1,11 +1,11 @@
-# VSS reaches the top plates by many paths: the ground-bounce budget
+# VSS reached the top plates by many paths: the ground-bounce budget and its fix
 
 ## Seen
 
 The ground-bounce bench moves the IP's VSS, with its substrate, VDD and
 the logic, 50 mVpp against the ground of VIN, VREF, VREFR and VCM, and
 prints the change of TOPD - TOP at each decision from the quiet frame,
-referred to VIN. On the circuit as it stands every run misses both rows
+referred to VIN. On the circuit before this fix every run missed both rows
 (disturbance at most 0.5 LSB, codes within 2 LSB) by far. The five runs
 were `signoff sim signoff/bankcapsar.toml bounce` at the rows' conditions,
 one at a time, on the schematic with the array extracted. The table below
@@ -96,26 +96,91 @@ solve, and every other row is first order, each path alone.
 
 ## Fix
 
-None in the circuit yet. The table below gives, from the same budget, what
-each candidate removes, taken in turn, at ss at both tones and at ff at
-97.17 MHz. Each figure is the sum of magnitudes at the worst input (29 UP
-plates) with the string's taps at mid-string.
+The budget's four candidates, and the paths that the bench showed after
+them, are built. Each attempt below was kept in the circuit when it
+lowered the figure.
 
-| Fix, added to those above it | What it removes | ss, 1.37 MHz | ss, 97.17 MHz | ff, 97.17 MHz |
+- VREFN, a quiet reference ground pin, carries the DN units' low level, the
+  dummy's plates, the array's shield, metal5 lines and dummy ring, and a
+  metal1 sheet under the whole array; VREFRN returns the string's DC, so
+  that VREFN carries only switching charge (R2).
+- VDDQ, a quiet supply inside the IP: VDD through 10 kOhm onto 5 pF of pmos
+  gate to VREFN (the pmos's channel faces its own n-well on VDDQ). SMP and
+  SMP_TOP are redrawn between VREFN and VDDQ; the sampling switches, the top
+  switches and the pull-downs of every pmos gate in the drivers and the tap
+  mux work between VREFN and VDDQ.
+- Wells: the drivers' and the tap mux's nmos switches in an isolated p-well
+  on VREFN, their pmos switches in n-wells on VREF (VREFR in the tap mux),
+  the string over a p-well on VREFRN, the top switches' nmos on VREFN and
+  pmos on VDDQ, the preamp's input pair in an isolated p-well on VREFN.
+- The leads from the array to the drivers, TOP's and TOPD's routes and the
+  VREFP bus run over VREFN (estimated wire loads in netlists/adc_core.spice).
+- An output clamp on the preamp: two pmos, each in an n-well on its source,
+  across OUTP and OUTN, 4 um by 0.35 um.
+
+Two paths were found by the bench, not by the budget. At a large trial the
+conducting input device of the preamp went into triode (its output 1.4 V
+below VDD), and its gate-drain capacitance, about half its gate, tied its
+plate to an output that follows VDD: the first decisions at 1.12 V in moved
+by up to 1.67 LSB at 1.37 MHz, every later one by 0.14 LSB or less. The
+clamp keeps the device in saturation. While sampling, VSS reached TOP and
+TOPD alike through the preamp's pair (its gate-to-body capacitance and the
+tail), and the VCM node carried it; the VIN net follows TOP through the
+array while TOPD's plates sit on VREFN, so the sampled charge kept the
+difference. An .ac run of the sampling state (ss, 125 C, at 97.17 MHz; the
+sampled error estimated as the change of (TOP - VIN) - (TOPD - VREFN), in
+LSB for 25 mV of VSS) gave 0.91 LSB with the attempts up to the clamp, 0.66
+with the decap's channel off the substrate (an nmos decap had its channel
+over the substrate: VREFN moved 1.9 % of VSS through 20 Ohm), 0.37 with the
+array's substrate capacitance moved onto VREFN, and 0.21 with the pair's
+p-well on VREFN; without the preamp it was 0.105.
+
+The attempts, in order. Each figure is disturbance_lsb at ss, 1.8 V, 125 C,
+0.600586 V and 97.17 MHz, with other runs where they were made. Attempts 1
+to 11 are scratch runs: the bench's deck without its step marks, run by
+ngspice on a sign-off run's header (ss, 1.8 V, 125 C, or ff, 1.9 V, 125 C)
+and the extracted array, the attenuation taken from the MSB step (it reads
+0 to 6 % above the string decisions' that the bench now uses). Attempt 12
+is the bench itself.
+
+| # | Change, added to those above it | 0.600586 V, 97.17 MHz (codes) | Other runs |
+|---|---|---|---|
+| 0 | none (the runs above) | 19.24 (520, 499, 519) | 1.37 MHz 32.57; ff 22.75 |
+| 1 | VREFN and VREFRN | 4.53 (514, 516, 507) | 1.37 MHz 1.10 (512, 513, 512); ff 6.11 (515, 516, 506) |
+| 2 | the drivers' pmos gates pulled down to VREFN | 3.80 (513, 514, 509) | |
+| 3 | the drivers' switches in wells on VREFN and VREF | 2.12 (513, 513, 510) | |
+| 4 | the string's and tap mux's wells; leads, routes and VREFP over VREFN | 1.39 (512, 513, 511) | 1.37 MHz 0.85 |
+| 5 | VDDQ (then 40 kOhm, nmos decap) for SMP's buffer and the sampling pmos gates; then for the UP and TAP pmos gates | 1.20; 1.16 | |
+| 6 | the top switches on VDDQ and VREFN | 0.95 | 1.37 MHz 0.86; 1.119727 V 0.77 and 1.67 at 1.37 MHz; ff 1.35 |
+| 7 | as in the core: VDDQ through 10 kOhm | 0.975 | 1.119727 V, 1.37 MHz 1.67; ff 1.38 |
+| 8 | nmos clamp, 1 um by 0.15 um, body on VSS | 1.12 | 1.37 MHz 0.77; 1.119727 V 0.72, and 0.25 at 1.37 MHz |
+| 9 | pmos clamp, 1 um by 0.35 um, each on its own n-well | 0.93 | 1.37 MHz 0.44; 1.119727 V, 1.37 MHz 0.26 |
+| 10 | pmos decap, the pair's p-well on VREFN, the array's substrate capacitance moved onto VREFN in the netlist | 0.465 | 1.37 MHz 0.476; 1.119727 V 0.204; ff 0.443 |
+| 11 | clamp 2 um; 4 um | 0.378; 0.295 | 1.37 MHz 0.356; 0.233 |
+| 12 | the drawn metal1 shield in place of attempt 10's hand edit (the bench) | 0.332 | table below |
+
+Tried and not kept, at attempt 6: the pair's p-well on VREFN alone (1.00,
+and 0.91 at 1.37 MHz: the tail then still carried VSS); at attempt 9: the
+preamp's tail switched off while sampling (0.88 and 0.45), which moves the
+common level of TOP and TOPD at every frame. Two diagnostics at attempt 6,
+which no product would have: the preamp's loads on a supply that stands
+still gave 0.56 at 1.37 MHz, and VDD standing still (VSS alone moving) 0.70
+and 0.52.
+
+The circuit as built, `signoff sim signoff/bankcapsar.toml bounce` at the
+rows' conditions at commit 8ea378c (schematic, array extracted with its
+shield):
+
+| Corner, input, tone | Codes, quiet and disturbed | code_error_lsb | disturbance_lsb | attenuation |
 |---|---|---|---|---|
-| none (first decision, 16 UP plates) | | 33.7 | 19.7 | 22.7 |
-| a quiet VREFN for the DN units, the dummy's plates and the shields, with the string's foot on its own return | rows 1 to 4, and the dummy's share of row 12 | 1.06 | 6.65 | 7.73 |
-| the sampling switches' gate drive from the quiet ground | 150 fF of the VIN net's 535 fF | 0.78 | 5.82 | 6.09 |
-| the driver's nmos in an isolated p-well on the quiet ground | 62 fF of the VIN net, 1.1 fF a plate | 0.66 | 5.31 | 5.62 |
-| shields under the leads | 202 fF of the VIN net, 6.3 fF a plate | 0.27 | 3.23 | 3.06 |
+| ss, 1.8 V, 125 C, 0.600586 V, 1.37 MHz | 512; 512, 512, 512 | 0 | 0.246 | 0.7989 |
+| ss, 1.8 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.332 | 0.7989 |
+| ss, 1.8 V, 125 C, 1.119727 V, 1.37 MHz | 955; 955, 955, 955 | 0 | 0.273 | 0.7991 |
+| ss, 1.8 V, 125 C, 1.119727 V, 97.17 MHz | 955; 955, 955, 955 | 0 | 0.241 | 0.7991 |
+| ff, 1.9 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.365 | 0.7580 |
 
-VREFN alone removes all but about 1 LSB at the slow tone, where the VIN net
-(row 10) is the rest. At the fast tone, after all four, the budget at ss
-still holds the n-wells of the sampling and TAP pmos on the VIN net
-(122 fF, 1.3 LSB: VDD moves with VSS in this bench), the top switches'
-gates while sampling (1.0 LSB, since TOPD then sits on quiet plates and TOP
-on the VIN net), the routes (0.5 LSB), the tap unit through VREFP's
-junctions and the string's poly over the substrate (0.6 LSB) and the UP
-plates' n-wells and gates (0.4 LSB).
-By this budget the 0.5 LSB row is met at 1.37 MHz but not at 97.17 MHz
-with these four fixes. The bench's figures after each change are the judge.
+What is left is the sampled part at 97.17 MHz (0.15 to 0.3 LSB, alike over
+a frame's decisions) and the second decision's share of the clamp's
+residue (up to 0.37 LSB at ff). One path of the budget stays: the DN and
+TAP nmos gates are driven by the logic between VSS and VDD, whose overlap
+on each plate is estimated at under 1 fF from the devices' widths.
