@@ -764,12 +764,7 @@ class BadInput(unittest.TestCase):
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
         with open(path, "w") as f:
             f.write("\n".join(lines) + "\n")
-        env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
-                   SIGNOFF_VREF="1.2", SIGNOFF_VIN="0.600586")
-        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"), "bounce"],
-                             env=env, capture_output=True, text=True)
-        self.assertNotEqual(run.returncode, 0)
-        self.assertNotIn("=", run.stdout)
+        self.assert_command_fails("bounce", vin="0.600586")
 
     def test_testmode_known_flip(self):
         with Environment(dir=self.dir, vdd=1.8, vref=1.2, code=512):
@@ -800,9 +795,13 @@ class BadInput(unittest.TestCase):
                 post.post_testmode()
 
     def test_command_fails_without_data(self):
+        self.assert_command_fails("convert", vin="0.5")
+
+    def assert_command_fails(self, bench, vin):
+        """post.py BENCH on this folder exits non-zero and prints no figure."""
         env = dict(os.environ, SIGNOFF_DIR=self.dir, SIGNOFF_VDD="1.8",
-                   SIGNOFF_VREF="1.2", SIGNOFF_VIN="0.5")
-        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"), "convert"],
+                   SIGNOFF_VREF="1.2", SIGNOFF_VIN=vin)
+        run = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post.py"), bench],
                              env=env, capture_output=True, text=True)
         self.assertNotEqual(run.returncode, 0)
         self.assertNotIn("=", run.stdout)
