@@ -96,7 +96,7 @@ The converter has the following pins.
      - 0.9 V, the top plates' reset level
    * - VIN
      - analog input
-     - 0 to 1.2 V
+     - 0 to 1.2 V, not above VREF: the sampling pmos's n-well is on VREF
    * - CLK
      - input
      - 8 MHz clock, 16 cycles a conversion

@@ -8,7 +8,8 @@ beside it switch, with a forced-code test mode for the production tester.
 Its DAC is a capacitor-resistor hybrid on a non-lumped array. Thirty-two
 identical MIM units (cap_mim_m3_1, no binary grouping) give the five MSBs,
 and each unit's bottom plate switches on its own to VREF, to the string tap
-VREFP or to ground, so adding one LSB never regroups capacitors. A
+VREFP or to VREFN, the quiet reference ground, so adding one LSB never
+regroups capacitors. A
 32-segment res_high_po string and a one-hot transmission-gate selector give
 the five LSBs. The input is sampled on the bottom plates while the top plate
 is held at VCM, and a dummy array matches the top plate on the comparator's
@@ -48,6 +49,17 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
         RST_N TEST_EN FCODE[9:0] ->             UP DN TAP [31:0] TSEL[31:0] LCLK
                                                 -> DOUT[9:0] DONE CMP_OUT
 ```
+
+Pins: VDD and VSS (the supply's, the logic's and the substrate's return);
+VREF (the drivers' 1.2 V) and VREFR (the string's and the bias's 1.2 V);
+VREFN (the quiet reference ground: the DAC's low level, the dummy's plates
+and the array's shields) and VREFRN (the string's DC return), both taken to
+the ground of VIN, VREF and VCM by routes of their own; VCM (0.9 V); VIN
+(0 to VREF); CLK, RST_N, TEST_EN, FCODE[9:0]; DOUT[9:0], DONE, CMP_OUT.
+VSS may move against the references' ground, as it does beside switching
+cores: the quiet supply VDDQ, VDD filtered onto VREFN inside the IP, drives
+the sampling and top switches, and the switches' wells sit on quiet nets
+(datasheet, section "Grounds").
 
 ## Results
 
