@@ -22,6 +22,7 @@ cin    vin  0      0.5p
 * 512 -> 496 at 2075 ns, tap 16 -> 0 at 2200 ns, tap 0 -> 16 at 2325 ns
 vrst    rst    0  pwl(0 0 1u {vdd} 1200n {vdd} 1200.2n 0 1700n 0 1700.2n {vdd} 1825n {vdd} 1825.2n 0)
 vsmp    smp    0  pwl(0 0 1u {vdd} 1262.5n {vdd} 1262.7n 0 1701n 0 1701.2n {vdd} 1887.5n {vdd} 1887.7n 0)
+vsmpb   smpb   0  pwl(0 {vdd} 1u 0 1262.5n 0 1262.7n {vdd} 1701n {vdd} 1701.2n 0 1887.5n 0 1887.7n {vdd})   ; the core's shared SMPQB
 vupa    upa    0  pwl(0 0 1325n 0 1325.2n {vdd} 1700n {vdd} 1700.2n 0 1950n 0 1950.2n {vdd})
 vup15   up15   0  pwl(0 0 1325n 0 1325.2n {vdd} 1700n {vdd} 1700.2n 0 1950n 0 1950.2n {vdd} 2075n {vdd} 2075.2n 0)
 vtap15  tap15  0  pwl(0 0 2075n 0 2075.2n {vdd})
@@ -49,38 +50,38 @@ cvrefp  vrefp  0    30f
 * 24 DN then TAP, 25..31 DN
 * drivers, second frame: units 0..14 UP, 15 UP then TAP, 16 TAP then DN,
 * 17..31 DN
-Xd0   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b0   bp_driver
-Xd1   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b1   bp_driver
-Xd2   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b2   bp_driver
-Xd3   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b3   bp_driver
-Xd4   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b4   bp_driver
-Xd5   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b5   bp_driver
-Xd6   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b6   bp_driver
-Xd7   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b7   bp_driver
-Xd8   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b8   bp_driver
-Xd9   vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b9   bp_driver
-Xd10  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b10  bp_driver
-Xd11  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b11  bp_driver
-Xd12  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b12  bp_driver
-Xd13  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b13  bp_driver
-Xd14  vdd  0  vref  0  vdd  vin  vrefp  smp  upa   off   off    b14  bp_driver
-Xd15  vdd  0  vref  0  vdd  vin  vrefp  smp  up15  off   tap15  b15  bp_driver
-Xd16  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dn16  tap16  b16  bp_driver
-Xd17  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b17  bp_driver
-Xd18  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b18  bp_driver
-Xd19  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b19  bp_driver
-Xd20  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b20  bp_driver
-Xd21  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b21  bp_driver
-Xd22  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b22  bp_driver
-Xd23  vdd  0  vref  0  vdd  vin  vrefp  smp  up16  dnb   off    b23  bp_driver
-Xd24  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnb   tap24  b24  bp_driver
-Xd25  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b25  bp_driver
-Xd26  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b26  bp_driver
-Xd27  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b27  bp_driver
-Xd28  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b28  bp_driver
-Xd29  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b29  bp_driver
-Xd30  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b30  bp_driver
-Xd31  vdd  0  vref  0  vdd  vin  vrefp  smp  off   dnc   off    b31  bp_driver
+Xd0   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b0   bp_driver
+Xd1   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b1   bp_driver
+Xd2   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b2   bp_driver
+Xd3   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b3   bp_driver
+Xd4   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b4   bp_driver
+Xd5   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b5   bp_driver
+Xd6   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b6   bp_driver
+Xd7   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b7   bp_driver
+Xd8   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b8   bp_driver
+Xd9   vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b9   bp_driver
+Xd10  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b10  bp_driver
+Xd11  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b11  bp_driver
+Xd12  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b12  bp_driver
+Xd13  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b13  bp_driver
+Xd14  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  upa   off   off    b14  bp_driver
+Xd15  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up15  off   tap15  b15  bp_driver
+Xd16  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dn16  tap16  b16  bp_driver
+Xd17  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b17  bp_driver
+Xd18  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b18  bp_driver
+Xd19  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b19  bp_driver
+Xd20  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b20  bp_driver
+Xd21  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b21  bp_driver
+Xd22  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b22  bp_driver
+Xd23  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  up16  dnb   off    b23  bp_driver
+Xd24  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnb   tap24  b24  bp_driver
+Xd25  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b25  bp_driver
+Xd26  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b26  bp_driver
+Xd27  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b27  bp_driver
+Xd28  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b28  bp_driver
+Xd29  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b29  bp_driver
+Xd30  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b30  bp_driver
+Xd31  vdd  0  vref  0  vdd  vin  vrefp  smp  smpb  off   dnc   off    b31  bp_driver
 
 * estimated leads from the array's edge to each driver
 cb0   b0   0  2f

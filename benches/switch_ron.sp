@@ -13,10 +13,10 @@ vn    n     0  0
 * ---- switches at n and n + 1 mV --------------------------------------------
 * sampling gate
 vds  bs   n  1m
-Xs   vdd  0  vref  0  vdd  n  n  on  off  off  off  bs  bp_driver
+Xs   vdd  0  vref  0  vdd  n  n  on  off  off  off  off  bs  bp_driver
 * TAP gate
 vdt  bt   n  1m
-Xt   vdd  0  vref  0  vdd  n  n  off  off  off  on  bt  bp_driver
+Xt   vdd  0  vref  0  vdd  n  n  off  on  off  off  on  bt  bp_driver
 * tap mux, tap 31
 vdm  t31  n  1m
 Xm 0 vref 0 n n n n n n n n n n n n n n n n n n n n n n n n n n n n n n t31 0 off off off off off off off off off off off off off off off off
@@ -28,10 +28,10 @@ Xtop   top  n  on  vdd  0  top_switch
 * ---- rail switches, 1 to 100 mV off their rail -----------------------------
 * UP pmos, B below VREF
 vux  vref  bu  dc 1m
-Xu   vdd   0   vref  0  vdd  bu  bu  off  on  off  off  bu  bp_driver
+Xu   vdd   0   vref  0  vdd  bu  bu  off  on  on  off  off  bu  bp_driver
 * DN nmos, B above VREFN
 vxd  bd   0  dc 1m
-Xd   vdd  0  vref  0  vdd  bd  bd  off  off  on  off  bd  bp_driver
+Xd   vdd  0  vref  0  vdd  bd  bd  off  on  off  on  off  bd  bp_driver
 
 .control
 set num_threads=1

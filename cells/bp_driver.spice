@@ -1,12 +1,12 @@
 * ============================================================================
 * bp_driver.spice   bottom-plate switch of one DAC unit
 * ============================================================================
-.subckt bp_driver VDD VSS VREF VREFN VDDQ VIN VREFP SMP UP DN TAP B
+.subckt bp_driver VDD VSS VREF VREFN VDDQ VIN VREFP SMP SMPB UP DN TAP B
 * The nmos switches sit in an isolated p-well on VREFN and the pmos switches
-* in an n-well on VREF, so that no junction on B or VIN faces VSS or VDD. The
-* pmos gates are driven between VREFN and VDDQ, the quiet supply, and SMP
-* comes from the core's quiet buffer: a move of VSS reaches B only through
-* the nmos gates' overlap.
+* in an n-well on VREF, so that no junction on B or VIN faces VSS or VDD.
+* SMP and SMPB come from the core's quiet buffer, between VREFN and VDDQ,
+* and the UP and TAP pmos gates are pulled down to VREFN: a move of VSS
+* reaches B through the gates' overlap only.
 
 * ---- switches on B ---------------------------------------------------------
 XNS  VIN    SMP   B     VREFN sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   ; VIN 0 to 0.7 V
@@ -20,10 +20,8 @@ XPT  VREFP  TAPB  B     VREF  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.1
 * The logic switches UP, DN and TAP of a unit on one clock edge. Each pmos
 * gate therefore comes from a skewed inverter (strong pull-up, long weak
 * pull-down), so that the pmos turns on later than the others turn off.
-XI1N  SMPB  SMP  VREFN  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XI1P  SMPB  SMP  VDDQ   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26   ; the 2 um sampling gate
 XI2N  PG    UP   VREFN  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42   ; slow turn-on of the UP pmos
-XI2P  PG    UP   VDDQ   VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; fast turn-off
+XI2P  PG    UP   VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; fast turn-off
 XI3N  TAPB  TAP  VREFN  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42   ; slow turn-on of the TAP pmos
-XI3P  TAPB  TAP  VDDQ   VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; fast turn-off of the 4 um pmos
+XI3P  TAPB  TAP  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58   ; fast turn-off of the 4 um pmos
 .ends bp_driver

@@ -8,8 +8,9 @@
 * dummy's plates and the top plates' shields sit on it, so that a move of
 * VSS reaches TOP and TOPD alike. It carries only switching charge: the
 * string's DC returns by VREFRN (R2). VDDQ is a quiet supply, VDD through
-* 10 kOhm onto 5 pF to VREFN: the sampling switches, the top switches and
-* the drivers' pmos gates are driven between VREFN and VDDQ, and the
+* 10 kOhm onto 5 pF to VREFN: the sampling switches and the top switches
+* are driven between VREFN and VDDQ, every pmos gate is pulled down to
+* VREFN, and the
 * switches' wells are on VREFN, VREF or VDDQ, so that no node that holds the
 * sampled charge faces VSS or VDD.
 .subckt adc_core VDD VSS VREF VREFR VREFN VREFRN VCM VIN CLK CLKI SMP_TOP SMP
@@ -38,49 +39,52 @@ CwVREFP  VREFP  VREFN  30f   ; estimated: the VREFP bus along the 32 drivers, ov
 * move.
 XRQ    VDD    VDDQ   VSS    sky130_fd_pr__res_high_po  w=0.69  l=20   ; 10 kOhm: 50 ns, settled before the first frame
 XCQ    VDDQ   VREFN  VDDQ   VDDQ  sky130_fd_pr__pfet_01v8  w=10  l=10  m=6   ; 5 pF of gate to VREFN, 600 um2; pmos, so that its channel faces its n-well on VDDQ, not the substrate
-* SMP and SMP_TOP from the logic, redrawn between VREFN and VDDQ
+* SMP and SMP_TOP from the logic, redrawn between VREFN and VDDQ; SMPQB is
+* the sampling pmos gates' complement, shared by the 32 drivers
 XQ1N   smpn   SMP    VREFN  VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XQ1P   smpn   SMP    VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XQ2N   SMPQ   smpn   VREFN  VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; 32 sampling nmos and SMPB inverters, 0.15 pF
+XQ2N   SMPQ   smpn   VREFN  VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; 32 sampling nmos gates and the SMPQB stage
 XQ2P   SMPQ   smpn   VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58
+XQ5N   SMPQB  SMPQ   VREFN  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; 32 sampling pmos gates of 2/0.35, 0.2 pF
+XQ5P   SMPQB  SMPQ   VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32   as=2.32   pd=16.58 ps=16.58
 XQ3N   smptn  SMP_TOP  VREFN  VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XQ3P   smptn  SMP_TOP  VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XQ4N   SMPTQ  smptn    VREFN  VSS   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   ; two top switches, 30 fF
 XQ4P   SMPTQ  smptn    VDDQ   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ---- bottom-plate drivers, one a unit --------------------------------------
-Xbp0   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP0   DN0   TAP0   B0   bp_driver
-Xbp1   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP1   DN1   TAP1   B1   bp_driver
-Xbp2   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP2   DN2   TAP2   B2   bp_driver
-Xbp3   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP3   DN3   TAP3   B3   bp_driver
-Xbp4   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP4   DN4   TAP4   B4   bp_driver
-Xbp5   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP5   DN5   TAP5   B5   bp_driver
-Xbp6   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP6   DN6   TAP6   B6   bp_driver
-Xbp7   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP7   DN7   TAP7   B7   bp_driver
-Xbp8   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP8   DN8   TAP8   B8   bp_driver
-Xbp9   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP9   DN9   TAP9   B9   bp_driver
-Xbp10  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP10  DN10  TAP10  B10  bp_driver
-Xbp11  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP11  DN11  TAP11  B11  bp_driver
-Xbp12  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP12  DN12  TAP12  B12  bp_driver
-Xbp13  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP13  DN13  TAP13  B13  bp_driver
-Xbp14  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP14  DN14  TAP14  B14  bp_driver
-Xbp15  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP15  DN15  TAP15  B15  bp_driver
-Xbp16  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP16  DN16  TAP16  B16  bp_driver
-Xbp17  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP17  DN17  TAP17  B17  bp_driver
-Xbp18  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP18  DN18  TAP18  B18  bp_driver
-Xbp19  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP19  DN19  TAP19  B19  bp_driver
-Xbp20  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP20  DN20  TAP20  B20  bp_driver
-Xbp21  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP21  DN21  TAP21  B21  bp_driver
-Xbp22  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP22  DN22  TAP22  B22  bp_driver
-Xbp23  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP23  DN23  TAP23  B23  bp_driver
-Xbp24  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP24  DN24  TAP24  B24  bp_driver
-Xbp25  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP25  DN25  TAP25  B25  bp_driver
-Xbp26  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP26  DN26  TAP26  B26  bp_driver
-Xbp27  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP27  DN27  TAP27  B27  bp_driver
-Xbp28  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP28  DN28  TAP28  B28  bp_driver
-Xbp29  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP29  DN29  TAP29  B29  bp_driver
-Xbp30  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP30  DN30  TAP30  B30  bp_driver
-Xbp31  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  UP31  DN31  TAP31  B31  bp_driver
+Xbp0   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP0   DN0   TAP0   B0   bp_driver
+Xbp1   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP1   DN1   TAP1   B1   bp_driver
+Xbp2   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP2   DN2   TAP2   B2   bp_driver
+Xbp3   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP3   DN3   TAP3   B3   bp_driver
+Xbp4   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP4   DN4   TAP4   B4   bp_driver
+Xbp5   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP5   DN5   TAP5   B5   bp_driver
+Xbp6   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP6   DN6   TAP6   B6   bp_driver
+Xbp7   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP7   DN7   TAP7   B7   bp_driver
+Xbp8   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP8   DN8   TAP8   B8   bp_driver
+Xbp9   VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP9   DN9   TAP9   B9   bp_driver
+Xbp10  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP10  DN10  TAP10  B10  bp_driver
+Xbp11  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP11  DN11  TAP11  B11  bp_driver
+Xbp12  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP12  DN12  TAP12  B12  bp_driver
+Xbp13  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP13  DN13  TAP13  B13  bp_driver
+Xbp14  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP14  DN14  TAP14  B14  bp_driver
+Xbp15  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP15  DN15  TAP15  B15  bp_driver
+Xbp16  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP16  DN16  TAP16  B16  bp_driver
+Xbp17  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP17  DN17  TAP17  B17  bp_driver
+Xbp18  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP18  DN18  TAP18  B18  bp_driver
+Xbp19  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP19  DN19  TAP19  B19  bp_driver
+Xbp20  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP20  DN20  TAP20  B20  bp_driver
+Xbp21  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP21  DN21  TAP21  B21  bp_driver
+Xbp22  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP22  DN22  TAP22  B22  bp_driver
+Xbp23  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP23  DN23  TAP23  B23  bp_driver
+Xbp24  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP24  DN24  TAP24  B24  bp_driver
+Xbp25  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP25  DN25  TAP25  B25  bp_driver
+Xbp26  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP26  DN26  TAP26  B26  bp_driver
+Xbp27  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP27  DN27  TAP27  B27  bp_driver
+Xbp28  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP28  DN28  TAP28  B28  bp_driver
+Xbp29  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP29  DN29  TAP29  B29  bp_driver
+Xbp30  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP30  DN30  TAP30  B30  bp_driver
+Xbp31  VDD  VSS  VREF  VREFN  VDDQ  VIN  VREFP  SMPQ  SMPQB  UP31  DN31  TAP31  B31  bp_driver
 
 * estimated leads from the array's edge to each driver, over a VREFN shield
 CwB0   B0   VREFN  2f   ; 10 um of metal2 outside the drawn array
