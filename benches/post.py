@@ -340,19 +340,23 @@ def code_shift(quiet, rippled):
     return max(abs(r - q) for r in rippled for q in quiet)
 
 
+RIPPLE_QUIET = 1           # the first conversion is on a quiet VDD, the rest rippled
+
+
 def post_ripple():
     vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
     table = read_table(data_path("ripple.dat"), DOUT_COLS + ["v(vins)"])
     codes = codes_at_done(table, vdd)
-    if len(codes) != 8:
-        raise BenchDataError(f"expected 8 conversions, found {len(codes)}")
+    if len(codes) != 4:
+        raise BenchDataError(f"expected 4 conversions, found {len(codes)}")
+    quiet, rippled = codes[:RIPPLE_QUIET], codes[RIPPLE_QUIET:]
     # the input is held through the record: its ideal code at the last point
     ideal = ideal_code(table["v(vins)"][-1], vref)
-    distances = [c - ideal for c in codes[4:]]
-    print("codes quiet " + " ".join(map(str, codes[:4])) + ", rippled " + " ".join(map(str, codes[4:])))
+    distances = [c - ideal for c in rippled]
+    print("codes quiet " + " ".join(map(str, quiet)) + ", rippled " + " ".join(map(str, rippled)))
     print(f"rippled codes from the ideal code {ideal} (LSB): "
           + " ".join(f"{d:+d}" for d in distances))
-    return {"code_shift_lsb": code_shift(codes[:4], codes[4:]),
+    return {"code_shift_lsb": code_shift(quiet, rippled),
             "ideal_distance_lsb": max(abs(d) for d in distances)}
 
 

@@ -1,4 +1,4 @@
-bankcapsar ripple: mid-scale conversions with and without 50 mVpp of 1.37 MHz on VDD
+bankcapsar ripple: a mid-scale conversion on a quiet VDD, then three with 50 mVpp of 1.37 MHz on it
 * ============================================================================
 * ripple.sp   code shift under supply ripple at mid-scale
 * ============================================================================
@@ -11,7 +11,7 @@ bankcapsar ripple: mid-scale conversions with and without 50 mVpp of 1.37 MHz on
 .param tramp = 100n                     ; supplies and references reach their value
 .param tcyc  = 125n                     ; 8 MHz
 .param t0    = 375n                     ; first frame's cycle 0, the third rising edge
-.param trip  = {t0 + 60*tcyc}           ; a quarter frame before the fifth conversion
+.param trip  = {t0 + 12*tcyc}           ; a quarter frame before the second conversion
 
 * ---- supplies and references -----------------------------------------------
 Vdd    vdd      vdd_rip  pwl(0 0 {tramp} {vdd})
@@ -40,11 +40,13 @@ Xadc vdd 0 vref vrefr vrefn vrefrn vcm vin clk rst_n 0
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 done cmp_out
 + converter_cosim
 
-* Eight conversions: the eighth's DONE falls at t0 + 7 x 2 us + 1.895 us.
+* Four conversions, one quiet and three rippled, as in the bounce bench; the
+* tone walks 0.74 of a cycle a frame. The fourth's DONE falls at
+* t0 + 3 x 2 us + 1.895 us.
 .control
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) v(vins)
-tran 1n 16.3u
+tran 1n 8.3u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) v(vins)

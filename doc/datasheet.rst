@@ -738,7 +738,7 @@ feeds.
      - forced code; a bench tester searches VIN by halving around the ideal transition down to 1/8 LSB, from +/-8 LSB in 7 test frames at code 1 and from +/-2 LSB in 5 at every other code
      - testmode_flip, offset_no_trim, smp_before_lclk
    * - ripple
-     - four mid-scale conversions on a quiet VDD, four with 25 mV of 1.37 MHz added, the logic's outputs following the rippled VDD; prints the code shift and each rippled code's distance from the ideal code
+     - a mid-scale conversion on a quiet VDD, then three with 25 mV of 1.37 MHz added, the logic's outputs following the rippled VDD; prints the code shift and each rippled code's distance from the ideal code
      - ripple_code_shift
    * - power
      - the logic as its mapped sky130_fd_sc_hd netlist in transistors; average over one whole frame

@@ -125,7 +125,7 @@ def conversion_record(code, vin, atten=0.85, droop_lsb=0.0, glitches=(), dones=1
 
 
 def ripple_record(codes, vin=0.600586):
-    """Eight conversions of the ripple bench, with its input held."""
+    """The ripple bench's four conversions, with its input held."""
     table = dout_record(codes)
     table["v(vins)"] = [vin] * len(table["time"])
     return table
@@ -653,22 +653,28 @@ class BadInput(unittest.TestCase):
                 post.post_convert()
 
     def test_ripple_distance_from_ideal(self):
-        # 0.600586 V is code 512. The quiet codes sit at 513, so the shift
-        # from them (2) and the distance from the ideal code (3) differ.
-        for rippled in ([515, 509, 513, 513], [509, 515, 513, 513]):
+        # 0.600586 V is code 512. The quiet code is 513, so the shift from
+        # it (4, then 2) and the distance from the ideal code (3) differ.
+        for rippled in ([515, 509, 513], [509, 515, 513]):
             with Environment(dir=self.dir, vdd=1.8, vref=1.2):
-                write_table(self.dir, "ripple.dat", ripple_record([513] * 4 + rippled))
+                write_table(self.dir, "ripple.dat", ripple_record([513] + rippled))
                 figures = post.post_ripple()
                 self.assertEqual(figures["code_shift_lsb"], 4)
                 self.assertEqual(figures["ideal_distance_lsb"], 3)
         with Environment(dir=self.dir, vdd=1.8, vref=1.2):
-            write_table(self.dir, "ripple.dat", ripple_record([513] * 4 + [515, 513, 513, 513]))
+            write_table(self.dir, "ripple.dat", ripple_record([513, 515, 513, 513]))
             figures = post.post_ripple()
             self.assertEqual(figures["code_shift_lsb"], 2)
             self.assertEqual(figures["ideal_distance_lsb"], 3)
 
+    def test_ripple_conversion_count(self):
+        with Environment(dir=self.dir, vdd=1.8, vref=1.2):
+            write_table(self.dir, "ripple.dat", ripple_record([512] * 8))
+            with self.assertRaises(post.BenchDataError):
+                post.post_ripple()
+
     def test_ripple_needs_the_input(self):
-        table = ripple_record([512] * 8)
+        table = ripple_record([512] * 4)
         del table["v(vins)"]
         with Environment(dir=self.dir, vdd=1.8, vref=1.2):
             write_table(self.dir, "ripple.dat", table)
