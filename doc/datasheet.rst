@@ -126,9 +126,9 @@ review R2). In the same way VREFN and VREFRN are both the references'
 ground, by separate routes: the string's DC returns by VREFRN only, so that
 it does not move the DN units against the dummy (design review W4). VIN and
 VCM are referred to that ground, not to VSS. Inside, VDDQ is VDD through
-10 kOhm onto 5 pF to VREFN; it drives the sampling and top switches and
-every switch's pmos gate, so that a move of VSS against the references'
-ground does not reach the sampled charge (design review T10, W1).
+10 kOhm onto 5 pF to VREFN; it drives the sampling and top switches, so
+that a move of VSS against the references' ground does not reach the
+sampled charge (design review T10, W1).
 
 3 Operation
 ===========
@@ -205,9 +205,9 @@ switching cores it moves against the ground that VIN, VREF and VCM are
 referred to. Every node that holds the sampled charge faces that ground
 instead: the DN units switch to VREFN, the dummy's plates, the array's
 shields and a metal1 sheet under the array are on VREFN, the switches'
-wells are on VREFN, VREF, VREFR or VDDQ, and the sampling switches, the top
-switches and every pmos gate are driven between VREFN and VDDQ, a supply
-filtered from VDD onto VREFN inside the IP. The preamplifier's input pair
+wells are on VREFN, VREF, VREFR or VDDQ, the sampling and top switches are
+driven between VREFN and VDDQ, a supply filtered from VDD onto VREFN inside
+the IP, and every other pmos gate is pulled down to VREFN. The preamplifier's input pair
 sits in a p-well on VREFN, and a clamp across its outputs keeps its
 conducting device out of triode at a large trial, where its gate-drain
 capacitance would tie a top plate to VDD. The logic, the comparator's loads
@@ -650,7 +650,7 @@ does not repeat.
      - 32 LVT transmission gates with local inverters
      - nmos 1/0.15 for the low taps, pmos 4/0.35 from 0.8 V up
    * - bp_driver
-     - sampling and tap LVT gates, pmos to VREF, nmos to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; pmos gates driven between VREFN and VDDQ
+     - sampling and tap LVT gates, pmos to VREF, nmos to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; the UP and TAP pmos gates pulled down to VREFN, the sampling gates from the core's quiet buffer
      - break-before-make from skewed pmos gate inverters
    * - top_switch
      - LVT nmos 4/0.3 and pmos 10/0.5; in the core on VDDQ and VREFN, driven by SMP_TOP redrawn between them
@@ -674,7 +674,8 @@ does not repeat.
 netlists/adc_core.spice also holds the quiet supply and its buffers: VDDQ
 is VDD through one 10 kOhm res_high_po segment onto 5 pF of pmos gate
 (6 x 10/10) to VREFN, and two inverter pairs between VREFN and VDDQ redraw
-SMP and SMP_TOP for the sampling and top switches (section 3.5).
+SMP and SMP_TOP for the sampling and top switches, with one more stage for
+the 32 sampling pmos gates (section 3.5).
 
 Every switch that passes a mid-rail or upper voltage uses LVT devices sized
 at ss, 1.7 V, -40 C at its worst node voltage (design review R5). Standard-Vt

@@ -482,8 +482,9 @@ The table below holds one row a finding.
      - A quiet reference ground VREFN for the DN units, the dummy's plates,
        the array's shields and a metal1 sheet under it; VREFRN for the
        string's DC; a quiet supply VDDQ (VDD through 10 kOhm onto 5 pF to
-       VREFN) for the sampling and top switches and every pmos gate's
-       drive; the switches' wells on VREFN, VREF, VREFR and VDDQ; the
+       VREFN) for the sampling and top switches, and every other pmos gate
+       pulled down to VREFN; the switches' wells on VREFN, VREF, VREFR and
+       VDDQ; the
        preamp's pair in a p-well on VREFN and an output clamp (W1; design
        note "VSS reached the top plates by many paths: the ground-bounce
        budget and its fix", with every attempt and its figures).

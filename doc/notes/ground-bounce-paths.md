@@ -105,10 +105,11 @@ lowered the figure.
   metal1 sheet under the whole array; VREFRN returns the string's DC, so
   that VREFN carries only switching charge (R2).
 - VDDQ, a quiet supply inside the IP: VDD through 10 kOhm onto 5 pF of pmos
-  gate to VREFN (the pmos's channel faces its own n-well on VDDQ). SMP and
-  SMP_TOP are redrawn between VREFN and VDDQ; the sampling switches, the top
-  switches and the pull-downs of every pmos gate in the drivers and the tap
-  mux work between VREFN and VDDQ.
+  gate to VREFN (the pmos's channel faces its own n-well on VDDQ). SMP, its
+  complement for the 32 sampling pmos gates, and SMP_TOP are redrawn
+  between VREFN and VDDQ for the sampling and top switches. Every other
+  pmos gate in the drivers and the tap mux is pulled down to VREFN; its
+  pull-up stays on VDD.
 - Wells: the drivers' and the tap mux's nmos switches in an isolated p-well
   on VREFN, their pmos switches in n-wells on VREF (VREFR in the tap mux),
   the string over a p-well on VREFRN, the top switches' nmos on VREFN and
@@ -140,8 +141,8 @@ The attempts, in order. Each figure is disturbance_lsb at ss, 1.8 V, 125 C,
 to 11 are scratch runs: the bench's deck without its step marks, run by
 ngspice on a sign-off run's header (ss, 1.8 V, 125 C, or ff, 1.9 V, 125 C)
 and the extracted array, the attenuation taken from the MSB step (it reads
-0 to 6 % above the string decisions' that the bench now uses). Attempt 12
-is the bench itself.
+0 to 6 % above the string decisions' that the bench now uses). Attempts 12
+and 13 are the bench itself.
 
 | # | Change, added to those above it | 0.600586 V, 97.17 MHz (codes) | Other runs |
 |---|---|---|---|
@@ -157,7 +158,8 @@ is the bench itself.
 | 9 | pmos clamp, 1 um by 0.35 um, each on its own n-well | 0.93 | 1.37 MHz 0.44; 1.119727 V, 1.37 MHz 0.26 |
 | 10 | pmos decap, the pair's p-well on VREFN, the array's substrate capacitance moved onto VREFN in the netlist | 0.465 | 1.37 MHz 0.476; 1.119727 V 0.204; ff 0.443 |
 | 11 | clamp 2 um; 4 um | 0.378; 0.295 | 1.37 MHz 0.356; 0.233 |
-| 12 | the drawn metal1 shield in place of attempt 10's hand edit (the bench) | 0.332 | table below |
+| 12 | the drawn metal1 shield in place of attempt 10's hand edit (the bench, at commit 8ea378c) | 0.332 | 1.37 MHz 0.246; 1.119727 V 0.241, and 0.273 at 1.37 MHz; ff 0.365 |
+| 13 | one SMPB buffer in the core for the 32 sampling pmos gates, the UP and TAP pull-ups back on VDD (design note "The quiet wells slowed every converter deck"; the bench, at commit f656f5c) | 0.314 | 1.37 MHz 0.243; 1.119727 V 0.210, and 0.277 at 1.37 MHz; ff 0.409 |
 
 Tried and not kept, at attempt 6: the pair's p-well on VREFN alone (1.00,
 and 0.91 at 1.37 MHz: the tail then still carried VSS); at attempt 9: the
