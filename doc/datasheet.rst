@@ -219,7 +219,7 @@ the ground-bounce budget and its fix").
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 1e2088e (``.ci/run`` on a
+The figures below come from the CI run of commit 157fa48 (``.ci/run`` on a
 clean clone, ``signoff run signoff/bankcapsar.toml``, SIGNOFF PASS), read
 from its sign-off table and the logs of its runs. The transistor figures
 come from the converter with the unit array extracted from its layout
@@ -288,25 +288,25 @@ The last column names the source and the bench.
      -
      - 0.1875
      - LSB
-     - codes 0, 31, 32, 511, 512 and 1023 at tt, ss, ff (greatest at ff, code 512)
+     - codes 0, 31, 32, 511, 512 and 1023 at tt, ss, ff (greatest at ff, codes 32 and 512)
      - transistors, array extracted; testmode, 18 runs
    * - Offset with no trim, worst of 20 seeds
      -
      -
-     - 4.56
+     - 4.31
      - LSB
      - tt, transition into code 1
      - transistors, array extracted; testmode, 20 runs
    * - Model's transition against the transistor flip
-     - 0.055
+     - 0.034
      -
-     - 0.081
+     - 0.048
      - LSB
-     - codes 1 and 512 at tt, ss, ff; the noiseless model's transition lies below the flip in every run
+     - codes 1 and 512 at tt, ss, ff
      - model and transistors, array extracted; transition, 6 runs
    * - Comparator offset, sigma of 20 seeds
      -
-     - 1.90
+     - 2.14
      -
      - mV
      - tt, referred to VIN through the attenuation that each run measures (0.763 to 0.766)
@@ -325,12 +325,26 @@ The last column names the source and the bench.
      - LSB
      - ss, 1.8 V, 125 C, mid-scale input; every rippled code is also 0 LSB from the ideal code 512
      - transistors, array extracted; ripple
+   * - Change of TOPD - TOP at the decisions, 50 mVpp on VSS against the references' ground
+     -
+     -
+     - 0.41
+     - LSB
+     - ss, 1.8 V, 125 C, 0.600586 and 1.119727 V at 1.37 and 97.17 MHz (0.21 to 0.31 LSB), and ff, 125 C, 0.600586 V at 97.17 MHz (0.41 LSB); referred to VIN
+     - transistors, array extracted; bounce, 5 runs
+   * - Code error, 50 mVpp on VSS against the references' ground
+     -
+     -
+     - 0
+     - LSB
+     - the same runs; every disturbed code is the ideal code
+     - transistors, array extracted; bounce, 5 runs
    * - Supply current, all pins
      -
-     - 109.3
+     - 109.4
      -
      - uA
-     - tt (VDD 76.2, VREFR 32.6, VREF 0.49 uA, VCM under 0.001 uA)
+     - tt (VDD 76.3, VREFR 32.6, VREF 0.48 uA, VCM under 0.002 uA)
      - transistors, array extracted, logic as mapped cells; power
    * - Comparator current, 10-bit setting
      - 67.2
@@ -344,59 +358,59 @@ The last column names the source and the bench.
      - 144.5
      - 167.4
      - uA
-     - ss, tt, ff; NR high, 59.3, 67.7 and 76.7 uA above the 10-bit setting
+     - ss, tt, ff; NR high, 59.3, 67.7 and 76.6 uA above the 10-bit setting
      - transistors, arrays extracted; comp_quiet, 3 runs
    * - MSB step settling to 0.1 LSB
      -
      -
-     - 7.51
+     - 8.02
      - ns
      - ss
      - transistors, array extracted; settle
    * - Tap-31 step settling to 0.1 LSB
      -
      -
-     - 11.91
+     - 12.28
      - ns
      - ss
      - transistors, array extracted; settle
    * - Mid code onto floating plates, TOP settling to 0.1 LSB at VIN
      -
      -
-     - 5.28
+     - 5.73
      - ns
      - ss, cycle 4 after a sample of 0 V, TSEL from tap 31 to tap 0
      - transistors, array extracted; settle
    * - Hand-over, TOP settling to 0.1 LSB at VIN
      -
      -
-     - 19.06
+     - 20.34
      - ns
      - ss, cycle 9, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps from tap 0 to tap 16
      - transistors, array extracted; settle
    * - Tap 0 to tap 16, tap unit settling to 3.75 mV
      -
      -
-     - 22.41
+     - 23.78
      - ns
      - ss, 3.75 mV on the unit is 0.1 LSB at VIN
      - transistors, array extracted; settle
    * - Held top-plate droop over 2 us
      -
      -
-     - 0.106
+     - 0.079
      - LSB
      - ff, TOP at 1.5 V (0.053 LSB at 0.3 V), referred to VIN
      - transistors, array extracted; droop, 2 runs
    * - Least top-plate voltage in conversion
-     - 0.184
+     - 0.212
      -
      -
      - V
      - ss, 1.199414 V input
      - transistors, array extracted; convert
    * - VDD less the greatest top-plate voltage in conversion
-     - 0.304
+     - 0.286
      -
      -
      - V
@@ -410,14 +424,14 @@ The last column names the source and the bench.
      - ff, tt, ss
      - extracted array; convert block runs
    * - Attenuation of the top plate, plates to TOP
-     - 0.794
-     - 0.815
+     - 0.801
+     - 0.814
      - 0.833
      -
      - ff, tt, ss
      - transistors, array extracted; convert block runs
    * - Attenuation seen by the comparator, plates to TOPD - TOP
-     - 0.742
+     - 0.756
      - 0.765
      - 0.786
      -
@@ -430,33 +444,40 @@ The last column names the source and the bench.
      - mV
      - ss, tt, ff
      - transistors; convert block runs
+   * - VREFRN rise through 20 Ohm, the string's foot
+     - 0.45
+     - 0.49
+     - 0.54
+     - mV
+     - ss, tt, ff
+     - transistors; convert block runs
    * - Comparator noise, referred to VIN
-     - 0.140
-     - 0.192
-     - 0.230
+     - 0.120
+     - 0.165
+     - 0.201
      - LSB rms
      - ss and -40 C over 20 seeds, tt, ss and 125 C over 20 seeds; preamplifier and latch in quadrature
      - transistors, arrays extracted, .noise estimate; model block runs, 41 runs
    * - Comparator noise, quiet setting, referred to VIN
-     - 0.188
+     - 0.185
      -
-     - 0.288
+     - 0.285
      - LSB12 rms
      - ss at -40 C and at 125 C, NR high, preamplifier and latch in quadrature; LSB12 = VREF/4096
      - transistors, arrays extracted, .noise estimate; comp_noise, 2 runs
    * - Preamplifier recovery, quiet setting, to 0.1 LSB12 at VIN
-     - 84.9
-     - 97.8
-     - 112.1
+     - 66.0
+     - 91.5
+     - 107.3
      - ns
      - ff, tt, ss, after a full-scale decision, from the plates' step until the output stays in the band, searched to the end of the latch's evaluation
      - transistors, arrays extracted; comp_quiet, 3 runs
    * - Preamplifier error 0.5 ns before LCLK, quiet setting, in units of 0.1 LSB12 at VIN
      - 0.010
-     - 0.013
-     - 0.024
+     - 0.015
+     - 0.015
      -
-     - ss, tt, ff, after a full-scale decision
+     - tt, after a full-scale decision; 0.010 at ss and 0.012 at ff
      - transistors, arrays extracted; comp_quiet, 3 runs
    * - Comparator wrong decisions, quiet setting, 0.1 LSB12 after full-scale overdrive of either sign and after a 0.1 LSB12 decision of the same sign
      -
@@ -467,29 +488,29 @@ The last column names the source and the bench.
      - transistors, arrays extracted; comp_quiet, 3 runs
    * - DNL, code density
      -
-     - 0.087
+     - 0.099
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - DNL, code density
-     - 0.079
+     - 0.075
      -
-     - 0.138
+     - 0.119
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - INL, code density
      -
-     - 0.082
+     - 0.078
      -
      - LSB
      - tt, no mismatch
      - model; model, 1 run
    * - INL, code density
-     - 0.125
+     - 0.134
      -
-     - 0.320
+     - 0.357
      - LSB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -502,29 +523,29 @@ The last column names the source and the bench.
      - model; model, 41 runs
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
      -
-     - 59.38
+     - 59.71
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SNDR, 0.05 to 1.15 V at 46.997 kHz
-     - 58.72
+     - 59.00
      -
-     - 60.15
+     - 60.40
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
    * - SFDR, same sine
      -
-     - 83.9
+     - 83.1
      -
      - dB
      - tt, no mismatch
      - model; model, 1 run
    * - SFDR, same sine
-     - 71.2
+     - 70.4
      -
-     - 84.3
+     - 84.6
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -567,19 +588,21 @@ model's TOP").
 
 The comparator's noise is the preamplifier's and the latch's in quadrature,
 the latch's divided by the preamplifier's gain. At ss and 125 C with no
-mismatch the comp_noise bench gives 196.5 uV rms from the preamplifier
-(gain 9.7, band 138 MHz) and 74.7 uV from the latch, 210.2 uV in all at the
-comparator's input and 0.225 LSB at VIN. The noise is greatest at this
-corner, where the 20 seeds of the model bench give 0.222 to 0.230 LSB,
+mismatch the comp_noise bench gives 166.7 uV rms from the preamplifier
+(gain 9.5, band 99 MHz) and 76.5 uV from the latch, 183.4 uV in all at the
+comparator's input and 0.196 LSB at VIN. The noise is greatest at this
+corner, where the 20 seeds of the model bench give 0.195 to 0.201 LSB,
 within the 0.25 LSB rms of the noise budget. At -40 C the comp_noise bench
-gives 124.2 and 41.4 uV, 0.142 LSB at VIN.
+gives 103.8 and 41.4 uV, 0.121 LSB at VIN. The output clamp's capacitance
+narrows the preamplifier's band (138 MHz at ss and 125 C in the CI run of
+commit 1e2088e, before the clamp), and with it the noise.
 
 The quiet setting (NR high) is for a 12-bit mode, in which a decision takes
 two cycles. The converter ties NR low, so the quiet setting's rows
 describe the comparator alone. In the quiet setting the preamplifier's band
-falls to 13.5 MHz at ss and -40 C and to 11.9 MHz at ss and 125 C. At
-125 C the comparator's noise is then 57.5 uV from the preamplifier and
-35.3 uV from the latch, 67.5 uV in all (comp_noise bench, same run).
+falls to 13.2 MHz at ss and -40 C and to 11.9 MHz at ss and 125 C. At
+125 C the comparator's noise is then 56.3 uV from the preamplifier and
+35.8 uV from the latch, 66.7 uV in all (comp_noise bench, same run).
 
 The slow Liberty corner of the flow is ss_n40C_1v60, because the cell
 library has no 1.7 V view, and the fast one is ff_n40C_1v95.
@@ -594,29 +617,29 @@ names its run and its source.
 
    Code error of the 16 DC inputs at tt, ss and ff (transistors, array
    extracted and every other block from its schematic, which signoff names
-   "schematic"; convert bench in the CI run of commit 1e2088e, drawn by
+   "schematic"; convert bench in the CI run of commit 157fa48, drawn by
    ``make datasheet-plots``).
 
 .. figure:: linearity_dnl_inl.png
 
    DNL and INL by code density, 262,144 conversions, of the model without
    mismatch at tt (left) and of the seed with the greatest DNL of the run at
-   ss, 125 C (seed 3, right), each named above its plots (model; model
-   bench in the CI run of commit 1e2088e, drawn by ``make
+   ss, 125 C (seed 10, right), each named above its plots (model; model
+   bench in the CI run of commit 157fa48, drawn by ``make
    datasheet-plots``).
 
 .. figure:: linearity_spectrum.png
 
    Spectrum of the 4096-point coherent sine, 385 cycles, of the seed with
-   the least SNDR of the run, seed 2 at ss, 125 C (SNDR 58.7 dB, SFDR
-   81.3 dB; model; model bench in the CI run of commit 1e2088e, drawn by
+   the least SNDR of the run, seed 14 at ss, 125 C (SNDR 59.0 dB, SFDR
+   71.3 dB; model; model bench in the CI run of commit 157fa48, drawn by
    ``make datasheet-plots``).
 
 .. figure:: datasheet_current.png
 
-   Supply current by pin at tt, 109.3 uA in all (transistors, array
+   Supply current by pin at tt, 109.4 uA in all (transistors, array
    extracted, logic as mapped sky130_fd_sc_hd cells; power bench in the CI
-   run of commit 1e2088e, drawn by ``make datasheet-plots``).
+   run of commit 157fa48, drawn by ``make datasheet-plots``).
 
 The layout of the array is shown in section 9.
 
@@ -629,7 +652,7 @@ outside the drawn array. The table gives each block's content and the
 figures that set its sizes. They are from the schematic. The top switch's
 3.0 kOhm, the latch's 1.0 ns and integration times, and the preamplifier's
 gain and bands come from the switch_ron, comparator, model and comp_noise
-benches of the CI run of commit 1e2088e. The others come from
+benches of the CI run of commit 157fa48. The others come from
 operating-point and ac runs of each cell made when it was sized, which CI
 does not repeat.
 
@@ -660,10 +683,10 @@ does not repeat.
      - 8.0 uA at tt, no VDD in the cell
    * - preamp
      - LVT pair of 4 x 7.5/0.8 a side in a p-well on PW; loads of 20 kOhm a side, two 10 kOhm res_high_po segments (w 0.69, l 20); tail of five LVT legs of 7/1 on the bias; a clamp of two LVT pmos 4/0.35 across the outputs, each in an n-well on its source
-     - tail 5 x 14 uA; gain 10.9 and band 182 MHz at tt; pair sigma 1.6 mV; l sets the area, because w sets the Miller load on TOP
+     - tail 5 x 14 uA; gain 10.9 and band 127 MHz at tt, the clamp's capacitance included; pair sigma 1.6 mV; l sets the area, because w sets the Miller load on TOP
    * - preamp, quiet setting
      - five more tail legs of 7/1; a pmos of 8/0.15 across the upper segment of each load; 0.41 pF between the outputs (two crossed 10 x 10 um cap_mim_m3_1), each side through an LVT pmos of 48/0.35 and an nmos of 6/0.15, its plates held at VSS when off
-     - twice the tail, half the load at the same output level; band 13.5 MHz at ss, -40 C
+     - twice the tail, half the load at the same output level; band 13.2 MHz at ss, -40 C
    * - latch
      - StrongARM (pair 4/0.3, tail 2/0.15), equal inverter pairs, NAND SR latch
      - resolves 0.1 LSB in 1.0 ns at ss; pair sigma 4.3 mV
@@ -802,8 +825,8 @@ offset by a bisection, and its input noise. The noise is the
 preamplifier's and the latch's in quadrature, each an estimate from .noise,
 because ngspice's devices are silent in transient. VDD, VREF and VCM are
 the run's own. The model is built once with Verilator (`make model`) and
-converts 92,200 to 160,100 inputs a second on one core, with eight runs at
-once (the 41 model runs of the CI run of commit 1e2088e).
+converts 93,600 to 163,500 inputs a second on one core, with eight runs at
+once (the 41 model runs of the CI run of commit 157fa48).
 
 8.2 Planted faults
 ------------------
@@ -812,7 +835,7 @@ Six planted faults are applied to copies of the project by `signoff`, each
 as a patch that says it is a deliberate test bug. The first four belong to
 signoff/bankcapsar.toml and the last two to signoff/cdac_array.toml. The
 table gives each fault, the item that must fail and the figure that caught
-it in the CI run of commit 1e2088e.
+it in the CI run of commit 157fa48.
 
 .. list-table::
    :header-rows: 1
@@ -825,11 +848,11 @@ it in the CI run of commit 1e2088e.
    * - fault_circuit
      - a tap-mux pmos drawn with the standard-Vt model
      - ron_mux
-     - 1219 kOhm at ss (limit 42)
+     - 346 kOhm at ss (limit 42)
    * - fault_circuit_model
      - one string segment drawn 18.1 um long instead of 12.1 um
      - dnl_model_typical (a figure of the model)
-     - 0.486 LSB at tt (limit 0.3)
+     - 0.494 LSB at tt (limit 0.3)
    * - fault_logic
      - the trial bit is kept on a 0 decision
      - logic_bench
@@ -857,7 +880,7 @@ units with both plates at VREFN. Each thermometer pair (units 2k and 2k+1) is
 point-symmetric about the array's centre, so a linear gradient cancels in
 every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
 this placement, against 0.17 LSB for the same tiles filled row by row
-(`make layout` in the CI run of commit 1e2088e). TOP runs on metal5, one
+(`make layout` in the CI run of commit 157fa48). TOP runs on metal5, one
 line a column joined at the north edge, with metal5 VREFN lines between the
 TOP lines and a metal4 VREFN sheet below them. Each bottom plate leaves on
 its own metal2 lead at the south edge. A metal1 sheet on VREFN lies under
@@ -875,39 +898,46 @@ The array has no substrate tap.
 10 Limitations
 ==============
 
-The held top plate at 1.5 V with the switch off droops 1.74 LSB over 2 us
+The held top plate at 1.5 V with the switch off droops 4.18 LSB over 2 us
 at ff, 1.7 V, 125 C, because the top switch's LVT pmos then sees
-Vsg = -0.2 V and leaks (``make crossings`` at commit 5a85330, transistors,
-array extracted). The same row gives 0.44 LSB at ff, 1.9 V, -40 C and
-0.38 LSB at tt with high resistors and capacitors, but there the figure is
-not leakage. In copies of those runs with TOP written out, 0.43 and
-0.38 LSB fall in the 20 ns after the bench's first reading, while the
-preamplifier's larger pair still settles and draws charge from the plate,
-and 0.012 and 0.004 LSB in the 2 us after (design note "The held top plate
-drooped 4 LSB at the 1.7 V hot crossings", section "After the comparator
-work"). A conversion does not hold the plate there. At ff, 1.7 V, 125 C,
-with an input at the centre of code 1, the top plate reaches at most
-1.377 V, during the first decision, and drifts 0.011 LSB from its
-charge-conservation value over the whole conversion (same crossings run).
-Both far-end conversions are exact at every crossing. Three changes of the
-top switch were tried (two pmos in series, a standard-Vt pmos, and a
-bootstrapped nmos with no pmos) and none holds every figure. The
-bootstrapped nmos mends the leak but needs its capacitor charged before the
-first hold, which the reset does not do, so the miss stands on
-signoff/pending with its figures.
+Vsg = -0.2 V and leaks (``make crossings`` on the circuits of commit
+157fa48, transistors, array extracted). The other four crossings give
+0.006 to 0.163 LSB (limit 0.25). A conversion does not hold the plate
+there. At ff, 1.7 V, 125 C, with an input at the centre of code 1, the top
+plate reaches at most 1.395 V, during the first decision, and drifts
+0.027 LSB from its charge-conservation value over the whole conversion
+(same crossings run). Both far-end conversions are exact at every
+crossing. Three changes of the top switch were tried (two pmos in series, a
+standard-Vt pmos, and a bootstrapped nmos with no pmos) and none holds
+every figure. The bootstrapped nmos mends the leak but needs its capacitor
+charged before the first hold, which the reset does not do, so the miss
+stands on signoff/pending with its figures (design note "The held top
+plate drooped 4 LSB at the 1.7 V hot crossings").
+
+The same leak, over the 250 ns of a two-cycle decision at full scale, makes
+the quiet setting miss at ff, 1.7 V, 125 C: the preamplifier's recovery
+takes 172.2 ns (limit 167.5) and the 0.1 LSB12 decision after a full-scale
+one of the same sign is wrong (same crossings run). With the top switch's
+pmos left out of a copy of that run's deck it recovers in 81.6 ns with no
+wrong decision. The preamplifier's output clamp, which the ground bounce
+needs, keeps the input device out of triode, whose slowly settling output
+had offset the leak before (1.74 LSB of droop there at commit 5a85330);
+three clamps were tried (design note "The quiet setting missed its
+recovery at ff, 1.7 V, 125 C: the top switch's leak"). The converter ties
+the quiet setting off; both rows stand on signoff/pending.
 
 The model holds TOPD at its sampled value and refers the comparator's
 offset and noise to VIN through the comparator's own attenuation, from the
 plates to TOPD - TOP, which the offset block run measures at the run's
 corner and seed (0.765 at tt and 0.786 at ss in the CI run of commit
-1e2088e). The noise row refers the same noise through the noise block run's
-own attenuation, which differs from the offset run's by 0.14 % at ss and
+157fa48). The noise row refers the same noise through the noise block run's
+own attenuation, which differs from the offset run's by 0.09 % at ss and
 -40 C (seed 1), so the model's noise at VIN differs from the judged figure
 by as little.
 
 The power figure leaves out the logic's junction and wire capacitance,
-because the cell library's netlists carry no junction areas. The 109.3 uA
-(power bench, CI run of commit 1e2088e) holds the logic's current without
+because the cell library's netlists carry no junction areas. The 109.4 uA
+(power bench, CI run of commit 157fa48) holds the logic's current without
 that capacitance. The logic's share was not measured separately.
 
 The model's comparator noise is an estimate from .noise of the

@@ -17,8 +17,10 @@ Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that answers it, and its result now. A result names
 its run. "CI" is the run of ``.ci/run`` on a clean clone of commit 1e2088e
 with an empty HOME (``signoff run`` of signoff/bankcapsar.toml and
-signoff/cdac_array.toml, both SIGNOFF PASS, and the four user commands).
-Every transistor figure below comes from the converter's schematic with the
+signoff/cdac_array.toml, both SIGNOFF PASS, and the four user commands);
+the rows of the quiet ground (T10, W1 to W5) name the CI run of 157fa48,
+made the same way, in which both were SIGNOFF PASS again. Every transistor
+figure below comes from the converter's schematic with the
 unit array extracted from its layout (capacitance only), and every model
 figure from the real-number model with its parameters from block runs of
 that netlist, unless a row says otherwise.
@@ -231,13 +233,16 @@ The table below holds one row a finding.
        before the comparator work (design note "The held top plate's droop
        was not the converter's").
      - ``make crossings``, row top_droop, and the convert at both far ends.
-     - Unmet: 1.74 LSB at ff, 1.7 V, 125 C (leakage), and 0.44 and 0.38 LSB
-       at ff, 1.9 V, -40 C and tt with high resistors and capacitors (the
-       preamp's settling charge, see P13), ``make crossings`` at commit
-       5a85330 (doc/crossings.md); listed on signoff/pending
+     - Unmet: 4.18 LSB at ff, 1.7 V, 125 C (leakage; 1.74 LSB at commit
+       5a85330, before the preamp's output clamp of T10, which stops the
+       triode input device from masking the leak, design note "The quiet
+       setting missed its recovery at ff, 1.7 V, 125 C: the top switch's
+       leak"), and 0.006 to 0.163 LSB at the other four crossings,
+       ``make crossings`` on the circuits of commit 157fa48
+       (doc/crossings.md); listed on signoff/pending
        (bankcapsar-crossings:spec:top_droop, T8). Both far-end conversions
        are exact at every crossing; along a conversion at ff, 1.7 V, 125 C
-       TOP drifts 0.011 LSB.
+       TOP drifts 0.027 LSB.
    * - P4
      - The preamp's recovery from a 0.55 V overdrive takes longer than the
        plan's 5 ns.
@@ -492,12 +497,15 @@ The table below holds one row a finding.
        1.8 V, 125 C, 0.600586 and 1.119727 V, both tones),
        bounce_disturbance_ff and bounce_code_error_ff (ff, 125 C,
        0.600586 V, 97.17 MHz).
-     - Met. ``signoff sim signoff/bankcapsar.toml bounce`` at the rows'
-       conditions at commit 8ea378c: disturbance 0.246 and 0.273 LSB at
-       1.37 MHz, 0.332 and 0.241 LSB at 97.17 MHz, 0.365 LSB at ff (limit
-       0.5); every disturbed code at the ideal code (limit 2 LSB). On the
-       circuit before the fix: 32.6 and 36.4, 19.2 and 21.2, 22.8 LSB, codes
-       up to 20 LSB from ideal.
+     - Met in the CI run of 157fa48: disturbance 0.243 and 0.277 LSB at
+       1.37 MHz, 0.314 and 0.210 LSB at 97.17 MHz (0.600586 and
+       1.119727 V), 0.409 LSB at ff (limit 0.5); every disturbed code at
+       the ideal code (limit 2 LSB). On the circuit before the fix: 32.6 and
+       36.4, 19.2 and 21.2, 22.8 LSB, codes up to 20 LSB from ideal. At the
+       crossings the output clamp no longer lets the triode input device
+       mask the top switch's leak at ff, 1.7 V, 125 C: top_droop there went
+       from 1.74 to 4.18 LSB and the quiet setting's recovery missed (P3,
+       U2; on signoff/pending).
    * - T11
      - The datasheet's DNL and INL plot showed the model without mismatch
        only; the string fault's first lines claimed codes about half an LSB
@@ -529,9 +537,14 @@ The table below holds one row a finding.
      - Met in CI. comparator_noise_quiet 0.188 and 0.288 LSB12 at ss, -40
        and 125 C (limit 0.35; at 125 C 57.5 uV from the preamp and 35.3 uV
        from the latch, 67.5 uV at the comparator); comparator_recovery_quiet
-       84.9 to 112.1 ns at ff, tt and ss (limit 167.5), 125.5 ns at worst
-       over the crossings; comparator_decisions_quiet no wrong decision at
-       tt, ss, ff or any crossing. The comparator draws 67.2, 76.8 and
+       84.9 to 112.1 ns at ff, tt and ss (limit 167.5);
+       comparator_decisions_quiet no wrong decision at tt, ss or ff. At the
+       crossings, on the circuits of commit 157fa48 with the preamp's output
+       clamp (T10), ff, 1.7 V, 125 C misses: 172.2 ns and one wrong
+       decision, from the top switch's leak (P3), which the clamp no longer
+       masks; three clamps were tried and the rows stand on signoff/pending
+       (design note "The quiet setting missed its recovery at ff, 1.7 V,
+       125 C: the top switch's leak"). The comparator draws 67.2, 76.8 and
        90.7 uA in the 10-bit setting and 126.5, 144.5 and 167.4 uA in the
        quiet one (ss, tt, ff).
    * - V1
@@ -663,8 +676,8 @@ The table below holds one row a finding.
      - The bench's fast tone is 97.1667 MHz, a third of a cycle more a
        frame, over three disturbed frames; one run at ff, 1.9 V, 125 C.
      - bounce bench, rows bounce_disturbance_ff and bounce_code_error_ff.
-     - Met (T10): 0.365 LSB at ff, where the three disturbed frames give
-       0.110, 0.345 and 0.365 LSB at worst, three phases.
+     - Met (T10): 0.409 LSB at ff, where the three disturbed frames give
+       0.144, 0.281 and 0.409 LSB at worst, three phases.
    * - W3
      - A code-shift row cannot see a disturbance under 0.5 LSB at a code
        centre.
@@ -688,9 +701,10 @@ The table below holds one row a finding.
        run.
      - model bench (dnl_model_typical), transition bench (model_transition
        at codes 1 and 512), convert bench (model_agreement).
-     - ``signoff sim signoff/bankcapsar.toml model --corner tt --samples 0``
-       at commit 4e6d70c: vrefrn_rise 0.49 mV, dnl_model_typical 0.087 LSB
-       as before. The CI run of this change gives the transition rows.
+     - Met in the CI run of 157fa48: model_transition 0.034 to 0.048 LSB
+       (limit 0.25), dnl_model_typical 0.099 LSB, model_agreement 0 LSB at
+       all 48 inputs; the string's block run gives a rise of 0.49 mV at
+       tt.
    * - W5
      - The bench's cost was not counted.
      - medium
@@ -699,8 +713,9 @@ The table below holds one row a finding.
        in the design note "The ground-bounce bench's fast tone voided its
        runs").
      - The README's run-time table.
-     - Five runs, 8.4 core-minutes on the circuit before the fix; the CI
-       run of this change gives the total.
+     - Five runs, 8.4 core-minutes on the circuit before the fix, one at a
+       time; 10.6 core-minutes in the CI run of 157fa48, 111 to 152 s a run
+       beside seven others (the README's run-time table).
 
 3 Offset split
 ==============

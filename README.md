@@ -63,7 +63,7 @@ the sampling and top switches, and the switches' wells sit on quiet nets
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit 1e2088e (`.ci/run` on
+The table below is spec/table.md of the CI run of commit 157fa48 (`.ci/run` on
 a clean clone with the shared folder beside it and an empty HOME,
 2026-12-25: `signoff run signoff/bankcapsar.toml`, verdict SIGNOFF PASS).
 Every transistor figure comes from the converter with the unit array
@@ -76,25 +76,26 @@ from block runs of the same netlist at the same corner and seed. The logic
 rows come from Icarus around the model, and the flow rows from the routed
 logic. The same CI run gave SIGNOFF PASS for signoff/cdac_array.toml (DRC,
 LVS, extraction, the row unit_spread, and both layout faults caught), caught
-the four planted faults of signoff/bankcapsar.toml (the sampling-order
-fault among them), and ran the four user commands, each printing its
-figure. signoff/pending holds one miss found at the crossings outside CI
-(bankcapsar-crossings:spec:top_droop), with three recorded attempts and its
-best figure.
+the four planted faults of signoff/bankcapsar.toml, and ran the four user
+commands, each printing its figure. signoff/pending holds three misses
+found at the crossings outside CI, all at ff, 1.7 V, 125 C and all from the
+top switch's leak: top_droop, comparator_recovery_quiet and
+comparator_decisions_quiet (bankcapsar-crossings:spec:...), each with its
+recorded attempts and best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | One whole conversion at mid-scale, typical corner (transistors) | at most 2 | 0 | LSB | tt vin=0.55957 | 0 | 0 | met on the schematic |
 | Codes of 16 DC inputs across 0 to 1.2 V, within 2 LSB of ideal (transistors, extracted array) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
-| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.1875 | LSB | ff code=512 | 0.0625 | 0.1875 | met on the schematic |
-| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 4.5625 | LSB | tt code=1 sample 11 | 0.0625 | 4.5625 | met on the schematic |
+| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.1875 | LSB | ff code=32 | 0.0625 | 0.1875 | met on the schematic |
+| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 4.3125 | LSB | tt code=1 sample 20 | 0.3125 | 4.3125 | met on the schematic |
 | 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
-| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.3 | uA | tt | 109.3 | 109.3 | met on the schematic |
-| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.13846 | LSB | ss temp=125 sample 3 | 0.079147 | 0.13846 | met on the schematic |
+| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.4 | uA | tt | 109.4 | 109.4 | met on the schematic |
+| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.11873 | LSB | ss temp=125 sample 10 | 0.074937 | 0.11873 | met on the schematic |
 | No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 | 0 |  | ss temp=-40 sample 1 | 0 | 0 | met on the schematic |
-| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 58.716 | dB | ss temp=125 sample 2 | 58.716 | 60.146 | met on the schematic |
-| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.13846 | LSB | ss temp=125 sample 3 | 0.079147 | 0.13846 | met on the schematic (stretch) |
-| Stretch: SFDR of 68 dB (model) | at least 68 | 71.201 | dB | ss temp=-40 sample 14 | 71.201 | 84.344 | met on the schematic (stretch) |
+| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 59.001 | dB | ss temp=125 sample 14 | 59.001 | 60.402 | met on the schematic |
+| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.11873 | LSB | ss temp=125 sample 10 | 0.074937 | 0.11873 | met on the schematic (stretch) |
+| Stretch: SFDR of 68 dB (model) | at least 68 | 70.436 | dB | ss temp=-40 sample 14 | 70.436 | 84.557 | met on the schematic (stretch) |
 | Model and transistors agree within 1 LSB on each of the 16 DC codes | at most 1 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
 | Self-checking bench of the SAR sequencer and decoder around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: conversions checked (every code in normal and test mode) | at least 2048 | 3071 |  | tt | 3071 | 3071 | met |
@@ -102,51 +103,52 @@ best figure.
 | Stock OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.36948 | ns | tt | 0.36948 | 0.36948 | met |
 | Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.14816 | ns | tt | 0.14816 | 0.14816 | met |
 | Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.081027 | LSB | ss code=1 | 0.055148 | 0.081027 | met on the schematic |
-| DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 7.51 | ns | ss | 7.51 | 7.51 | met on the schematic |
-| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 11.905 | ns | ss | 11.905 | 11.905 | met on the schematic |
-| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 5.2771 | ns | ss | 5.2771 | 5.2771 | met on the schematic |
-| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VSS as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 30 | 19.058 | ns | ss | 19.058 | 19.058 | met on the schematic |
-| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (T7, U1; transistors, extracted array) | at most 30 | 22.408 | ns | ss | 22.408 | 22.408 | met on the schematic |
-| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.18356 | V | ss vin=1.199414 | 0.18356 | 0.85785 | met on the schematic |
-| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.30435 | V | ss vin=0.000586 | 0.30435 | 0.96317 | met on the schematic |
-| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.48 | ns | tt code=512 | 105.48 | 105.5 | met on the schematic |
-| Sampling switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 84 | 11.073 | kOhm | ss | 11.073 | 11.073 | met on the schematic |
+| 50 mVpp on VSS against the references' ground at 1.37 and 97.17 MHz: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W3; transistors, extracted array) | at most 0.5 | 0.31358 | LSB | ss fbounce=97166700.0 temp=125 vdd=1.8 vin=0.600586 | 0.21041 | 0.31358 | met on the schematic |
+| 50 mVpp at 97.17 MHz on VSS against the references' ground, mid-scale: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W2, W3; transistors, extracted array) | at most 0.5 | 0.40857 | LSB | ff fbounce=97166700.0 temp=125 vin=0.600586 | 0.40857 | 0.40857 | met on the schematic |
+| 50 mVpp on VSS against the references' ground at 1.37 and 97.17 MHz: each disturbed code within 2 LSB of ideal (T10, W3; transistors, extracted array) | at most 2 | 0 | LSB | ss fbounce=1370000.0 temp=125 vdd=1.8 vin=0.600586 | 0 | 0 | met on the schematic |
+| 50 mVpp at 97.17 MHz on VSS against the references' ground, mid-scale: each disturbed code within 2 LSB of ideal (T10, W3; transistors, extracted array) | at most 2 | 0 | LSB | ff fbounce=97166700.0 temp=125 vin=0.600586 | 0 | 0 | met on the schematic |
+| Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.048495 | LSB | tt code=1 | 0.034126 | 0.048495 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 8.0162 | ns | ss | 8.0162 | 8.0162 | met on the schematic |
+| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 12.277 | ns | ss | 12.277 | 12.277 | met on the schematic |
+| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 5.7335 | ns | ss | 5.7335 | 5.7335 | met on the schematic |
+| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 30 | 20.341 | ns | ss | 20.341 | 20.341 | met on the schematic |
+| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (T7, U1; transistors, extracted array) | at most 30 | 23.781 | ns | ss | 23.781 | 23.781 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.21216 | V | ss vin=1.199414 | 0.21216 | 0.85199 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.28601 | V | ss vin=0.000586 | 0.28601 | 0.96233 | met on the schematic |
+| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.49 | ns | ff code=1023 | 105.49 | 105.5 | met on the schematic |
+| Sampling switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 84 | 8.4657 | kOhm | ss | 8.4657 | 8.4657 | met on the schematic |
 | VREF pmos resistance near VREF (R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
-| VSS nmos resistance near VSS (R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
-| TAP switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6455 | kOhm | ss | 6.6455 | 6.6455 | met on the schematic |
-| Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 6.6456 | kOhm | ss | 6.6456 | 6.6456 | met on the schematic |
+| DN nmos resistance near VREFN, the DAC's low level (R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
+| TAP switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 4.7845 | kOhm | ss | 4.7845 | 4.7845 | met on the schematic |
+| Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 4.7846 | kOhm | ss | 4.7846 | 4.7846 | met on the schematic |
 | Top switch resistance at and around VCM (R5; transistors) | at most 6.6 | 3.0278 | kOhm | ss | 3.0278 | 3.0278 | met on the schematic |
-| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.10554 | LSB | ff vtop=1.5 | 0.053138 | 0.10554 | met on the schematic |
-| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.086801 | LSB | tt | 0.086801 | 0.086801 | met on the schematic |
+| Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 0.078844 | LSB | ff vtop=1.5 | 0.053146 | 0.078844 | met on the schematic |
+| Code-density DNL at the typical corner, no mismatch (model) | at most 0.3 | 0.098936 | LSB | tt | 0.098936 | 0.098936 | met on the schematic |
 | Comparator chain: wrong decisions at 0.1 LSB at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB decision of either sign (T4, V3; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Comparator alone with its top-plate loads: offset referred to VIN, sigma over 20 mismatch seeds (R7, T4; transistors, extracted arrays) | at most 2.5 | 1.902 | mV | tt, sigma of 20 samples | 1.902 | 1.902 | met on the schematic |
-| Comparator input noise, preamp and latch in quadrature, referred to VIN, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.22979 | LSB | ss temp=125 sample 8 | 0.14029 | 0.22979 | met on the schematic |
-| Comparator input noise at the typical corner, no mismatch, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.19163 | LSB | tt | 0.19163 | 0.19163 | met on the schematic |
-| Quiet setting: comparator input noise, latch included, referred to VIN in LSB12 = VREF/4096, .noise estimate (U2; transistors, extracted arrays) | at most 0.35 | 0.28839 | LSB12 | ss temp=125 | 0.18817 | 0.28839 | met on the schematic |
-| Quiet setting: time from the plates' step after a full-scale decision until the preamp output stays within 0.1 LSB12 at VIN of its settled value, searched to the end of the latch's evaluation (U2, V2; transistors, extracted arrays) | at most 167.5 | 112.14 | ns | ss | 84.856 | 112.14 | met on the schematic |
-| Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (U2, V2; transistors, extracted arrays) | at most 1 | 0.024224 |  | ff | 0.010375 | 0.024224 | met on the schematic |
+| Comparator alone with its top-plate loads: offset referred to VIN, sigma over 20 mismatch seeds (R7, T4; transistors, extracted arrays) | at most 2.5 | 2.1375 | mV | tt, sigma of 20 samples | 2.1375 | 2.1375 | met on the schematic |
+| Comparator input noise, preamp and latch in quadrature, referred to VIN, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.20078 | LSB | ss temp=125 sample 8 | 0.11951 | 0.20078 | met on the schematic |
+| Comparator input noise at the typical corner, no mismatch, .noise estimate (T6; model's block runs, extracted arrays) | at most 0.25 | 0.16453 | LSB | tt | 0.16453 | 0.16453 | met on the schematic |
+| Quiet setting: comparator input noise, latch included, referred to VIN in LSB12 = VREF/4096, .noise estimate (U2; transistors, extracted arrays) | at most 0.35 | 0.28482 | LSB12 | ss temp=125 | 0.1846 | 0.28482 | met on the schematic |
+| Quiet setting: time from the plates' step after a full-scale decision until the preamp output stays within 0.1 LSB12 at VIN of its settled value, searched to the end of the latch's evaluation (U2, V2; transistors, extracted arrays) | at most 167.5 | 107.27 | ns | ss | 65.987 | 107.27 | met on the schematic |
+| Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (U2, V2; transistors, extracted arrays) | at most 1 | 0.014861 |  | tt | 0.010443 | 0.014861 | met on the schematic |
 | Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB12 decision of either sign (U2, V3; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The comparator work (the latch's noise counted, the preamp brought within
-0.25 LSB of noise, and the quiet setting) cost supply current:
-supply_current at tt is 109.3 uA, against 78.6 uA in the CI run of commit
-e779318, all of the 30.7 uA on VDD (76.2 uA from 45.5 uA; VREFR
-32.6 uA and VREF 0.49 uA as before). The preamp's tail went from five legs
-of 8 uA to five of 14 uA. In the quiet setting, not used by the 10-bit mode,
-the comparator alone draws 144.5 uA at tt against 76.8 uA (comp_quiet bench,
-same run).
-
-In this release the model refers the comparator's offset and noise to VIN
-through the comparator's own attenuation, from the plates to TOPD - TOP
-(0.765 at tt, 0.786 at ss), where it used the top plate's (0.815, 0.833),
-so the comparator's share of its figures is about 6 % greater at VIN than
-before. On the same seeds the model's sndr_model worst fell from 58.86 dB
-(CI run of commit bb4fd74) to 58.72 dB (CI run of commit 1e2088e), and its
-dnl_model_typical moved from 0.091 to 0.087 LSB. Every transistor figure that
-both runs print is the same. The convert bench now makes the transistor
-conversion and the noiseless model's code of the same input in one run, and
-model_agreement reads its gap.
+This release adds the quiet ground. The bounce bench moves VSS, with the
+substrate, VDD, the clock and the logic, 50 mVpp against the ground of VIN
+and the references, at 1.37 MHz and at 97.17 MHz, over one quiet and three
+disturbed frames: the change of TOPD - TOP at the decisions, referred to
+VIN, is 0.21 to 0.31 LSB at ss and 0.41 LSB at ff (limit 0.5), and every
+disturbed code is the ideal one. The circuit before it gave 19 to 36 LSB
+and codes up to 20 LSB from ideal in the same bench (design note "VSS
+reached the top plates by many paths: the ground-bounce budget and its
+fix", which keeps every attempt with its figures). Against the CI run of
+commit 1e2088e, in which the preamp had neither the pair's p-well nor the
+output clamp, the comparator's offset sigma is 2.14 mV where it was 1.90
+(limit 2.5), and its noise at ss 0.201 LSB where it was 0.230 (the clamp's
+capacitance narrows the preamplifier's band at ss and 125 C from 138 to
+99 MHz, comp_noise bench); the sampling switch, its pmos now on an
+n-well at VREF, gives 8.47 kOhm where it gave 11.07, and the tap gates 4.78
+where they gave 6.65. supply_current is 109.4 uA at tt (109.3 before).
 
 ## Make targets
 
@@ -191,56 +193,57 @@ packages and checks the rest.
 
 ## Run times
 
-The CI run of 1e2088e ran on 8 cores (`signoff run` keeps 8 runs going, each
+The CI run of 157fa48 ran on 8 cores (`signoff run` keeps 8 runs going, each
 ngspice run on one thread) of this machine's kind (an 8-core AMD EPYC
-virtual machine). The whole `.ci/run` took 15.9 min (955 s): `make test`
-14 min, then the four user commands. A run's time is from the first file
+virtual machine). The whole `.ci/run` took 17.1 min (1027 s): `make test`
+15 min, then the four user commands. A run's time is from the first file
 written in its run folder to its last, read from the run folders under
 build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the run
-times of every `signoff run` in CI is 106.8 core-minutes over 173 runs,
+times of every `signoff run` in CI is 118.9 core-minutes over 178 runs,
 against the budget of 150 core-minutes that the architecture sets for the
 sign-off runs of the 10-bit rows (section "Budgets"; 200 for the whole CI
-with the 12-bit mode). The last run ended 14.1 min after the first one
+with the 12-bit mode). The bounce bench's five runs take 10.6 of them
+(its own limit is 18). The last run ended 15.3 min after the first one
 started. The flow run uses up to two cores (NUM_CORES = 2) for parts of its
-139 s, so it counts at most 2.3 core-minutes more than the table gives.
+137 s, so it counts at most 2.3 core-minutes more than the table gives.
 signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
 two layout faults, took about 5 s of wall time.
 
 | bench | runs | least run | longest run | sum of runs | first start | last end |
 |---|---|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 27.6 s | 51.3 s | 32.8 min | 0.0 min | 4.4 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 52.1 s | 91.0 s | 42.9 min | 3.9 min | 10.0 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 251.2 s | 251.2 s | 4.2 min | 8.9 min | 13.1 min |
-| power | 1 (tt) | 133.9 s | 133.9 s | 2.2 min | 8.9 min | 11.1 min |
-| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 11.0 s | 19.0 s | 10.2 min | 9.2 min | 12.7 min |
-| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 60.7 s | 90.8 s | 7.4 min | 11.2 min | 12.9 min |
-| logic | 1 | 4.6 s | 4.6 s | 0.08 min | 11.1 min | 11.2 min |
-| flow | 1 | 138.6 s | 138.6 s | 2.3 min | 11.2 min | 13.5 min |
-| comparator | 3 (tt, ss, ff) | 22.9 s | 28.8 s | 1.3 min | 12.5 min | 13.2 min |
-| settle | 1 (ss) | 76.0 s | 76.0 s | 1.3 min | 12.3 min | 13.6 min |
-| switch_ron | 1 (ss) | 1.7 s | 1.7 s | 0.03 min | 12.4 min | 12.5 min |
-| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.6 s | 0.02 min | 12.5 min | 12.5 min |
-| comp_offset | 20 (seeds at tt) | 2.4 s | 3.2 s | 0.9 min | 12.8 min | 13.1 min |
-| comp_quiet | 3 (tt, ss, ff) | 5.6 s | 6.1 s | 0.3 min | 13.1 min | 13.2 min |
-| comp_noise | 2 (ss, -40 and 125 C) | 2.7 s | 2.7 s | 0.09 min | 13.1 min | 13.1 min |
-| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.3 s | 1.3 s | 0.02 min | 13.6 min | 13.6 min |
-| fault_circuit_model | 1 (model at tt, in a copy) | 12.3 s | 12.3 s | 0.2 min | 13.6 min | 13.8 min |
-| fault_logic | 1 (logic, in a copy) | 3.8 s | 3.8 s | 0.06 min | 13.6 min | 13.6 min |
-| fault_logic_order | 1 (logic, in a copy) | 31.8 s | 31.8 s | 0.5 min | 13.6 min | 14.1 min |
-| all | 173 | | | 106.8 min | | 14.1 min |
+| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 31.8 s | 62.4 s | 39.0 min | 0.0 min | 5.0 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 50.7 s | 86.7 s | 43.6 min | 4.5 min | 10.7 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 121.9 s | 121.9 s | 2.0 min | 9.9 min | 11.9 min |
+| bounce | 5 (ss, 1.8 V, 125 C at 0.600586 and 1.119727 V, both tones; ff, 0.600586 V, 97.17 MHz) | 111.2 s | 152.0 s | 10.6 min | 11.9 min | 14.6 min |
+| power | 1 (tt) | 118.2 s | 118.2 s | 2.0 min | 10.0 min | 12.0 min |
+| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 11.2 s | 19.8 s | 9.5 min | 10.2 min | 14.5 min |
+| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 43.4 s | 77.7 s | 5.8 min | 12.1 min | 14.6 min |
+| logic | 1 | 3.4 s | 3.4 s | 0.1 min | 11.9 min | 11.9 min |
+| flow | 1 | 137.3 s | 137.3 s | 2.3 min | 11.9 min | 14.2 min |
+| comparator | 3 (tt, ss, ff) | 22.9 s | 26.6 s | 1.2 min | 14.2 min | 14.7 min |
+| settle | 1 (ss) | 45.0 s | 45.0 s | 0.8 min | 14.1 min | 14.8 min |
+| switch_ron | 1 (ss) | 1.6 s | 1.6 s | 0.0 min | 14.2 min | 14.2 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.4 s | 0.4 s | 0.0 min | 14.2 min | 14.2 min |
+| comp_offset | 20 (seeds at tt) | 2.4 s | 3.1 s | 0.9 min | 14.5 min | 14.7 min |
+| comp_quiet | 3 (tt, ss, ff) | 5.8 s | 6.2 s | 0.3 min | 14.7 min | 14.8 min |
+| comp_noise | 2 (ss, -40 and 125 C) | 3.2 s | 3.6 s | 0.1 min | 14.7 min | 14.8 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.2 s | 1.2 s | 0.0 min | 14.9 min | 14.9 min |
+| fault_circuit_model | 1 (model at tt, in a copy) | 11.3 s | 11.3 s | 0.2 min | 14.9 min | 15.1 min |
+| fault_logic | 1 (logic, in a copy) | 3.5 s | 3.5 s | 0.1 min | 14.9 min | 14.9 min |
+| fault_logic_order | 1 (logic, in a copy) | 28.6 s | 28.6 s | 0.5 min | 14.9 min | 15.3 min |
+| all | 178 | | | 118.9 min | | 15.3 min |
 
 Times of first start and last end count from the first run's start in
 signoff/bankcapsar.toml's spec check. Every bench makes its own figures in
-its own run folder: the convert bench runs the convert deck, the DC block
-runs and the model in each run, and the transition bench its own testmode
-deck (design note "The agree bench repeated the converter's runs, then read
-another bench's"). The CI run of bb4fd74, in which a separate agree bench
-took the convert bench's conversions, gave 122.7 core-minutes over 221 runs
-on the same kind of machine. On a 2-core machine the 106.8 core-minutes
-would take about 53 minutes, less the slowdown that eight runs at once give
-each run here. The model converts 92,000 to 160,000 inputs a second on one
-core over the 41 model runs of the CI run, so each run's 266,240
-conversions take 1.7 to 2.9 s of its 11 to 19 s; the block runs take the rest.
+its own run folder. The machine's speed varies: with eight runs at once
+each run here takes two to three times its time alone, and the CI run of
+d6c8c80, one change before this one, summed 179.6 core-minutes over 176
+runs, ending 23.4 min after the first start. Two changes came of it (design
+note "The quiet wells slowed every converter deck"): one SMPB buffer in the
+core in place of 32 in the drivers, 14 % less time a convert deck, and the
+ripple bench at one quiet and three rippled conversions. On a 2-core
+machine the 118.9 core-minutes would take about 60 minutes, less the
+slowdown that eight runs at once give each run here.
 
 ## Review and design notes
 

@@ -169,20 +169,22 @@ which no product would have: the preamp's loads on a supply that stands
 still gave 0.56 at 1.37 MHz, and VDD standing still (VSS alone moving) 0.70
 and 0.52.
 
-The circuit as built, `signoff sim signoff/bankcapsar.toml bounce` at the
-rows' conditions at commit 8ea378c (schematic, array extracted with its
-shield):
+The circuit as built, in the CI run of commit 157fa48 (`signoff run
+signoff/bankcapsar.toml`, schematic, array extracted with its shield):
 
 | Corner, input, tone | Codes, quiet and disturbed | code_error_lsb | disturbance_lsb | attenuation |
 |---|---|---|---|---|
-| ss, 1.8 V, 125 C, 0.600586 V, 1.37 MHz | 512; 512, 512, 512 | 0 | 0.246 | 0.7989 |
-| ss, 1.8 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.332 | 0.7989 |
-| ss, 1.8 V, 125 C, 1.119727 V, 1.37 MHz | 955; 955, 955, 955 | 0 | 0.273 | 0.7991 |
-| ss, 1.8 V, 125 C, 1.119727 V, 97.17 MHz | 955; 955, 955, 955 | 0 | 0.241 | 0.7991 |
-| ff, 1.9 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.365 | 0.7580 |
+| ss, 1.8 V, 125 C, 0.600586 V, 1.37 MHz | 512; 512, 512, 512 | 0 | 0.243 | 0.7990 |
+| ss, 1.8 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.314 | 0.7990 |
+| ss, 1.8 V, 125 C, 1.119727 V, 1.37 MHz | 955; 955, 955, 955 | 0 | 0.277 | 0.7991 |
+| ss, 1.8 V, 125 C, 1.119727 V, 97.17 MHz | 955; 955, 955, 955 | 0 | 0.210 | 0.7991 |
+| ff, 1.9 V, 125 C, 0.600586 V, 97.17 MHz | 512; 512, 512, 512 | 0 | 0.409 | 0.7580 |
 
-What is left is the sampled part at 97.17 MHz (0.15 to 0.3 LSB, alike over
-a frame's decisions) and the second decision's share of the clamp's
-residue (up to 0.37 LSB at ff). One path of the budget stays: the DN and
+The five runs took 111 to 152 s each, 10.6 core-minutes in all, with seven
+other runs beside each.
+
+What is left is the sampled part at 97.17 MHz (0.1 to 0.3 LSB, alike over
+a frame's decisions) and a larger change at the second decision, where the
+trial is large (up to 0.41 LSB at ff, frame 4; 0.24 LSB at 1.37 MHz). One path of the budget stays: the DN and
 TAP nmos gates are driven by the logic between VSS and VDD, whose overlap
 on each plate is estimated at under 1 fF from the devices' widths.
