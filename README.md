@@ -264,4 +264,4 @@ doc/crossings.md.
     flow/        the stock OpenROAD flow's configuration, constraints, run script and figure reader
     tests/       Python tests; tests/cases/ holds their inputs, tests/faults/ the planted faults
     signoff/     the sign-off configurations, the locked limits (an equal copy) and pending
-    doc/         datasheet, design review, crossings table, design notes; doc/plots/ the datasheet's plot writer
+    doc/         datasheet, design review, crossings table, design notes; doc/plots/ the datasheet's plot writer; doc/attempts/ the records of the attempts on each row left out of reach

@@ -71,7 +71,8 @@ note "VSS reached the top plates by many paths", attempt 7). The top
 switch itself was tried three times for the droop (two pmos in series, a
 standard-Vt pmos, a bootstrapped nmos), and none holds every row.
 
-The rows stand on signoff/pending with these figures. They matter only at
+The rows stand on signoff/pending with these figures, and each attempt has
+a record under doc/attempts/ that both rows name as out of reach. They matter only at
 the 1.7 V hot crossing and only in the quiet setting, which the converter
 ties off in the 10-bit mode; the 12-bit mode, which uses it, meets the same
 leak over each two-cycle decision.

@@ -108,7 +108,9 @@ at 0.49 LSB, 0.36 LSB of it in the first 10 ns. The boosted state is not
 reached by any of these benches, so the stress on its devices at 1.9 V was
 not simulated.
 
-The miss stays listed on signoff/pending as crossing_top_droop. Of the
+The miss stays listed on signoff/pending as
+bankcapsar-crossings:spec:top_droop, and each attempt has a record under
+doc/attempts/ that the row names as out of reach. Of the
 three, attempt 3 gives the least leakage (0.101 LSB at ff, 1.7 V, 125 C,
 1.5 V). It would need a resistance bench in transient and a precharge of
 the capacitor during reset before it can be judged.
