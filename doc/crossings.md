@@ -24,12 +24,12 @@ below.
 Every figure below is from transistors, cdac_array extracted from its layout
 and every other block from its schematic with estimated wire loads (signoff
 names the netlist schematic). The run was `signoff run
-crossings/bankcapsar-crossings.toml` at commit d19e41dedb3a with uncommitted
-changes, and its verdict was `SIGNOFF FAIL bankcapsar-crossings (not signed
-off): 1 passed; failed: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals, faults`. A run that gave no figure shows "no
-value", and a row kept to some crossings shows "not run" at the others. The
-table below gives every row at every crossing.
+crossings/bankcapsar-crossings.toml` at commit 8cc17f0c018a, and its verdict
+was `SIGNOFF OPEN bankcapsar-crossings (not signed off): 1 passed; open:
+spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
+faults`. A run that gave no figure shows "no value", and a row kept to some
+crossings shows "not run" at the others. The table below gives every row at
+every crossing.
 
 | Row | Figure | Limit | Unit | ss_1v7_hot | ff_1v7_hot | ff_1v9_cold | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|
