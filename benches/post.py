@@ -253,12 +253,24 @@ def top_drift(t, top, vin, ref, decisions, code, vref):
     lsb = vref / FULL
     top_ref, vin_ref = value_at(t, top, ref), value_at(t, vin, ref)
     tops = [value_at(t, top, when) for when in decisions]
-    levels = [c * lsb for c in trial_codes(code)]
+    a = string_attenuation(tops, code, vref)
+    return ((tops[-1] - top_ref) / a - (trial_codes(code)[-1] * lsb - vin_ref)) / lsb, a
+
+
+def string_attenuation(tops, code, vref):
+    """The plates-to-top attenuation from a conversion's string decisions.
+
+    The slope of a top-plate voltage, read at each decision of a conversion
+    that ends in `code`, against the DAC level over the last five decisions,
+    which move only the tap unit by 16 LSB or less: there TOP is within a
+    few LSB of VCM and the preamp near balance, as at a close decision.
+    """
+    levels = [c * vref / FULL for c in trial_codes(code)]
     a = slope(levels[-STRING_DECISIONS:], tops[-STRING_DECISIONS:])
     if not ATTENUATION[0] < a < ATTENUATION[1]:
         raise BenchDataError(f"attenuation {a:.4g} from the string decisions is not "
                              f"within {ATTENUATION[0]}..{ATTENUATION[1]}")
-    return ((tops[-1] - top_ref) / a - (levels[-1] - vin_ref)) / lsb, a
+    return a
 
 
 def post_convert():
@@ -407,23 +419,6 @@ def bounce_differences(quiet, disturbed, quiet_code, codes):
     return out
 
 
-def string_attenuation(quiet, code, vref):
-    """The plates-to-(TOPD - TOP) attenuation from the quiet frame's string decisions.
-
-    The slope of TOPD - TOP against the DAC level over the last five
-    decisions, which move only the tap unit by 16 LSB or less: the preamp is
-    near balance there, as it is at a close decision. The MSB trial's step
-    reads high, since a fully steered preamp pulls TOPD less through its
-    Miller capacitance.
-    """
-    levels = [c * vref / FULL for c in trial_codes(code)]
-    a = -slope(levels[-STRING_DECISIONS:], quiet[-STRING_DECISIONS:])
-    if not ATTENUATION[0] < a < ATTENUATION[1]:
-        raise BenchDataError(f"attenuation {a:.4g} from the string decisions is not "
-                             f"within {ATTENUATION[0]}..{ATTENUATION[1]}")
-    return a
-
-
 def post_bounce():
     vdd, vref, vin = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VIN")
     table = read_table(data_path("bounce.dat"),
@@ -437,7 +432,10 @@ def post_bounce():
 
     # TOPD - TOP at each decision; the first frame is the quiet one
     values = [[value_at(t, topd, r) - value_at(t, top, r) for r in rises] for rises in frames]
-    a = string_attenuation(values[0], codes[0], vref)
+    # TOP - TOPD follows the DAC as TOP does; the attenuation is read from the
+    # quiet frame's string decisions, since the MSB trial's step reads high:
+    # a fully steered preamp pulls TOPD less through its Miller capacitance
+    a = string_attenuation([-v for v in values[0]], codes[0], vref)
     lsb = vref / FULL
     diffs = bounce_differences(values[0], values[1:], codes[0], codes[1:])
     ideal = ideal_code(vin, vref)
