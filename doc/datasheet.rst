@@ -918,10 +918,12 @@ The same leak, over the 250 ns of a two-cycle decision at full scale, makes
 the quiet setting miss at ff, 1.7 V, 125 C: the preamplifier's recovery
 takes 172.2 ns (limit 167.5) and the 0.1 LSB12 decision after a full-scale
 one of the same sign is wrong (same crossings run). With the top switch's
-pmos left out of a copy of that run's deck it recovers in 81.6 ns with no
-wrong decision. The preamplifier's output clamp, which the ground bounce
+pmos left out of a copy of that run's deck, run by plain ngspice
+(transistors, array extracted), it recovers in 81.6 ns with no wrong
+decision. The preamplifier's output clamp, which the ground bounce
 needs, keeps the input device out of triode, whose slowly settling output
-had offset the leak before (1.74 LSB of droop there at commit 5a85330);
+had offset the leak before (1.74 LSB of droop there in ``make crossings``
+at commit 5a85330, transistors, array extracted);
 three clamps were tried (design note "The quiet setting missed its
 recovery at ff, 1.7 V, 125 C: the top switch's leak"). The converter ties
 the quiet setting off; both rows stand on signoff/pending.

@@ -146,7 +146,7 @@ commit 1e2088e, in which the preamp had neither the pair's p-well nor the
 output clamp, the comparator's offset sigma is 2.14 mV where it was 1.90
 (limit 2.5), and its noise at ss 0.201 LSB where it was 0.230 (the clamp's
 capacitance narrows the preamplifier's band at ss and 125 C from 138 to
-99 MHz, comp_noise bench); the sampling switch, its pmos now on an
+99 MHz, comp_noise bench of the two CI runs, transistors); the sampling switch, its pmos now on an
 n-well at VREF, gives 8.47 kOhm where it gave 11.07, and the tap gates 4.78
 where they gave 6.65. supply_current is 109.4 uA at tt (109.3 before).
 
