@@ -193,47 +193,47 @@ packages and checks the rest.
 
 ## Run times
 
-The CI run of 52011a4 ran on 8 cores (`signoff run` keeps 8 runs going,
+The CI run of 318afd3 ran on 8 cores (`signoff run` keeps 8 runs going,
 each ngspice run on one thread) of this machine's kind (an 8-core AMD EPYC
 virtual machine). Its circuits are those of 157fa48, whose CI run gave the
 results above; the two runs' sign-off tables are the same row for row. The
-whole `.ci/run` took 15.6 min (935 s): `make test` 13 min, then the four
+whole `.ci/run` took 14.5 min (872 s): `make test` 12 min, then the four
 user commands. A run's time is from the first file written in its run
 folder to its last, read from the run folders under
 build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the
-run times of every `signoff run` in CI is 100.5 core-minutes over 178 runs,
+run times of every `signoff run` in CI is 93.6 core-minutes over 178 runs,
 against the budget of 150 core-minutes that the architecture sets for the
 sign-off runs of the 10-bit rows (section "Budgets"; 200 for the whole CI
-with the 12-bit mode). The bounce bench's five runs take 10.2 of them (its
-own limit is 18). The last run ended 13.3 min after the first one started.
-The flow run uses up to two cores (NUM_CORES = 2) for parts of its 151 s,
-so it counts at most 2.5 core-minutes more than the table gives.
+with the 12-bit mode). The bounce bench's five runs take 9.2 of them (its
+own limit is 18). The last run ended 12.4 min after the first one started.
+The flow run uses up to two cores (NUM_CORES = 2) for parts of its 140 s,
+so it counts at most 2.3 core-minutes more than the table gives.
 signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
 two layout faults, took about 5 s of wall time.
 
 | bench | runs | least run | longest run | sum of runs | first start | last end |
 |---|---|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 31.5 s | 48.7 s | 31.2 min | 0.0 min | 4.1 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 36.5 s | 65.1 s | 30.7 min | 3.8 min | 8.1 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 97.1 s | 97.1 s | 1.6 min | 7.3 min | 8.9 min |
-| bounce | 5 (ss, 1.8 V, 125 C at 0.600586 and 1.119727 V, both tones; ff, 0.600586 V, 97.17 MHz) | 116.9 s | 131.4 s | 10.2 min | 9.4 min | 11.7 min |
-| power | 1 (tt) | 100.2 s | 100.2 s | 1.7 min | 7.3 min | 9.0 min |
-| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 13.9 s | 18.7 s | 11.1 min | 7.6 min | 11.9 min |
-| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 43.7 s | 69.8 s | 5.9 min | 9.6 min | 12.4 min |
-| logic | 1 | 5.3 s | 5.3 s | 0.1 min | 9.4 min | 9.5 min |
-| flow | 1 | 150.6 s | 150.6 s | 2.5 min | 9.4 min | 11.9 min |
-| comparator | 3 (tt, ss, ff) | 31.6 s | 33.3 s | 1.6 min | 11.7 min | 12.3 min |
-| settle | 1 (ss) | 61.0 s | 61.0 s | 1.0 min | 11.5 min | 12.6 min |
-| switch_ron | 1 (ss) | 1.6 s | 1.6 s | 0.0 min | 11.5 min | 11.6 min |
-| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.5 s | 0.0 min | 11.6 min | 11.6 min |
-| comp_offset | 20 (seeds at tt) | 3.3 s | 4.2 s | 1.2 min | 11.9 min | 12.4 min |
-| comp_quiet | 3 (tt, ss, ff) | 7.7 s | 8.0 s | 0.4 min | 12.3 min | 12.5 min |
-| comp_noise | 2 (ss, -40 and 125 C) | 4.1 s | 4.4 s | 0.1 min | 12.3 min | 12.4 min |
-| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.5 s | 1.5 s | 0.0 min | 12.6 min | 12.6 min |
-| fault_circuit_model | 1 (model at tt, in a copy) | 16.2 s | 16.2 s | 0.3 min | 12.6 min | 12.9 min |
-| fault_logic | 1 (logic, in a copy) | 5.5 s | 5.5 s | 0.1 min | 12.6 min | 12.7 min |
-| fault_logic_order | 1 (logic, in a copy) | 41.9 s | 41.9 s | 0.7 min | 12.6 min | 13.3 min |
-| all | 178 | | | 100.5 min | | 13.3 min |
+| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 30.9 s | 45.2 s | 29.2 min | 0.0 min | 3.7 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 34.6 s | 56.3 s | 28.2 min | 3.5 min | 7.5 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 92.9 s | 92.9 s | 1.5 min | 6.7 min | 8.2 min |
+| bounce | 5 (ss, 1.8 V, 125 C at 0.600586 and 1.119727 V, both tones; ff, 0.600586 V, 97.17 MHz) | 104.0 s | 116.1 s | 9.2 min | 8.8 min | 10.8 min |
+| power | 1 (tt) | 90.8 s | 90.8 s | 1.5 min | 6.8 min | 8.3 min |
+| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 13.3 s | 17.9 s | 10.8 min | 7.1 min | 11.1 min |
+| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 41.3 s | 62.8 s | 5.3 min | 9.0 min | 11.5 min |
+| logic | 1 | 5.1 s | 5.1 s | 0.1 min | 8.8 min | 8.9 min |
+| flow | 1 | 140.2 s | 140.2 s | 2.3 min | 8.8 min | 11.1 min |
+| comparator | 3 (tt, ss, ff) | 29.6 s | 32.3 s | 1.6 min | 10.8 min | 11.4 min |
+| settle | 1 (ss) | 60.8 s | 60.8 s | 1.0 min | 10.7 min | 11.7 min |
+| switch_ron | 1 (ss) | 1.6 s | 1.6 s | 0.0 min | 10.8 min | 10.8 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.5 s | 0.0 min | 10.8 min | 10.8 min |
+| comp_offset | 20 (seeds at tt) | 3.3 s | 3.5 s | 1.1 min | 11.1 min | 11.5 min |
+| comp_quiet | 3 (tt, ss, ff) | 7.6 s | 7.8 s | 0.4 min | 11.5 min | 11.6 min |
+| comp_noise | 2 (ss, -40 and 125 C) | 3.9 s | 4.3 s | 0.1 min | 11.5 min | 11.5 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.6 s | 1.6 s | 0.0 min | 11.7 min | 11.8 min |
+| fault_circuit_model | 1 (model at tt, in a copy) | 16.1 s | 16.1 s | 0.3 min | 11.7 min | 12.0 min |
+| fault_logic | 1 (logic, in a copy) | 5.0 s | 5.0 s | 0.1 min | 11.7 min | 11.8 min |
+| fault_logic_order | 1 (logic, in a copy) | 41.9 s | 41.9 s | 0.7 min | 11.7 min | 12.4 min |
+| all | 178 | | | 93.6 min | | 12.4 min |
 
 Times of first start and last end count from the first run's start in
 signoff/bankcapsar.toml's spec check. Every bench makes its own figures in
@@ -246,7 +246,7 @@ the first start. Two changes came of the slower run of d6c8c80 (design
 note "The quiet wells slowed every converter deck"): one SMPB buffer in the
 core in place of 32 in the drivers, 14 % less time a convert deck, and the
 ripple bench at one quiet and three rippled conversions. On a 2-core
-machine the 100.5 core-minutes would take about 50 minutes, less the
+machine the 93.6 core-minutes would take about 47 minutes, less the
 slowdown that eight runs at once give each run here.
 
 ## Review and design notes
