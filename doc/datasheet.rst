@@ -904,10 +904,10 @@ Vsg = -0.2 V and leaks (``make crossings`` on the circuits of commit
 157fa48, transistors, array extracted). The other four crossings give
 0.006 to 0.163 LSB (limit 0.25). A conversion does not hold the plate
 there. At ff, 1.7 V, 125 C, with an input at the centre of code 1, the top
-plate reaches at most 1.395 V, during the first decision, and drifts
-0.027 LSB from its charge-conservation value over the whole conversion
-(same crossings run). Both far-end conversions are exact at every
-crossing. Three changes of the top switch were tried (two pmos in series, a
+plate reaches at most 1.416 V, just after the mid code is applied, and
+drifts 0.036 LSB from its charge-conservation value over the whole
+conversion (``make crossings`` at commit d4c56e9, which gives the same
+droop). Both far-end conversions are exact at every crossing. Three changes of the top switch were tried (two pmos in series, a
 standard-Vt pmos, and a bootstrapped nmos with no pmos) and none holds
 every figure. The bootstrapped nmos mends the leak but needs its capacitor
 charged before the first hold, which the reset does not do, so the miss

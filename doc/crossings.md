@@ -24,7 +24,7 @@ below.
 Every figure below is from transistors, cdac_array extracted from its layout
 and every other block from its schematic with estimated wire loads (signoff
 names the netlist schematic). The run was `signoff run
-crossings/bankcapsar-crossings.toml` at commit 8cc17f0c018a, and its verdict
+crossings/bankcapsar-crossings.toml` at commit d4c56e96ac21, and its verdict
 was `SIGNOFF OPEN bankcapsar-crossings (not signed off): 1 passed; open:
 spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
 faults`. A run that gave no figure shows "no value", and a row kept to some
@@ -37,27 +37,29 @@ every crossing.
 | comparator_recovery_quiet | comp_quiet.t_recover_ns | at most 167.5 | ns | 114.06 | 172.19 | 72.958 | 109.12 | 75.688 |
 | comparator_error_at_lclk_quiet | comp_quiet.error_at_lclk_tol | at most 1 |  | 0.015267 | 0.94205 | 0.015019 | 0.021036 | 0.016429 |
 | comparator_decisions_quiet | comp_quiet.decision_errors | at most 0 |  | 0 | 1 | 0 | 0 | 0 |
-| settle_msb | settle.t_settle_msb_ns | at most 35 | ns | 4.8289 | 2.95 | 4.0067 | 4.8208 | 4.0208 |
-| settle_tap31 | settle.t_settle_tap31_ns | at most 30 | ns | 13.921 | 9.0898 | 7.079 | 11.482 | 8.9802 |
-| settle_mid_code | settle.t_settle_mid_code_ns | at most 35 | ns | 3.4513 | 2.1206 | 3.0005 | 3.4212 | 2.9169 |
-| settle_handover | settle.t_settle_handover_ns | at most 30 | ns | 24.169 | 15.417 | 13.297 | 20.575 | 15.094 |
-| settle_tap_mid | settle.t_settle_tap_mid_ns | at most 30 | ns | 28.003 | 18.319 | 15.279 | 24.09 | 17.09 |
-| ron_sample | switch_ron.ron_sample_kohm | at most 84 | kOhm | 5.7947 | 3.7309 | 2.6647 | 4.009 | 4.009 |
-| ron_up | switch_ron.ron_up_kohm | at most 84 | kOhm | 7.9914 | 5.9295 | 8.4696 | 8.1835 | 8.1835 |
-| ron_dn | switch_ron.ron_dn_kohm | at most 84 | kOhm | 3.3491 | 2.4175 | 1.4305 | 2.0834 | 2.0834 |
-| ron_tap | switch_ron.ron_tap_kohm | at most 42 | kOhm | 3.0717 | 1.9413 | 1.3449 | 2.0648 | 2.0648 |
+| settle_msb | settle.t_settle_msb_ns | at most 35 | ns | 1.877 | 1.2322 | 1.2442 | 1.5717 | 1.3676 |
+| settle_tap31 | settle.t_settle_tap31_ns | at most 30 | ns | 14.021 | 9.0898 | 7.179 | 11.582 | 8.9801 |
+| settle_mid_code | settle.t_settle_mid_code_ns | at most 35 | ns | 2.1515 | 1.5101 | 0.96901 | 1.3193 | 1.2156 |
+| settle_handover | settle.t_settle_handover_ns | at most 30 | ns | 24.178 | 15.374 | 13.286 | 20.563 | 15.065 |
+| settle_tap_mid | settle.t_settle_tap_mid_ns | at most 30 | ns | 28.203 | 18.419 | 15.279 | 24.19 | 17.19 |
+| ron_sample | switch_ron.ron_sample_kohm | at most 84 | kOhm | 5.7951 | 3.7311 | 2.6647 | 4.009 | 4.009 |
+| ron_up | switch_ron.ron_up_kohm | at most 84 | kOhm | 1.903 | 1.4571 | 2.1662 | 2.0232 | 2.0232 |
+| ron_dn | switch_ron.ron_dn_kohm | at most 84 | kOhm | 4.3727 | 3.3169 | 1.7085 | 2.6342 | 2.6342 |
+| ron_tap | switch_ron.ron_tap_kohm | at most 42 | kOhm | 3.0719 | 1.9413 | 1.3449 | 2.0648 | 2.0648 |
 | ron_mux | switch_ron.ron_mux_kohm | at most 42 | kOhm | 3.0713 | 1.9381 | 1.3449 | 2.0648 | 2.0648 |
 | ron_top | switch_ron.ron_top_kohm | at most 6.6 | kOhm | 1.7024 | 1.2036 | 0.79127 | 1.2091 | 1.2091 |
 | top_droop (vtop=0.3) | droop.droop_lsb | at most 0.25 | LSB | 0.038969 | 0.05375 | 0.0020898 | 0.0011962 | 0.0017858 |
 | top_droop (vtop=1.5) | droop.droop_lsb | at most 0.25 | LSB | 0.009073 | 4.1834 | 0.0061692 | 0.1633 | 0.022886 |
 | convert_far (vin=0.000586) | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
 | convert_far (vin=1.199414) | convert.abs_error_lsb | at most 2 | LSB | 0 | 0 | 0 | 0 | 0 |
-| top_plate_low (vin=0.000586) | convert.top_min_v | at least 0 | V | 0.85399 | 0.85634 | 0.83589 | 0.84365 | 0.8452 |
-| top_plate_low (vin=1.199414) | convert.top_min_v | at least 0 | V | 0.31837 | 0.36605 | 0.29082 | 0.262 | 0.32534 |
-| top_plate_high (vin=0.000586) | convert.top_headroom_v | at least 0 | V | 0.28531 | 0.30392 | 0.49915 | 0.37859 | 0.40057 |
-| top_plate_high (vin=1.199414) | convert.top_headroom_v | at least 0 | V | 0.71513 | 0.69029 | 0.93028 | 0.82423 | 0.8271 |
-| conversion_top_drift (vin=0.001758) | convert.top_drift_lsb | at most 0.25 | LSB | not run | 0.026529 | not run | not run | not run |
-| conversion_top_high (vin=0.001758) | convert.top_max_v | at most 1.5 | V | not run | 1.3952 | not run | not run | not run |
+| top_plate_low (vin=0.000586) | convert.top_min_v | at least 0.3 | V | 0.85674 | 0.85896 | 0.83938 | 0.84697 | 0.84843 |
+| top_plate_low (vin=1.199414) | convert.top_min_v | at least 0.3 | V | 0.38516 | 0.41611 | 0.3979 | 0.38444 | 0.41208 |
+| top_plate_range_high (vin=0.000586) | convert.top_max_v | at most 1.5 | V | 1.4462 | 1.4166 | 1.402 | 1.4251 | 1.4016 |
+| top_plate_range_high (vin=1.199414) | convert.top_max_v | at most 1.5 | V | 0.97705 | 1.0018 | 0.96455 | 0.96895 | 0.96655 |
+| top_plate_high (vin=0.000586) | convert.top_headroom_v | at least 0 | V | 0.25382 | 0.28341 | 0.49796 | 0.37492 | 0.3984 |
+| top_plate_high (vin=1.199414) | convert.top_headroom_v | at least 0 | V | 0.72295 | 0.69823 | 0.93545 | 0.83105 | 0.83345 |
+| conversion_top_drift (vin=0.001758) | convert.top_drift_lsb | at most 0.25 | LSB | not run | 0.035957 | not run | not run | not run |
+| conversion_top_high (vin=0.001758) | convert.top_max_v | at most 1.5 | V | not run | 1.4157 | not run | not run | not run |
 
 ## 3. Sign-off table
 
@@ -69,20 +71,21 @@ The table below is signoff's own, spec/table.md of the same run.
 | Quiet setting: time from the plates' step after a full-scale decision until the preamp output stays within 0.1 LSB12 at VIN of its settled value, searched to the end of the latch's evaluation (transistors, extracted arrays) | at most 167.5 | 172.19 | ns | ff_1v7_hot | 72.958 | 172.19 | missed on the schematic |
 | Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (transistors, extracted arrays) | at most 1 | 0.94205 |  | ff_1v7_hot | 0.015019 | 0.94205 | met on the schematic |
 | Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB12 decision of either sign (transistors, extracted arrays) | at most 0 | 1 |  | ff_1v7_hot | 0 | 1 | missed on the schematic |
-| DAC: MSB step settles to 0.1 LSB after its control edge (transistors) | at most 35 | 4.8289 | ns | ss_1v7_hot | 2.95 | 4.8289 | met on the schematic |
-| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (transistors) | at most 30 | 13.921 | ns | ss_1v7_hot | 7.079 | 13.921 | met on the schematic |
-| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (transistors) | at most 35 | 3.4513 | ns | ss_1v7_hot | 2.1206 | 3.4513 | met on the schematic |
-| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (transistors) | at most 30 | 24.169 | ns | ss_1v7_hot | 13.297 | 24.169 | met on the schematic |
-| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (transistors) | at most 30 | 28.003 | ns | ss_1v7_hot | 15.279 | 28.003 | met on the schematic |
-| Sampling switch resistance, worst over 0 to 1.2 V (transistors) | at most 84 | 5.7947 | kOhm | ss_1v7_hot | 2.6647 | 5.7947 | met on the schematic |
-| VREF pmos resistance near VREF (transistors) | at most 84 | 8.4696 | kOhm | ff_1v9_cold | 5.9295 | 8.4696 | met on the schematic |
-| DN nmos resistance near VREFN, the DAC's low level (transistors) | at most 84 | 3.3491 | kOhm | ss_1v7_hot | 1.4305 | 3.3491 | met on the schematic |
-| TAP switch resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.0717 | kOhm | ss_1v7_hot | 1.3449 | 3.0717 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (transistors) | at most 35 | 1.877 | ns | ss_1v7_hot | 1.2322 | 1.877 | met on the schematic |
+| DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (transistors) | at most 30 | 14.021 | ns | ss_1v7_hot | 7.179 | 14.021 | met on the schematic |
+| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (transistors) | at most 35 | 2.1515 | ns | ss_1v7_hot | 0.96901 | 2.1515 | met on the schematic |
+| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (transistors) | at most 30 | 24.178 | ns | ss_1v7_hot | 13.286 | 24.178 | met on the schematic |
+| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (transistors) | at most 30 | 28.203 | ns | ss_1v7_hot | 15.279 | 28.203 | met on the schematic |
+| Sampling switch resistance, worst over 0 to 1.2 V (transistors) | at most 84 | 5.7951 | kOhm | ss_1v7_hot | 2.6647 | 5.7951 | met on the schematic |
+| VREF pmos resistance near VREF (transistors) | at most 84 | 2.1662 | kOhm | ff_1v9_cold | 1.4571 | 2.1662 | met on the schematic |
+| DN nmos resistance near VREFN, the DAC's low level (transistors) | at most 84 | 4.3727 | kOhm | ss_1v7_hot | 1.7085 | 4.3727 | met on the schematic |
+| TAP switch resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.0719 | kOhm | ss_1v7_hot | 1.3449 | 3.0719 | met on the schematic |
 | Tap-mux gate resistance, worst over 0 to 1.2 V (transistors) | at most 42 | 3.0713 | kOhm | ss_1v7_hot | 1.3449 | 3.0713 | met on the schematic |
 | Top switch resistance at and around VCM (transistors) | at most 6.6 | 1.7024 | kOhm | ss_1v7_hot | 0.79127 | 1.7024 | met on the schematic |
 | Held top plate at 0.3 V and 1.5 V, switch off: droop over one conversion (2 us), referred to VIN (transistors, extracted array) | at most 0.25 | 4.1834 | LSB | ff_1v7_hot vtop=1.5 | 0.0011962 | 4.1834 | missed on the schematic |
 | One conversion, the first after reset, acquired from the far end of the range, within 2 LSB (transistors, extracted array) | at most 2 | 0 | LSB | ss_1v7_hot vin=0.000586 | 0 | 0 | met on the schematic |
-| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.262 | V | tt_rc_high vin=1.199414 | 0.262 | 0.85634 | met on the schematic |
-| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.28531 | V | ss_1v7_hot vin=0.000586 | 0.28531 | 0.93028 | met on the schematic |
-| Convert at 1.5 LSB: TOP's drift over the conversion from its charge-conservation value, referred to VIN (T8; transistors, extracted array) | at most 0.25 | 0.026529 | LSB | ff_1v7_hot vin=0.001758 | 0.026529 | 0.026529 | met on the schematic |
-| Convert at 1.5 LSB: TOP's highest level over the conversion, transients included, within the 1.5 V of top_droop (T8; transistors, extracted array) | at most 1.5 | 1.3952 | V | ff_1v7_hot vin=0.001758 | 1.3952 | 1.3952 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included, at least 0.3 V (transistors, extracted array) | at least 0.3 | 0.38444 | V | tt_rc_high vin=1.199414 | 0.38444 | 0.85896 | met on the schematic |
+| Convert: greatest top-plate voltage of the conversion, transients included, at most 1.5 V (transistors, extracted array) | at most 1.5 | 1.4462 | V | ss_1v7_hot vin=0.000586 | 0.96455 | 1.4462 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.25382 | V | ss_1v7_hot vin=0.000586 | 0.25382 | 0.93545 | met on the schematic |
+| Convert at 1.5 LSB: TOP's drift over the conversion from its charge-conservation value, referred to VIN (T8; transistors, extracted array) | at most 0.25 | 0.035957 | LSB | ff_1v7_hot vin=0.001758 | 0.035957 | 0.035957 | met on the schematic |
+| Convert at 1.5 LSB: TOP's highest level over the conversion, transients included, within the 1.5 V of top_droop (T8; transistors, extracted array) | at most 1.5 | 1.4157 | V | ff_1v7_hot vin=0.001758 | 1.4157 | 1.4157 | met on the schematic |
