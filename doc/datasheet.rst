@@ -219,7 +219,7 @@ the ground-bounce budget and its fix").
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 157fa48 (``.ci/run`` on a
+The figures below come from the CI run of commit eebfd58 (``.ci/run`` on a
 clean clone, ``signoff run signoff/bankcapsar.toml``, SIGNOFF PASS), read
 from its sign-off table and the logs of its runs. The transistor figures
 come from the converter with the unit array extracted from its layout
@@ -288,12 +288,12 @@ The last column names the source and the bench.
      -
      - 0.1875
      - LSB
-     - codes 0, 31, 32, 511, 512 and 1023 at tt, ss, ff (greatest at ff, codes 32 and 512)
+     - codes 0, 31, 32, 511, 512 and 1023 at tt, ss, ff (greatest at ff, code 512)
      - transistors, array extracted; testmode, 18 runs
    * - Offset with no trim, worst of 20 seeds
      -
      -
-     - 4.31
+     - 3.31
      - LSB
      - tt, transition into code 1
      - transistors, array extracted; testmode, 20 runs
@@ -330,7 +330,7 @@ The last column names the source and the bench.
      -
      - 0.41
      - LSB
-     - ss, 1.8 V, 125 C, 0.600586 and 1.119727 V at 1.37 and 97.17 MHz (0.21 to 0.31 LSB), and ff, 125 C, 0.600586 V at 97.17 MHz (0.41 LSB); referred to VIN
+     - ss, 1.8 V, 125 C, 0.600586 and 1.119727 V at 1.37 and 97.17 MHz (0.24 to 0.33 LSB), and ff, 125 C, 0.600586 V at 97.17 MHz (0.41 LSB); referred to VIN
      - transistors, array extracted; bounce, 5 runs
    * - Code error, 50 mVpp on VSS against the references' ground
      -
@@ -341,10 +341,10 @@ The last column names the source and the bench.
      - transistors, array extracted; bounce, 5 runs
    * - Supply current, all pins
      -
-     - 109.4
+     - 109.6
      -
      - uA
-     - tt (VDD 76.3, VREFR 32.6, VREF 0.48 uA, VCM under 0.002 uA)
+     - tt (VDD 76.5, VREFR 32.6, VREF 0.51 uA, VCM under 0.005 uA)
      - transistors, array extracted, logic as mapped cells; power
    * - Comparator current, 10-bit setting
      - 67.2
@@ -363,7 +363,7 @@ The last column names the source and the bench.
    * - MSB step settling to 0.1 LSB
      -
      -
-     - 8.02
+     - 2.44
      - ns
      - ss
      - transistors, array extracted; settle
@@ -377,21 +377,21 @@ The last column names the source and the bench.
    * - Mid code onto floating plates, TOP settling to 0.1 LSB at VIN
      -
      -
-     - 5.73
+     - 1.93
      - ns
      - ss, cycle 4 after a sample of 0 V, TSEL from tap 31 to tap 0
      - transistors, array extracted; settle
    * - Hand-over, TOP settling to 0.1 LSB at VIN
      -
      -
-     - 20.34
+     - 20.45
      - ns
      - ss, cycle 9, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps from tap 0 to tap 16
      - transistors, array extracted; settle
    * - Tap 0 to tap 16, tap unit settling to 3.75 mV
      -
      -
-     - 23.78
+     - 23.88
      - ns
      - ss, 3.75 mV on the unit is 0.1 LSB at VIN
      - transistors, array extracted; settle
@@ -403,7 +403,7 @@ The last column names the source and the bench.
      - ff, TOP at 1.5 V (0.053 LSB at 0.3 V), referred to VIN
      - transistors, array extracted; droop, 2 runs
    * - Least top-plate voltage in conversion
-     - 0.212
+     - 0.353
      -
      -
      - V
@@ -415,6 +415,13 @@ The last column names the source and the bench.
      -
      - V
      - ss, 0.000586 V input
+     - transistors, array extracted; convert
+   * - Greatest top-plate voltage in conversion
+     -
+     -
+     - 1.415
+     - V
+     - ff, 0.000586 V input (1.413 V at tt, 1.414 V at ss)
      - transistors, array extracted; convert
    * - Unit capacitance
      - 30.85
@@ -545,7 +552,7 @@ The last column names the source and the bench.
    * - SFDR, same sine
      - 70.4
      -
-     - 84.6
+     - 84.5
      - dB
      - ss, 20 seeds at -40 C and at 125 C
      - model; model, 40 runs
@@ -579,6 +586,14 @@ The last column names the source and the bench.
      - routed logic; flow estimate
 
 The unit capacitance is least at ff (cap low) and greatest at ss (cap high).
+
+The top plate is lowest just after the mid code is applied to a high
+input. With the logic as its mapped sky130_fd_sc_hd netlist on transistors
+driving the core (a copy of the power bench's deck converting 1.199414 V,
+run by ngspice at commit d4c56e9), the least top-plate voltage is 0.355 V
+at ss and 0.401 V at tt (design note "The top plate fell below 0.3 V when
+the mid code met a high input").
+
 The comparator's offset, decision and noise figures are referred to VIN
 through the attenuation that each bench measures in the same run, from the
 bottom plates to TOPD - TOP. It is about 6 % below the top plate's own
@@ -617,29 +632,29 @@ names its run and its source.
 
    Code error of the 16 DC inputs at tt, ss and ff (transistors, array
    extracted and every other block from its schematic, which signoff names
-   "schematic"; convert bench in the CI run of commit 157fa48, drawn by
+   "schematic"; convert bench in the CI run of commit eebfd58, drawn by
    ``make datasheet-plots``).
 
 .. figure:: linearity_dnl_inl.png
 
    DNL and INL by code density, 262,144 conversions, of the model without
    mismatch at tt (left) and of the seed with the greatest DNL of the run at
-   ss, 125 C (seed 10, right), each named above its plots (model; model
-   bench in the CI run of commit 157fa48, drawn by ``make
+   ss, 125 C (seed 14, right), each named above its plots (model; model
+   bench in the CI run of commit eebfd58, drawn by ``make
    datasheet-plots``).
 
 .. figure:: linearity_spectrum.png
 
    Spectrum of the 4096-point coherent sine, 385 cycles, of the seed with
    the least SNDR of the run, seed 14 at ss, 125 C (SNDR 59.0 dB, SFDR
-   71.3 dB; model; model bench in the CI run of commit 157fa48, drawn by
+   71.4 dB; model; model bench in the CI run of commit eebfd58, drawn by
    ``make datasheet-plots``).
 
 .. figure:: datasheet_current.png
 
-   Supply current by pin at tt, 109.4 uA in all (transistors, array
+   Supply current by pin at tt, 109.6 uA in all (transistors, array
    extracted, logic as mapped sky130_fd_sc_hd cells; power bench in the CI
-   run of commit 157fa48, drawn by ``make datasheet-plots``).
+   run of commit eebfd58, drawn by ``make datasheet-plots``).
 
 The layout of the array is shown in section 9.
 
@@ -650,9 +665,10 @@ Each block is one hand-written SPICE subcircuit under cells/, and
 netlists/adc_core.spice wires them with estimated loads for the wires
 outside the drawn array. The table gives each block's content and the
 figures that set its sizes. They are from the schematic. The top switch's
-3.0 kOhm, the latch's 1.0 ns and integration times, and the preamplifier's
-gain and bands come from the switch_ron, comparator, model and comp_noise
-benches of the CI run of commit 157fa48. The others come from
+3.0 kOhm, the bottom-plate switches' 3.5 and 2.5 kOhm, the latch's 1.0 ns
+and integration times, and the preamplifier's gain and bands come from the
+switch_ron, comparator, model and comp_noise
+benches of the CI run of commit eebfd58. The others come from
 operating-point and ac runs of each cell made when it was sized, which CI
 does not repeat.
 
@@ -673,8 +689,8 @@ does not repeat.
      - 32 LVT transmission gates with local inverters
      - nmos 1/0.15 for the low taps, pmos 4/0.35 from 0.8 V up
    * - bp_driver
-     - sampling and tap LVT gates, pmos to VREF, nmos to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; the UP and TAP pmos gates pulled down to VREFN, the sampling gates from the core's quiet buffer
-     - break-before-make from skewed pmos gate inverters
+     - sampling and tap LVT gates, a pmos of 4/0.15 to VREF and an nmos of 0.6/0.3 to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; the UP, DN and TAP switches' gates from local inverters between VDD and VREFN (two for DN), the sampling gates from the core's quiet buffer
+     - UP 3.5 kOhm and DN 2.5 kOhm at ss, about equal, and each gate's inverter slow to turn its switch on and fast to turn it off, so that the UP and DN switches of the array turn on together when the mid code meets the sampled input and the top plate stays within 0.3 to 1.5 V
    * - top_switch
      - LVT nmos 4/0.3 and pmos 10/0.5; in the core on VDDQ and VREFN, driven by SMP_TOP redrawn between them
      - 3.0 kOhm at ss, 1.7 V, -40 C; pmos at l 0.5 for 2 pA off at ff, 125 C
@@ -825,8 +841,8 @@ offset by a bisection, and its input noise. The noise is the
 preamplifier's and the latch's in quadrature, each an estimate from .noise,
 because ngspice's devices are silent in transient. VDD, VREF and VCM are
 the run's own. The model is built once with Verilator (`make model`) and
-converts 93,600 to 163,500 inputs a second on one core, with eight runs at
-once (the 41 model runs of the CI run of commit 157fa48).
+converts 84,300 to 122,700 inputs a second on one core, with eight runs at
+once (the 41 model runs of the CI run of commit eebfd58).
 
 8.2 Planted faults
 ------------------
@@ -835,7 +851,7 @@ Six planted faults are applied to copies of the project by `signoff`, each
 as a patch that says it is a deliberate test bug. The first four belong to
 signoff/bankcapsar.toml and the last two to signoff/cdac_array.toml. The
 table gives each fault, the item that must fail and the figure that caught
-it in the CI run of commit 157fa48.
+it in the CI run of commit eebfd58.
 
 .. list-table::
    :header-rows: 1
@@ -880,7 +896,7 @@ units with both plates at VREFN. Each thermometer pair (units 2k and 2k+1) is
 point-symmetric about the array's centre, so a linear gradient cancels in
 every pair. A 0.1 % gradient in any direction gives 0.016 LSB of INL with
 this placement, against 0.17 LSB for the same tiles filled row by row
-(`make layout` in the CI run of commit 157fa48). TOP runs on metal5, one
+(`make layout` in the CI run of commit eebfd58). TOP runs on metal5, one
 line a column joined at the north edge, with metal5 VREFN lines between the
 TOP lines and a metal4 VREFN sheet below them. Each bottom plate leaves on
 its own metal2 lead at the south edge. A metal1 sheet on VREFN lies under
@@ -932,14 +948,14 @@ The model holds TOPD at its sampled value and refers the comparator's
 offset and noise to VIN through the comparator's own attenuation, from the
 plates to TOPD - TOP, which the offset block run measures at the run's
 corner and seed (0.765 at tt and 0.786 at ss in the CI run of commit
-157fa48). The noise row refers the same noise through the noise block run's
+eebfd58). The noise row refers the same noise through the noise block run's
 own attenuation, which differs from the offset run's by 0.09 % at ss and
 -40 C (seed 1), so the model's noise at VIN differs from the judged figure
 by as little.
 
 The power figure leaves out the logic's junction and wire capacitance,
-because the cell library's netlists carry no junction areas. The 109.4 uA
-(power bench, CI run of commit 157fa48) holds the logic's current without
+because the cell library's netlists carry no junction areas. The 109.6 uA
+(power bench, CI run of commit eebfd58) holds the logic's current without
 that capacitance. The logic's share was not measured separately.
 
 The model's comparator noise is an estimate from .noise of the

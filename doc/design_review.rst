@@ -199,17 +199,12 @@ The table below holds one row a finding.
        and fast corners with a 5 % derate (both on the LCLK path); no
        routing, antenna or unrouted-net violation.
    * - P1
-     - When the mid code is applied, units going to VREF float while their
-       pmos turns on late, and TOP dipped to 0.07 V for 2 ns at ss with a
-       1.2 V input (schematic, estimated loads). Below 0 V the top switch's
-       nmos would conduct into the held plate.
-     - medium
-     - None needed so far: with the array extracted the dip is shallower.
-     - convert bench, rows top_plate_low and top_plate_high at every corner
-       (48 runs); the crossings.
-     - Met in CI. Least TOP 0.184 V (ss, 1.199414 V), least headroom to VDD
-       0.304 V (ss, 0.000586 V). Least at the crossings 0.228 V
-       (doc/crossings.md, ``make crossings`` at commit 5a85330).
+     - Late, weak UP switches let TOP dip to 0.212 V (ss, 1.2 V input),
+       under 0.3 V.
+     - high
+     - UP and DN switches of equal resistance, turned on together.
+     - top_plate_low at 0.3 V; the crossings.
+     - Met, CI of eebfd58: 0.353 V.
    * - P2
      - The held top plate at 1.5 V drooped 0.40 LSB over 2 us at ff, 1.9 V,
        125 C: the LVT pmos of the top switch at l = 0.35 leaked 225 pA.

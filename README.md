@@ -63,9 +63,9 @@ the sampling and top switches, and the switches' wells sit on quiet nets
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit 157fa48 (`.ci/run` on
+The table below is spec/table.md of the CI run of commit eebfd58 (`.ci/run` on
 a clean clone with the shared folder beside it and an empty HOME,
-2026-12-25: `signoff run signoff/bankcapsar.toml`, verdict SIGNOFF PASS).
+2026-12-26: `signoff run signoff/bankcapsar.toml`, verdict SIGNOFF PASS).
 Every transistor figure comes from the converter with the unit array
 extracted from its layout (capacitance only) and every other block from its
 schematic with estimated wire loads; the logic runs in ngspice's d_cosim,
@@ -81,21 +81,24 @@ commands, each printing its figure. signoff/pending holds three misses
 found at the crossings outside CI, all at ff, 1.7 V, 125 C and all from the
 top switch's leak: top_droop, comparator_recovery_quiet and
 comparator_decisions_quiet (bankcapsar-crossings:spec:...), each with its
-recorded attempts and best figure.
+recorded attempts and best figure, and the CI run's time, over its budget
+(ci:run_times:core_minutes, section "Run times").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | One whole conversion at mid-scale, typical corner (transistors) | at most 2 | 0 | LSB | tt vin=0.55957 | 0 | 0 | met on the schematic |
 | Codes of 16 DC inputs across 0 to 1.2 V, within 2 LSB of ideal (transistors, extracted array) | at most 2 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
-| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.1875 | LSB | ff code=32 | 0.0625 | 0.1875 | met on the schematic |
-| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 4.3125 | LSB | tt code=1 sample 20 | 0.3125 | 4.3125 | met on the schematic |
+| Test mode at codes 0, 31, 32, 511, 512, 1023: transition into the forced code within 1 LSB of ideal (transistors) | at most 1 | 0.1875 | LSB | ff code=512 | 0.0625 | 0.1875 | met on the schematic |
+| Offset error with no trim (transition into code 1), worst of 20 mismatch seeds of switch, array and comparator (transistors) | at most 8 | 3.3125 | LSB | tt code=1 sample 15 | 0.4375 | 3.3125 | met on the schematic |
 | 50 mVpp 1.37 MHz ripple on a 1.8 V VDD, mid-scale input: code shift (transistors) | at most 2 | 0 | LSB | ss temp=125 vdd=1.8 | 0 | 0 | met on the schematic |
-| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.4 | uA | tt | 109.4 | 109.4 | met on the schematic |
-| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.11873 | LSB | ss temp=125 sample 10 | 0.074937 | 0.11873 | met on the schematic |
+| Current delivered by VDD, the reference pins and VCM, averaged over whole conversions at 500 kS/s, logic included (transistors) | at most 250 | 109.6 | uA | tt | 109.6 | 109.6 | met on the schematic |
+| Least top-plate voltage over a conversion, transients included: the top plate stays between 0.3 and 1.5 V (transistors, extracted array) | at least 0.3 | 0.3528 | V | ss vin=1.199414 | 0.3528 | 0.86479 | met on the schematic |
+| Greatest top-plate voltage over a conversion, transients included: the top plate stays between 0.3 and 1.5 V (transistors, extracted array) | at most 1.5 | 1.4147 | V | ff vin=0.000586 | 0.9166 | 1.4147 | met on the schematic |
+| Code-density DNL at the slow corner over 20 mismatch seeds (model) | at most 0.7 | 0.11868 | LSB | ss temp=125 sample 14 | 0.074937 | 0.11868 | met on the schematic |
 | No missing code at the slow corner over 20 mismatch seeds (model) | at most 0 | 0 |  | ss temp=-40 sample 1 | 0 | 0 | met on the schematic |
-| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 59.001 | dB | ss temp=125 sample 14 | 59.001 | 60.402 | met on the schematic |
-| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.11873 | LSB | ss temp=125 sample 10 | 0.074937 | 0.11873 | met on the schematic (stretch) |
-| Stretch: SFDR of 68 dB (model) | at least 68 | 70.436 | dB | ss temp=-40 sample 14 | 70.436 | 84.557 | met on the schematic (stretch) |
+| SNDR for a 0.05 to 1.15 V sine near 47 kHz at the slow corner over 20 mismatch seeds (model) | at least 56 | 58.996 | dB | ss temp=125 sample 14 | 58.996 | 60.397 | met on the schematic |
+| Stretch: DNL within 0.3 LSB (model) | at most 0.3 | 0.11868 | LSB | ss temp=125 sample 14 | 0.074937 | 0.11868 | met on the schematic (stretch) |
+| Stretch: SFDR of 68 dB (model) | at least 68 | 70.436 | dB | ss temp=-40 sample 14 | 70.436 | 84.51 | met on the schematic (stretch) |
 | Model and transistors agree within 1 LSB on each of the 16 DC codes | at most 1 | 0 | LSB | tt vin=0.000586 | 0 | 0 | met on the schematic |
 | Self-checking bench of the SAR sequencer and decoder around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: conversions checked (every code in normal and test mode) | at least 2048 | 3071 |  | tt | 3071 | 3071 | met |
@@ -103,22 +106,22 @@ recorded attempts and best figure.
 | Stock OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.36948 | ns | tt | 0.36948 | 0.36948 | met |
 | Stock OpenROAD flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.14816 | ns | tt | 0.14816 | 0.14816 | met |
 | Stock OpenROAD flow: routing DRC, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| 50 mVpp on VSS against the references' ground at 1.37 and 97.17 MHz: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W3; transistors, extracted array) | at most 0.5 | 0.31358 | LSB | ss fbounce=97166700.0 temp=125 vdd=1.8 vin=0.600586 | 0.21041 | 0.31358 | met on the schematic |
-| 50 mVpp at 97.17 MHz on VSS against the references' ground, mid-scale: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W2, W3; transistors, extracted array) | at most 0.5 | 0.40857 | LSB | ff fbounce=97166700.0 temp=125 vin=0.600586 | 0.40857 | 0.40857 | met on the schematic |
+| 50 mVpp on VSS against the references' ground at 1.37 and 97.17 MHz: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W3; transistors, extracted array) | at most 0.5 | 0.32903 | LSB | ss fbounce=97166700.0 temp=125 vdd=1.8 vin=0.600586 | 0.24317 | 0.32903 | met on the schematic |
+| 50 mVpp at 97.17 MHz on VSS against the references' ground, mid-scale: change of TOPD - TOP at the decisions from the quiet frame, referred to VIN (T10, W2, W3; transistors, extracted array) | at most 0.5 | 0.40943 | LSB | ff fbounce=97166700.0 temp=125 vin=0.600586 | 0.40943 | 0.40943 | met on the schematic |
 | 50 mVpp on VSS against the references' ground at 1.37 and 97.17 MHz: each disturbed code within 2 LSB of ideal (T10, W3; transistors, extracted array) | at most 2 | 0 | LSB | ss fbounce=1370000.0 temp=125 vdd=1.8 vin=0.600586 | 0 | 0 | met on the schematic |
 | 50 mVpp at 97.17 MHz on VSS against the references' ground, mid-scale: each disturbed code within 2 LSB of ideal (T10, W3; transistors, extracted array) | at most 2 | 0 | LSB | ff fbounce=97166700.0 temp=125 vin=0.600586 | 0 | 0 | met on the schematic |
 | Model's transition into the forced code against the transistor test-mode flip (T5; model and transistors, extracted array) | at most 0.25 | 0.048495 | LSB | tt code=1 | 0.034126 | 0.048495 | met on the schematic |
-| DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 8.0162 | ns | ss | 8.0162 | 8.0162 | met on the schematic |
+| DAC: MSB step settles to 0.1 LSB after its control edge (R4; transistors, extracted array) | at most 35 | 2.4353 | ns | ss | 2.4353 | 2.4353 | met on the schematic |
 | DAC: tap-31 step through the tap mux and TAP switch settles to 0.1 LSB (R4; transistors, extracted array) | at most 30 | 12.277 | ns | ss | 12.277 | 12.277 | met on the schematic |
-| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 5.7335 | ns | ss | 5.7335 | 5.7335 | met on the schematic |
-| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 30 | 20.341 | ns | ss | 20.341 | 20.341 | met on the schematic |
-| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (T7, U1; transistors, extracted array) | at most 30 | 23.781 | ns | ss | 23.781 | 23.781 | met on the schematic |
-| Convert: least top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.21216 | V | ss vin=1.199414 | 0.21216 | 0.85199 | met on the schematic |
-| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.28601 | V | ss vin=0.000586 | 0.28601 | 0.96233 | met on the schematic |
-| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.49 | ns | ff code=1023 | 105.49 | 105.5 | met on the schematic |
+| DAC: cycle-4 mid code onto floating plates sampled at 0 V, TSEL 31 to 0: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 35 | 1.9347 | ns | ss | 1.9347 | 1.9347 | met on the schematic |
+| DAC: cycle-9 hand-over, one unit from VREF to the tap and one from the tap to VREFN as TSEL steps 0 to 16: TOP settles to 0.1 LSB at VIN (T7; transistors, extracted array) | at most 30 | 20.449 | ns | ss | 20.449 | 20.449 | met on the schematic |
+| DAC: tap 0 to the mid-string tap 16 through the tap mux and TAP switch: the tap unit settles to 3.75 mV, 0.1 LSB at VIN (T7, U1; transistors, extracted array) | at most 30 | 23.881 | ns | ss | 23.881 | 23.881 | met on the schematic |
+| Convert: least top-plate voltage of the conversion, transients included, at least 0.3 V (transistors, extracted array) | at least 0.3 | 0.3528 | V | ss vin=1.199414 | 0.3528 | 0.86479 | met on the schematic |
+| Convert: VDD less the greatest top-plate voltage of the conversion, transients included (transistors, extracted array) | at least 0 | 0.28634 | V | ss vin=0.000586 | 0.28634 | 0.94547 | met on the schematic |
+| Test mode: SMP falls before LCLK rises in every frame (R1; transistors) | at least 0 | 105.49 | ns | ff code=0 | 105.49 | 105.51 | met on the schematic |
 | Sampling switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 84 | 8.4657 | kOhm | ss | 8.4657 | 8.4657 | met on the schematic |
-| VREF pmos resistance near VREF (R5; transistors) | at most 84 | 13.477 | kOhm | ss | 13.477 | 13.477 | met on the schematic |
-| DN nmos resistance near VREFN, the DAC's low level (R5; transistors) | at most 84 | 2.1277 | kOhm | ss | 2.1277 | 2.1277 | met on the schematic |
+| VREF pmos resistance near VREF (R5; transistors) | at most 84 | 3.4789 | kOhm | ss | 3.4789 | 3.4789 | met on the schematic |
+| DN nmos resistance near VREFN, the DAC's low level (R5; transistors) | at most 84 | 2.479 | kOhm | ss | 2.479 | 2.479 | met on the schematic |
 | TAP switch resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 4.7845 | kOhm | ss | 4.7845 | 4.7845 | met on the schematic |
 | Tap-mux gate resistance, worst over 0 to 1.2 V (R5; transistors) | at most 42 | 4.7846 | kOhm | ss | 4.7846 | 4.7846 | met on the schematic |
 | Top switch resistance at and around VCM (R5; transistors) | at most 6.6 | 3.0278 | kOhm | ss | 3.0278 | 3.0278 | met on the schematic |
@@ -133,22 +136,15 @@ recorded attempts and best figure.
 | Quiet setting: preamp output's distance from its settled value 0.5 ns before LCLK, after a full-scale decision, in units of 0.1 LSB12 at VIN (U2, V2; transistors, extracted arrays) | at most 1 | 0.014861 |  | tt | 0.010443 | 0.014861 | met on the schematic |
 | Quiet setting: wrong two-cycle decisions at 0.1 LSB12 at VIN after full-scale overdrive, of the other sign and of the same sign, and after a 0.1 LSB12 decision of either sign (U2, V3; transistors, extracted arrays) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-This release adds the quiet ground. The bounce bench moves VSS, with the
-substrate, VDD, the clock and the logic, 50 mVpp against the ground of VIN
-and the references, at 1.37 MHz and at 97.17 MHz, over one quiet and three
-disturbed frames: the change of TOPD - TOP at the decisions, referred to
-VIN, is 0.21 to 0.31 LSB at ss and 0.41 LSB at ff (limit 0.5), and every
-disturbed code is the ideal one. The circuit before it gave 19 to 36 LSB
-and codes up to 20 LSB from ideal in the same bench (design note "VSS
-reached the top plates by many paths: the ground-bounce budget and its
-fix", which keeps every attempt with its figures). Against the CI run of
-commit 1e2088e, in which the preamp had neither the pair's p-well nor the
-output clamp, the comparator's offset sigma is 2.14 mV where it was 1.90
-(limit 2.5), and its noise at ss 0.201 LSB where it was 0.230 (the clamp's
-capacitance narrows the preamplifier's band at ss and 125 C from 138 to
-99 MHz, comp_noise bench of the two CI runs, transistors); the sampling switch, its pmos now on an
-n-well at VREF, gives 8.47 kOhm where it gave 11.07, and the tap gates 4.78
-where they gave 6.65. supply_current is 109.4 uA at tt (109.3 before).
+This release holds the top plate between 0.3 and 1.5 V, transients
+included, as the specification's DAC paragraph requires: the UP and DN
+switches of each unit have about equal resistance and turn on together
+through local skewed inverters. In the same CI run the top plate stays
+within 0.353 and 1.415 V over the 48 conversions, and `make crossings` at
+commit d4c56e9 gives 0.384 to 1.446 V at the five crossings (transistors,
+array extracted; doc/crossings.md, design note "The top plate fell below
+0.3 V when the mid code met a high input"). The 128 devices that this adds
+make each converter deck about 29 % longer (section "Run times").
 
 ## Make targets
 
@@ -193,61 +189,68 @@ packages and checks the rest.
 
 ## Run times
 
-The CI run of 318afd3 ran on 8 cores (`signoff run` keeps 8 runs going,
+The CI run of eebfd58 ran on 8 cores (`signoff run` keeps 8 runs going,
 each ngspice run on one thread) of this machine's kind (an 8-core AMD EPYC
-virtual machine). Its circuits are those of 157fa48, whose CI run gave the
-results above; the two runs' sign-off tables are the same row for row. The
-whole `.ci/run` took 14.5 min (872 s): `make test` 12 min, then the four
-user commands. A run's time is from the first file written in its run
-folder to its last, read from the run folders under
+virtual machine). The whole `.ci/run` took 49.3 min: `make test` 44 min,
+then the four user commands. A run's time is from the first file written
+in its run folder to its last, read from the run folders under
 build/signoff/bankcapsar/ (spec/ and the faults' copies). The sum of the
-run times of every `signoff run` in CI is 93.6 core-minutes over 178 runs,
-against the budget of 150 core-minutes that the architecture sets for the
-sign-off runs of the 10-bit rows (section "Budgets"; 200 for the whole CI
-with the 12-bit mode). The bounce bench's five runs take 9.2 of them (its
-own limit is 18). The last run ended 12.4 min after the first one started.
-The flow run uses up to two cores (NUM_CORES = 2) for parts of its 140 s,
-so it counts at most 2.3 core-minutes more than the table gives.
+run times of every `signoff run` in CI is 329.4 core-minutes over 178 runs,
+and the last run ended 43.5 min after the first one started. That is over
+the budget of 150 core-minutes that the architecture sets for the sign-off
+runs of the 10-bit rows (section "Budgets"; 200 for the whole CI with the
+12-bit mode), and on a 2-core machine of this speed the runs would take
+about 165 minutes, past CI's stop at 120, less the slowdown that eight runs
+at once give each run here. The miss stands on signoff/pending. The flow
+run uses up to two cores (NUM_CORES = 2) for parts of its 204 s, so it
+counts at most 3.4 core-minutes more than the table gives.
 signoff/cdac_array.toml, with its DRC, LVS, extraction, three ac runs and
-two layout faults, took about 5 s of wall time.
+two layout faults, took about 10 s of wall time.
 
 | bench | runs | least run | longest run | sum of runs | first start | last end |
 |---|---|---|---|---|---|---|
-| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 30.9 s | 45.2 s | 29.2 min | 0.0 min | 3.7 min |
-| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 34.6 s | 56.3 s | 28.2 min | 3.5 min | 7.5 min |
-| ripple | 1 (ss, 1.8 V, 125 C) | 92.9 s | 92.9 s | 1.5 min | 6.7 min | 8.2 min |
-| bounce | 5 (ss, 1.8 V, 125 C at 0.600586 and 1.119727 V, both tones; ff, 0.600586 V, 97.17 MHz) | 104.0 s | 116.1 s | 9.2 min | 8.8 min | 10.8 min |
-| power | 1 (tt) | 90.8 s | 90.8 s | 1.5 min | 6.8 min | 8.3 min |
-| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 13.3 s | 17.9 s | 10.8 min | 7.1 min | 11.1 min |
-| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 41.3 s | 62.8 s | 5.3 min | 9.0 min | 11.5 min |
-| logic | 1 | 5.1 s | 5.1 s | 0.1 min | 8.8 min | 8.9 min |
-| flow | 1 | 140.2 s | 140.2 s | 2.3 min | 8.8 min | 11.1 min |
-| comparator | 3 (tt, ss, ff) | 29.6 s | 32.3 s | 1.6 min | 10.8 min | 11.4 min |
-| settle | 1 (ss) | 60.8 s | 60.8 s | 1.0 min | 10.7 min | 11.7 min |
-| switch_ron | 1 (ss) | 1.6 s | 1.6 s | 0.0 min | 10.8 min | 10.8 min |
-| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.5 s | 0.5 s | 0.0 min | 10.8 min | 10.8 min |
-| comp_offset | 20 (seeds at tt) | 3.3 s | 3.5 s | 1.1 min | 11.1 min | 11.5 min |
-| comp_quiet | 3 (tt, ss, ff) | 7.6 s | 7.8 s | 0.4 min | 11.5 min | 11.6 min |
-| comp_noise | 2 (ss, -40 and 125 C) | 3.9 s | 4.3 s | 0.1 min | 11.5 min | 11.5 min |
-| fault_circuit | 1 (switch_ron at ss, in a copy) | 1.6 s | 1.6 s | 0.0 min | 11.7 min | 11.8 min |
-| fault_circuit_model | 1 (model at tt, in a copy) | 16.1 s | 16.1 s | 0.3 min | 11.7 min | 12.0 min |
-| fault_logic | 1 (logic, in a copy) | 5.0 s | 5.0 s | 0.1 min | 11.7 min | 11.8 min |
-| fault_logic_order | 1 (logic, in a copy) | 41.9 s | 41.9 s | 0.7 min | 11.7 min | 12.4 min |
-| all | 178 | | | 93.6 min | | 12.4 min |
+| convert | 48 (16 inputs x 3 corners; the deck, the DC block runs and the model) | 112.9 s | 148.4 s | 104.3 min | 0.0 min | 13.3 min |
+| testmode | 38 (6 codes x 3 corners; 20 seeds at tt, code 1) | 153.7 s | 233.3 s | 123.2 min | 12.8 min | 29.8 min |
+| ripple | 1 (ss, 1.8 V, 125 C) | 422.8 s | 422.8 s | 7.0 min | 26.2 min | 33.2 min |
+| bounce | 5 (ss, 1.8 V, 125 C at 0.600586 and 1.119727 V, both tones; ff, 0.600586 V, 97.17 MHz) | 409.8 s | 474.6 s | 36.8 min | 32.1 min | 40.3 min |
+| power | 1 (tt) | 200.3 s | 200.3 s | 3.3 min | 26.3 min | 29.6 min |
+| model | 41 (20 seeds at ss, -40 and 125 C; tt with no mismatch) | 21.4 s | 50.2 s | 21.3 min | 28.3 min | 39.9 min |
+| transition | 6 (codes 1 and 512 x 3 corners; each runs its own testmode deck) | 152.0 s | 242.8 s | 20.1 min | 32.5 min | 41.4 min |
+| logic | 1 | 6.4 s | 6.4 s | 0.1 min | 32.0 min | 32.1 min |
+| flow | 1 | 204.4 s | 204.4 s | 3.4 min | 32.0 min | 35.4 min |
+| comparator | 3 (tt, ss, ff) | 40.6 s | 49.0 s | 2.2 min | 39.3 min | 40.6 min |
+| settle | 1 (ss) | 195.2 s | 195.2 s | 3.3 min | 39.3 min | 42.5 min |
+| switch_ron | 1 (ss) | 2.5 s | 2.5 s | 0.0 min | 39.3 min | 39.3 min |
+| droop | 2 (ff, TOP at 0.3 and 1.5 V) | 0.7 s | 0.7 s | 0.0 min | 39.3 min | 39.3 min |
+| comp_offset | 20 (seeds at tt) | 4.1 s | 6.6 s | 1.7 min | 40.0 min | 40.5 min |
+| comp_quiet | 3 (tt, ss, ff) | 11.4 s | 12.3 s | 0.6 min | 40.5 min | 40.7 min |
+| comp_noise | 2 (ss, -40 and 125 C) | 5.8 s | 9.5 s | 0.3 min | 40.5 min | 40.6 min |
+| fault_circuit | 1 (switch_ron at ss, in a copy) | 2.7 s | 2.7 s | 0.0 min | 42.5 min | 42.6 min |
+| fault_circuit_model | 1 (model at tt, in a copy) | 33.6 s | 33.6 s | 0.6 min | 42.6 min | 43.1 min |
+| fault_logic | 1 (logic, in a copy) | 7.1 s | 7.1 s | 0.1 min | 42.5 min | 42.7 min |
+| fault_logic_order | 1 (logic, in a copy) | 55.3 s | 55.3 s | 0.9 min | 42.5 min | 43.5 min |
+| all | 178 | | | 329.4 min | | 43.5 min |
 
 Times of first start and last end count from the first run's start in
 signoff/bankcapsar.toml's spec check. Every bench makes its own figures in
-its own run folder. The machine's speed varies: with eight runs at once
-each run here takes two to three times its time alone: the CI run of
-157fa48, on the same circuits, summed 118.9 core-minutes over the same 178
-runs, ending 15.3 min after the first start, and that of d6c8c80, one
-change before it, 179.6 core-minutes over 176 runs, ending 23.4 min after
-the first start. Two changes came of the slower run of d6c8c80 (design
-note "The quiet wells slowed every converter deck"): one SMPB buffer in the
-core in place of 32 in the drivers, 14 % less time a convert deck, and the
-ripple bench at one quiet and three rippled conversions. On a 2-core
-machine the 93.6 core-minutes would take about 47 minutes, less the
-slowdown that eight runs at once give each run here.
+its own run folder.
+
+The sum has two causes. First, this machine ran ngspice about three times
+slower than in the earlier CI runs. The convert deck of the circuit before
+this release (tt, 0.55957 V, a copy of the run's deck run alone by ngspice
+on the day of this CI run) took 83.5 s, 55.4 s of it loading the matrix over
+16,360 Newton iterations, where the design note "The quiet wells slowed
+every converter deck" gives 28.1 s and 19.4 s over 16,160 iterations for
+the heavier circuit of d6c8c80. Benches without the drivers were slower
+too: the comparator runs took 40.6 to 49.0 s against 29.6 to 32.3 s in the
+CI run of 318afd3, and the flow run 204 s against 140 s. Second, the
+drivers' 128 new devices make each converter deck about 29 % longer: the
+same convert deck took 116 s against 90 s for the circuit before, three
+decks at once, with 16,462 against 16,360 Newton iterations. On the
+circuit before, the CI run of 318afd3 summed 93.6 core-minutes over the
+same 178 runs, ending 12.4 min after the first start, and the CI runs of
+157fa48 and d6c8c80 118.9 and 179.6 core-minutes. No bench was shortened
+in this release.
 
 ## Review and design notes
 

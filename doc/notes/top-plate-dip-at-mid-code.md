@@ -57,35 +57,39 @@ the UP gate is when on.
 Figures with the fix (transistors, array extracted, every other block
 from its schematic):
 
-- `signoff sim signoff/bankcapsar.toml convert --corner ss --at
-  vin=0.000586,1.199414`: least TOP 0.353 V (1.199414 V), greatest 1.414 V
-  (0.000586 V), both codes exact.
+- CI run of eebfd58: least TOP 0.353 V (ss, 1.199414 V), greatest 1.415 V
+  (ff, 0.000586 V) over the 48 conversions, every code exact; settle at ss
+  MSB step 2.44 ns (8.02 ns before), mid code 1.93 ns (5.73), hand-over
+  20.45 ns (20.34), mid tap 23.88 ns (23.78); bounce 0.243 to 0.329 LSB at
+  ss and 0.409 LSB at ff (0.210 to 0.314 and 0.409 before); supply current
+  109.6 uA (109.4).
+- `make crossings` at commit d4c56e9: least TOP 0.384 V (tt, resistors and
+  capacitors high), greatest 1.446 V (ss, 1.7 V, 125 C).
 - the mapped-logic copy of the power bench's deck, whole conversion of
   1.199414 V: least TOP 0.355 V at ss and 0.401 V at tt, code 1023 at both.
-- `signoff sim signoff/bankcapsar.toml settle --corner ss`: MSB step
-  2.44 ns (8.02 ns before), mid code 1.93 ns (5.73), hand-over 20.45 ns
-  (20.34), mid tap 23.88 ns (23.78).
-- `signoff sim signoff/bankcapsar.toml bounce` at the rows' conditions:
-  0.244 to 0.329 LSB at ss and 0.409 LSB at ff (0.210 to 0.314 and 0.409
-  before); every code exact.
+
+The drivers' 128 new devices make each converter deck about 29 % longer
+(116 s against 90 s for the convert deck at tt, 0.55957 V, three decks at
+once, 16,462 against 16,360 Newton iterations).
 
 ## Tried
 
 The table below gives each driver tried, in copies of the convert deck
-(d_cosim logic, 1.05 us) and of the mapped-logic deck (1.1 us), all at the
-first conversion after reset. Least TOP is at ss, 1.199414 V; greatest TOP
-at ff and at ss, 1.7 V, 125 C, 0.000586 V.
+(d_cosim logic, 1.05 us) and of the mapped-logic deck (1.1 us), each run
+by ngspice through the first decisions of the first conversion after reset
+(transistors, array extracted). Least TOP is at ss, 1.199414 V; greatest
+TOP at ff and at ss, 1.7 V, 125 C, 0.000586 V. An empty cell was not run.
 
 | Driver | Least, bench (V) | Least, mapped (V) | Greatest at ff (V) | Greatest at ss, 1.7 V, 125 C (V) |
 |---|---|---|---|---|
-| as built: UP 1/0.15, pull-down l = 1; DN 0.5/0.15 from the logic | 0.212 | 0.187 | 1.404 | |
+| as built: UP 1/0.15, pull-down l = 1; DN 0.5/0.15 from the logic | 0.212 | 0.187 | 1.406 | |
 | DN 0.5/1, the rest as built | 0.338 | | 1.413 | |
 | UP 4/0.15, pull-down l = 0.15 | 0.317 | | | |
 | UP 4/0.15, pull-down l = 0.5; DN 0.5/0.5 | 0.381 | 0.335 | 1.449 | |
-| as above, DN through two inverters, pull-up l = 0.5 | 0.386 | 0.387 | 1.452 | |
-| two inverters, DN 0.5/0.15 | 0.338 | 0.334 | 1.404 | |
-| two inverters, DN 0.5/0.3 (e1) | 0.370 | 0.369 | 1.422 | 1.460 |
-| two inverters, DN 0.6/0.3 (kept) | 0.353 | 0.355 | 1.413 | 1.446 |
+| as above, DN through two inverters, pull-up l = 0.5 | 0.384 | 0.387 | 1.452 | |
+| two inverters, DN 0.5/0.15 | 0.338 | 0.334 | 1.415 | |
+| two inverters, DN 0.5/0.3 | 0.370 | 0.369 | 1.422 | 1.460 |
+| two inverters, DN 0.6/0.3 (kept) | 0.353 | 0.355 | 1.415 | 1.446 |
 
 The kept sizes leave about 50 mV to each end of the range at its worst
 condition.
