@@ -605,12 +605,15 @@ The comparator's noise is the preamplifier's and the latch's in quadrature,
 the latch's divided by the preamplifier's gain. At ss and 125 C with no
 mismatch the comp_noise bench gives 166.7 uV rms from the preamplifier
 (gain 9.5, band 99 MHz) and 76.5 uV from the latch, 183.4 uV in all at the
-comparator's input and 0.196 LSB at VIN. The noise is greatest at this
-corner, where the 20 seeds of the model bench give 0.195 to 0.201 LSB,
-within the 0.25 LSB rms of the noise budget. At -40 C the comp_noise bench
-gives 103.8 and 41.4 uV, 0.121 LSB at VIN. The output clamp's capacitance
-narrows the preamplifier's band (138 MHz at ss and 125 C in the CI run of
-commit 1e2088e, before the clamp), and with it the noise.
+comparator's input and 0.196 LSB at VIN. At ss and 125 C the 20 seeds of
+the model bench give 0.195 to 0.201 LSB, within the 0.25 LSB rms of the
+noise budget. The noise is greater at ff and 125 C, where the
+preamplifier's gain is lowest (6.4 in the comparator bench, against 9.5 at
+ss and 125 C), and the model bench does not run that corner. At -40 C the
+comp_noise bench gives 103.8 and 41.4 uV, 0.121 LSB at VIN. The output
+clamp's capacitance narrows the preamplifier's band (138 MHz at ss and
+125 C in the CI run of commit 1e2088e, before the clamp), and with it the
+noise.
 
 The quiet setting (NR high) is for a 12-bit mode, in which a decision takes
 two cycles. The converter ties NR low, so the quiet setting's rows
