@@ -692,7 +692,7 @@ does not repeat.
      - 32 LVT transmission gates with local inverters
      - nmos 1/0.15 for the low taps, pmos 4/0.35 from 0.8 V up
    * - bp_driver
-     - sampling and tap LVT gates, a pmos of 4/0.15 to VREF and an nmos of 0.6/0.3 to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; the UP, DN and TAP switches' gates from local inverters between VDD and VREFN (two for DN), the sampling gates from the core's quiet buffer
+     - sampling and tap LVT gates, a pmos of 4/0.15 to VREF and an nmos of 0.6/0.3 to VREFN; nmos in a p-well on VREFN, pmos in n-wells on VREF; the UP and TAP pmos gates and the DN nmos gate from local inverters between VDD and VREFN (two for DN), the sampling gates from the core's quiet buffer
      - UP 3.5 kOhm and DN 2.5 kOhm at ss, about equal, and each gate's inverter slow to turn its switch on and fast to turn it off, so that the UP and DN switches of the array turn on together when the mid code meets the sampled input and the top plate stays within 0.3 to 1.5 V
    * - top_switch
      - LVT nmos 4/0.3 and pmos 10/0.5; in the core on VDDQ and VREFN, driven by SMP_TOP redrawn between them
