@@ -776,7 +776,7 @@ feeds.
      - Rows
    * - convert
      - the convert deck holds VIN at the far end of the range through start-up and reset, steps it to the input at the first frame's cycle 0 and judges that conversion; then DC block runs with no mismatch and no noise give the noiseless model's code of the same input; prints both codes, their gap, the code error and the range of the top plate
-     - convert_typical, codes_16dc, model_agreement, top_plate_low, top_plate_high
+     - convert_typical, codes_16dc, model_agreement, top_plate_range_low, top_plate_range_high, top_plate_low, top_plate_high
    * - testmode
      - forced code; a bench tester searches VIN by halving around the ideal transition down to 1/8 LSB, from +/-8 LSB in 7 test frames at code 1 and from +/-2 LSB in 5 at every other code
      - testmode_flip, offset_no_trim, smp_before_lclk
