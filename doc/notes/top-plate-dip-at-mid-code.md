@@ -21,11 +21,11 @@ as the first conversion after reset (VIN held at 0 V through reset), gave
 ## Cause
 
 At the cycle-4 edge every bottom-plate driver leaves the open state at
-once. With a high input the sixteen DN plates fell from VIN to VREFN
-through the DN nmos (0.5/0.15, 2.1 kOhm at ss), while the sixteen UP plates,
-already at VIN, had to hold at VREF through a pmos of 1/0.15 (13.5 kOhm at
-ss, Vsg 1.2 V) that its skewed inverter (pull-down l = 1 um) turned on
-late. The UP plates followed TOP down, to about 0.8 V, and TOP undershot
+once. With a high input the fifteen DN plates fell from VIN to VREFN
+through the DN nmos (0.5/0.15, 2.1 kOhm at ss), and the tap unit to tap 0
+through its TAP switch, while the sixteen UP plates, already at VIN, had
+to hold at VREF through a pmos of 1/0.15 (13.5 kOhm at ss, Vsg 1.2 V) that
+its skewed inverter (pull-down l = 1 um) turned on late. The UP plates followed TOP down, to about 0.8 V, and TOP undershot
 its settled value by 0.18 V.
 
 TOP moves monotonically to the mid code's level when the plates that hold
